@@ -1,0 +1,204 @@
+import argparse
+import json
+import os
+import pathlib
+import sys
+
+from mobdram import measure
+from mobdram.waves import WaveformError, crossing, load, value_at
+
+NS = 1e-9
+DOUT = [f"v(dout{bit})" for bit in range(8)]
+STIMULUS = pathlib.Path("build/stimulus")
+
+
+def record(bench):
+    path = STIMULUS / f"{bench}.json"
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"{path}: {error}") from error
+
+
+def supply(waves):
+    return float(waves["v(vdd)"][0])
+
+
+def bits(waves):
+    return [waves[name] for name in DOUT]
+
+
+def pattern(waves, stimulus):
+    vdd = supply(waves)
+    reads = stimulus["reads"]
+    if len(reads) != 128:
+        raise WaveformError(f"{len(reads)} reads in the stimulus, expected 128")
+    strobe = 19.5 * NS
+    return {"bit_errors": measure.bit_errors(waves["time"], bits(waves), reads, strobe, vdd)}
+
+
+def access(waves, stimulus):
+    vdd = supply(waves)
+    timed = [read for read in stimulus["reads"] if read["label"] == "timed"]
+    if not timed:
+        raise WaveformError("no timed read in the stimulus")
+    times = []
+    for read in timed:
+        start = read["start_ns"] * NS
+        times.append(measure.word_settled(waves["time"], bits(waves), start, start + 19.5 * NS, read["expect"], vdd))
+    worst = max(times)
+    return {"read_ns": worst / NS, "valid_margin_ns": 10.0 - worst / NS}
+
+
+def wake(waves, stimulus):
+    vdd = supply(waves)
+    results = []
+    for read in (read for read in stimulus["reads"] if read["label"] == "wake"):
+        start = read["start_ns"] * NS
+        if read["released_ns"] is None:
+            raise WaveformError(f"wake read at {read['start_ns']:g} ns follows no power-down")
+        released = read["released_ns"] * NS
+        settled = measure.word_settled(waves["time"], bits(waves), start, start + 19.5 * NS, read["expect"], vdd)
+        error = value_at(waves["time"], waves["v(xdut.vblp)"], start) - vdd / 2
+        results.append((start + settled - released, error))
+    if not results:
+        raise WaveformError("no wake read in the stimulus")
+    slowest = max(results)
+    worst_error = max(results, key=lambda item: abs(item[1]))[1]
+    return {"wake_ns": slowest[0] / NS, "vblp_error_mv": worst_error * 1e3}
+
+
+def restore(waves, stimulus):
+    levels = []
+    for read in (read for read in stimulus["reads"] if read["label"] == "restore"):
+        start = read["start_ns"] * NS
+        ready = start + 17.5 * NS
+        row = read["address"] // 2
+        wordline = value_at(waves["time"], waves[f"v(xdut.wl{row})"], ready)
+        if wordline > 0.1:
+            raise WaveformError(f"wordline {row} still at {wordline:.3f} V when row-ready rises")
+        levels.append(value_at(waves["time"], waves[f"v(xdut.xcol0.xc{row}.sn)"], ready))
+    if not levels:
+        raise WaveformError("no restore read in the stimulus")
+    return {"stored_high_v": min(levels)}
+
+
+def powerdown(waves, stimulus):
+    marks = stimulus["marks"]
+    start = (marks["pd_start_ns"] + 500.0) * NS
+    stop = marks["pd_release_ns"] * NS
+    current = -(waves["i(vdd)"] + waves["i(vpp)"])
+    return {"supply_ua": measure.average(waves["time"], current, start, stop) * 1e6}
+
+
+def energy(waves, stimulus):
+    marks = stimulus["marks"]
+    reads = [read for read in stimulus["reads"] if read["label"] == "energy"]
+    if not reads:
+        raise WaveformError("no energy read in the stimulus")
+    power = -(waves["v(vdd)"] * waves["i(vdd)"] + waves["v(vpp)"] * waves["i(vpp)"])
+    joules = measure.integral(waves["time"], power, marks["energy_start_ns"] * NS, marks["energy_stop_ns"] * NS)
+    return {"read_pj": joules / len(reads) * 1e12}
+
+
+def trip_points(waves, stimulus):
+    """Differential on the pair at san_en that balances the latch, for a cell on BL (row 0) and on BLB."""
+    vdd = supply(waves)
+    time, bl, blb, sense = waves["time"], waves["v(xs.bl)"], waves["v(xs.blb)"], waves["v(san_en)"]
+    points = {}
+    for row in (0, 1):
+        trials = [trial for trial in stimulus["trials"] if trial["row"] == row]
+        if not trials:
+            raise WaveformError(f"no offset trial on row {row}")
+        decisions = []
+        for trial in trials:
+            fired = crossing(time, sense, vdd / 2, rising=True, after=trial["start_ns"] * NS)
+            difference = (value_at(time, bl, fired) - value_at(time, blb, fired)) * 1e3
+            decisions.append((difference, measure.decision(time, bl, blb, trial["decide_ns"] * NS, vdd)))
+        points[row] = measure.trip_point(decisions)
+    return points
+
+
+def offset(waves, stimulus):
+    points = trip_points(waves, stimulus)
+    return {
+        "offset_mv": points[0],
+        "offset_blb_mv": points[1],
+        "systematic_mv": (points[0] - points[1]) / 2,
+    }
+
+
+def split(waves, stimulus):
+    vdd = supply(waves)
+    points = trip_points(waves, stimulus)
+    time, bl, blb, sense = waves["time"], waves["v(xs.bl)"], waves["v(xs.blb)"], waves["v(san_en)"]
+    margins, splits = [], []
+    for read in (read for read in stimulus["reads"] if read["label"] == "split"):
+        start = read["start_ns"] * NS
+        fired = crossing(time, sense, vdd / 2, rising=True, after=start)
+        difference = (value_at(time, bl, fired) - value_at(time, blb, fired)) * 1e3
+        row = read["row"]
+        # an even row sits on BL, so a stored 1 pushes BL up; an odd row pushes BLB up
+        sign = 1 if (row % 2 == 0) == bool(read["expect"]) else -1
+        margins.append(sign * (difference - points[row % 2]))
+        splits.append(sign * difference)
+    if len(margins) != 16:
+        raise WaveformError(f"{len(margins)} split reads in the stimulus, expected 16")
+    return {
+        "margin_mv": min(margins),
+        "split_mv": min(splits),
+        "offset_mv": points[0],
+    }
+
+
+def vhalf(waves, stimulus):
+    vdd = supply(waves)
+    time, level = waves["time"], waves["v(vblp)"]
+    enabled = crossing(time, waves["v(pd)"], vdd / 2, rising=False)
+    stop = time[-1]
+    drift = abs(value_at(time, level, stop) - value_at(time, level, stop - 50 * NS))
+    if drift > 2e-3:
+        raise WaveformError(f"VBLP still moves {drift * 1e3:.1f} mV in the last 50 ns")
+    final = value_at(time, level, stop)
+    return {
+        "settle_ns": measure.settle_time(time, level, enabled, stop, 0.02, final) / NS,
+        "final_error_mv": (final - vdd / 2) * 1e3,
+    }
+
+
+OWN_TIMING = {"vhalf"}
+
+BENCHES = {
+    "pattern": pattern,
+    "access": access,
+    "wake": wake,
+    "restore": restore,
+    "powerdown": powerdown,
+    "energy": energy,
+    "offset": offset,
+    "split": split,
+    "vhalf": vhalf,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of one bench run, from its waveforms.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", type=pathlib.Path, default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args(argv)
+    if arguments.folder is None:
+        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
+    try:
+        waves = load(arguments.folder / f"{arguments.bench}.txt")
+        stimulus = None if arguments.bench in OWN_TIMING else record(arguments.bench)
+        figures = BENCHES[arguments.bench](waves, stimulus)
+    except (WaveformError, KeyError) as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,334 @@
+import json
+
+ROWS = 16
+WORDS = 32
+BITS = 8
+ACCESS_NS = 20.0
+EDGE_NS = 0.1
+DATA_VALID_NS = 10.0
+ROW_READY_NS = 17.5
+WAKE_CYCLES_NS = 30.0
+
+ADDRESS_PINS = ["ra0", "ra1", "ra2", "ra3", "ca"]
+DATA_PINS = [f"din{bit}" for bit in range(BITS)]
+CONTROL_PINS = ["pd", "eq", "wl_en", "san_en", "sap_en", "wlb_en", "csl_en", "we"]
+PINS = CONTROL_PINS + ADDRESS_PINS + DATA_PINS
+
+# pulses of each strobe within one access, in ns from its start edge
+# The wordline closes while the latch decides and opens again with the boost, so the latch sees two
+# equal line loads and the cell is still restored through the open wordline.
+PHASES = [
+    ("wl_en", 1.25, 3.0),
+    ("san_en", 3.75, 16.25),
+    ("wl_en", 6.25, 15.0),
+    ("sap_en", 5.0, 16.25),
+    ("wlb_en", 6.25, 16.25),
+    ("csl_en", 6.25, 13.75),
+]
+EQ_RISE_NS = 16.25
+
+
+def checkerboard(address, inverse=False):
+    row, word = divmod(address, 2)
+    ones = (row + word) % 2 == 1
+    return 0xFF if ones != inverse else 0x00
+
+
+class Timeline:
+    """Levels of bench pins over time, typed out as PWL sources with 100 ps edges."""
+
+    def __init__(self, pins, start_ns, initial=None, high=None):
+        self.pins = list(pins)
+        self.now = start_ns
+        self.initial = {pin: 0 for pin in self.pins}
+        self.initial.update(initial or {})
+        self.level = dict(self.initial)
+        self.high = {pin: "vdd" for pin in self.pins}
+        self.high.update(high or {})
+        self.edges = {pin: [] for pin in self.pins}
+        self.marks = {}
+
+    def _set(self, pin, level, at):
+        if self.level[pin] != level:
+            if self.edges[pin] and at < self.edges[pin][-1][0] + EDGE_NS:
+                raise ValueError(f"{pin} changes twice within one edge at {at:g} ns")
+            self.edges[pin].append((at, level))
+            self.level[pin] = level
+
+    def _value(self, pin, level):
+        if isinstance(level, str):
+            return f"{{{level}}}"
+        return f"{{{self.high[pin]}}}" if level else "0"
+
+    def pwl(self, pin):
+        level = self.initial[pin]
+        points = [f"0 {self._value(pin, level)}"]
+        for at, new in self.edges[pin]:
+            points.append(f"{at:g}n {self._value(pin, level)}")
+            points.append(f"{at + EDGE_NS:g}n {self._value(pin, new)}")
+            level = new
+        return " ".join(points)
+
+    def spice(self):
+        lines = [f"* Typed out by mobdram/stimulus.py; every edge is {EDGE_NS * 1000:g} ps before the bench drivers."]
+        for pin in self.pins:
+            lines.append(f"vstim_{pin} stim_{pin} 0 pwl({self.pwl(pin)})")
+        return "\n".join(lines) + "\n"
+
+    def wait(self, duration_ns):
+        self.now += duration_ns
+
+    def mark(self, name):
+        self.marks[name] = self.now
+
+
+class Sequence(Timeline):
+    """Bench timing of the macro's pins, one 20 ns access after another."""
+
+    def __init__(self, start_ns=20.0):
+        super().__init__(PINS, start_ns, initial={"eq": 1})
+        self.contents = {}
+        self.reads = []
+        self.released = None
+
+    def _address(self, address, at):
+        if not 0 <= address < WORDS:
+            raise ValueError(f"address {address} outside 0 to {WORDS - 1}")
+        row, word = divmod(address, 2)
+        for bit in range(4):
+            self._set(f"ra{bit}", (row >> bit) & 1, at)
+        self._set("ca", word, at)
+
+    def _access(self, address, write, data):
+        start = self.now
+        self._address(address, start)
+        self._set("we", int(write), start)
+        if write:
+            for bit in range(BITS):
+                self._set(f"din{bit}", (data >> bit) & 1, start)
+        self._set("eq", 0, start)
+        edges = [(rise, pin, 1) for pin, rise, _ in PHASES] + [(fall, pin, 0) for pin, _, fall in PHASES]
+        for at, pin, level in sorted(edges):
+            self._set(pin, level, start + at)
+        self._set("eq", 1, start + EQ_RISE_NS)
+        self.now = start + ACCESS_NS
+        return start
+
+    def write(self, address, data):
+        if not 0 <= data <= 0xFF:
+            raise ValueError(f"data {data} is not a byte")
+        self._access(address, True, data)
+        self.contents[address] = data
+
+    def read(self, address, label=None):
+        start = self._access(address, False, 0)
+        self.reads.append({
+            "start_ns": start,
+            "address": address,
+            "expect": self.contents.get(address),
+            "label": label,
+            "released_ns": self.released,
+        })
+
+    def power_down(self, hold_ns, wake_ns=WAKE_CYCLES_NS):
+        self.marks["pd_start_ns"] = self.now
+        self._set("pd", 1, self.now)
+        self.now += hold_ns
+        self._set("pd", 0, self.now)
+        self.marks["pd_release_ns"] = self.now
+        self.released = self.now
+        self.now += wake_ns
+
+    def record(self):
+        return {"stop_ns": self.now, "reads": self.reads, "marks": self.marks}
+
+
+# SLICE BENCHES
+
+TRIAL_NS = 14.0
+SWEEP_MV = 25
+ROW_PINS = [f"sel{row}" for row in range(ROWS)]
+
+
+def stored(row):
+    """Split bench data: both values on both lines, a 1 in rows 0, 1, 4, 5 and so on."""
+    return 1 if row % 4 in (0, 1) else 0
+
+
+class SliceSequence(Timeline):
+    """Column-slice benches: row accesses without a column, and offset trials through the column switch."""
+
+    def __init__(self, row_pins, row_high="vdd", start_ns=10.0):
+        pins = ["eq", "pd", "san_en", "sap_en", "csl", "wlb_en", "dl", "dlb"] + list(row_pins)
+        middle = "vdd/2"
+        super().__init__(pins, start_ns, initial={"eq": 1, "dl": middle, "dlb": middle},
+                         high={pin: row_high for pin in row_pins})
+        self.row_pins = list(row_pins)
+        self.reads = []
+        self.trials = []
+
+    def row_access(self, row, label=None):
+        start = self.now
+        self._set("eq", 0, start)
+        pin = self.row_pins[row]
+        edges = [(rise, pin if name == "wl_en" else name, 1) for name, rise, _ in PHASES if name != "csl_en"]
+        edges += [(fall, pin if name == "wl_en" else name, 0) for name, _, fall in PHASES if name != "csl_en"]
+        for at, name, level in sorted(edges):
+            self._set(name, level, start + at)
+        self._set("eq", 1, start + EQ_RISE_NS)
+        self.now = start + ACCESS_NS
+        self.reads.append({"start_ns": start, "row": row, "expect": stored(row), "label": label})
+
+    def power_down(self, hold_ns, wake_ns=WAKE_CYCLES_NS):
+        self.marks["pd_start_ns"] = self.now
+        self._set("pd", 1, self.now)
+        self.now += hold_ns
+        self._set("pd", 0, self.now)
+        self.marks["pd_release_ns"] = self.now
+        self.now += wake_ns
+
+    def trial(self, row, millivolts):
+        """Inject a differential through the column switch, then sense it as a read would.
+
+        The wordline opens while the pair is still equalized, so the cell follows the line, and closes
+        before the NMOS half fires, as in a read. The figure is taken against the differential that
+        stands on the pair when san_en rises, not against the injected one.
+        """
+        start = self.now
+        self._set("dl", f"vdd/2+({millivolts / 2000:g})", start)
+        self._set("dlb", f"vdd/2-({millivolts / 2000:g})", start)
+        pin = self.row_pins[row]
+        for at, name, level in [(0.3, pin, 1), (4.0, "eq", 0), (4.2, "csl", 1), (6.0, "csl", 0), (6.5, pin, 0),
+                                (7.25, "san_en", 1), (8.5, "sap_en", 1), (9.75, pin, 1), (12.6, pin, 0),
+                                (13.0, "san_en", 0), (13.0, "sap_en", 0), (13.0, "eq", 1)]:
+            self._set(name, level, start + at)
+        self.trials.append({"row": row, "dv_mv": millivolts, "start_ns": start, "decide_ns": start + 12.5})
+        self.now = start + TRIAL_NS
+
+    def sweep(self, rows=(0, 1)):
+        for row in rows:
+            for millivolts in range(-SWEEP_MV, SWEEP_MV + 1):
+                self.trial(row, float(millivolts))
+
+    def record(self):
+        return {"stop_ns": self.now, "reads": self.reads, "trials": self.trials, "marks": self.marks}
+
+
+# BENCH SEQUENCES
+
+def pattern():
+    sequence = Sequence()
+    for inverse in (False, True):
+        for address in range(WORDS):
+            sequence.write(address, checkerboard(address, inverse))
+        for label in ("read", "read again"):
+            for address in range(WORDS):
+                sequence.read(address, label)
+    return sequence
+
+
+def access():
+    # each timed read follows a read of the complement, so dout must move
+    sequence = Sequence()
+    words = {0: 0x00, 1: 0xFF, 2: 0xFF, 3: 0x00, 28: 0x00, 29: 0xFF, 30: 0xFF, 31: 0x00}
+    for address, data in words.items():
+        sequence.write(address, data)
+    sequence.read(1)
+    for address in (0, 2, 3, 1, 28, 30, 31, 29):
+        sequence.read(address, "timed")
+    return sequence
+
+
+def wake():
+    # the word read before power-down is the complement of the first word read after it
+    sequence = Sequence()
+    words = {0: 0x00, 1: 0xFF, 6: 0xFF, 7: 0x00}
+    for address, data in words.items():
+        sequence.write(address, data)
+    for before, after in ((1, 0), (7, 6)):
+        sequence.read(before)
+        sequence.wait(20.0)
+        sequence.power_down(400.0)
+        sequence.read(after, "wake")
+        sequence.wait(20.0)
+    return sequence
+
+
+def restore():
+    sequence = Sequence()
+    sequence.write(0, 0xFF)
+    sequence.write(2, 0xFF)
+    sequence.read(0, "restore")
+    sequence.read(2, "restore")
+    return sequence
+
+
+def powerdown():
+    sequence = Sequence()
+    for address in range(4):
+        sequence.write(address, checkerboard(address))
+    sequence.wait(20.0)
+    sequence.mark("window_start_ns")
+    sequence.power_down(2000.0)
+    sequence.read(0, "after power-down")
+    return sequence
+
+
+def energy():
+    sequence = Sequence()
+    for address in range(4):
+        sequence.write(address, checkerboard(address))
+    sequence.read(0)
+    sequence.mark("energy_start_ns")
+    for address in (1, 2, 3, 0, 1, 2, 3, 0):
+        sequence.read(address, "energy")
+    sequence.mark("energy_stop_ns")
+    return sequence
+
+
+def offset():
+    sequence = SliceSequence(["wl0", "wl1"], row_high="vpp")
+    sequence.sweep()
+    return sequence
+
+
+def split(hold_ns=1e6):
+    sequence = SliceSequence(ROW_PINS)
+    for row in range(ROWS):
+        sequence.row_access(row, "restore")
+    sequence.wait(10.0)
+    sequence.power_down(hold_ns)
+    for row in range(ROWS):
+        sequence.row_access(row, "split")
+    sequence.sweep()
+    return sequence
+
+
+BENCHES = {
+    "pattern": pattern,
+    "access": access,
+    "wake": wake,
+    "restore": restore,
+    "powerdown": powerdown,
+    "energy": energy,
+    "offset": offset,
+    "split": split,
+}
+
+
+def main(argv=None):
+    import argparse
+    import pathlib
+
+    parser = argparse.ArgumentParser(description="Type out the bench stimuli.")
+    parser.add_argument("folder", type=pathlib.Path)
+    arguments = parser.parse_args(argv)
+    arguments.folder.mkdir(parents=True, exist_ok=True)
+    for name, build in BENCHES.items():
+        sequence = build()
+        (arguments.folder / f"{name}.spice").write_text(sequence.spice())
+        (arguments.folder / f"{name}.json").write_text(json.dumps(sequence.record(), indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+import pathlib
+import sys
+
+ROWS = 16
+COLUMNS = 16
+BITS = 8
+
+WIRE_FF = {
+    "wordline": 25,
+    "vwl": 30,
+    "data_line": 40,
+    "column_select": 10,
+    "vblp": 100,
+    "control": 30,
+    "row_select": 5,
+}
+
+
+def lines():
+    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+    selects = " ".join(f"sel{row}" for row in range(ROWS))
+    din = " ".join(f"din{bit}" for bit in range(BITS))
+    dout = " ".join(f"dout{bit}" for bit in range(BITS))
+
+    yield "* mobdram: 16 x 16 1T1C array with its periphery"
+    yield "* Typed out by netlist/gen_mobdram.py; edit the script, not this file."
+    yield ""
+    yield ".subckt mobdram vdd vpp vss pd eq ra0 ra1 ra2 ra3 wl_en san_en sap_en wlb_en csl_en ca we"
+    yield f"+ {din}"
+    yield f"+ {dout}"
+
+    yield ""
+    yield "* ROW PATH"
+    yield f"xdec ra0 ra1 ra2 ra3 wl_en pd {selects} vdd vss row_decoder"
+    for row in range(ROWS):
+        yield f"xwld{row} sel{row} pd wl{row} vwl vdd vss wl_driver"
+    yield "xboost wlb_en pd vwl vpp vdd vss wl_boost"
+
+    yield ""
+    yield "* BITLINE REFERENCE"
+    yield "xvhalf pd vblp vdd vss vhalf_gen"
+
+    yield ""
+    yield "* COLUMNS"
+    for column in range(COLUMNS):
+        bit, word = divmod(column, 2)
+        yield (f"xcol{column} {wordlines} eq pd san_en sap_en csl{column} "
+               f"dl{bit} dlb{bit} vblp vdd vss column_slice")
+
+    yield ""
+    yield "* DATA PATH"
+    for bit in range(BITS):
+        yield (f"xwd{bit} din{bit} dout{bit} dl{bit} dlb{bit} we csl_en ca ra0 pd "
+               f"csl{2 * bit} csl{2 * bit + 1} vdd vss write_driver")
+
+    yield ""
+    yield "* ESTIMATED WIRE LOADS"
+    for row in range(ROWS):
+        yield f"cwl{row} wl{row} vss {WIRE_FF['wordline']}f"
+        yield f"csel{row} sel{row} vss {WIRE_FF['row_select']}f"
+    yield f"cvwl vwl vss {WIRE_FF['vwl']}f"
+    yield f"cvblp vblp vss {WIRE_FF['vblp']}f"
+    for bit in range(BITS):
+        yield f"cdl{bit} dl{bit} vss {WIRE_FF['data_line']}f"
+        yield f"cdlb{bit} dlb{bit} vss {WIRE_FF['data_line']}f"
+    for column in range(COLUMNS):
+        yield f"ccsl{column} csl{column} vss {WIRE_FF['column_select']}f"
+    for net in ("eq", "pd", "san_en", "sap_en"):
+        yield f"c{net} {net} vss {WIRE_FF['control']}f"
+    yield ".ends mobdram"
+
+
+def main():
+    target = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).with_name("mobdram.spice"))
+    target.write_text("\n".join(lines()) + "\n")
+
+
+if __name__ == "__main__":
+    main()
