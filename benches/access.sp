@@ -7,7 +7,7 @@ mobdram access: start edge to the last dout bit settled and correct, after a rea
 
 .control
 save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-tran 50p 370n
+tran 0.5n 370n
 set wr_singlescale
 set wr_vecnames
 wrdata access.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -7,7 +7,7 @@ mobdram energy: VDD and VPP energy per read over a run of reads
 
 .control
 save v(vdd) v(vpp) i(vdd) i(vpp)
-tran 50p 290n
+tran 0.5n 290n
 set wr_singlescale
 set wr_vecnames
 wrdata energy.txt v(vdd) v(vpp) i(vdd) i(vpp)

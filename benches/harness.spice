@@ -1,5 +1,8 @@
 * mobdram under test, its supplies, the bench drivers on every input and a receiver on every output
 
+* KLU runs the 2400-device macro about a third faster than the default sparse solver.
+.option klu
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vpp vpp 0 {vpp}

@@ -32,7 +32,7 @@ xs wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eq pd san_en sap_en csl dl dlb vblp vdd 0
 
 .control
 save v(vdd) v(san_en) v(xs.bl) v(xs.blb)
-tran 50p 1.44u
+tran 0.2n 1.44u
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(vdd) v(san_en) v(xs.bl) v(xs.blb)

@@ -7,7 +7,7 @@ mobdram pattern: checkerboard and its inverse written, read, and read again
 
 .control
 save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-tran 50p 3.87u
+tran 0.5n 3.87u
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

@@ -7,7 +7,7 @@ mobdram powerdown: VDD and VPP current in power-down
 
 .control
 save v(vdd) i(vdd) i(vpp)
-tran 50p 2.18u
+tran 0.5n 2.18u
 set wr_singlescale
 set wr_vecnames
 wrdata powerdown.txt v(vdd) i(vdd) i(vpp)

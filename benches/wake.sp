@@ -7,7 +7,7 @@ mobdram wake: power-down release to the first read's dout settled and correct
 
 .control
 save v(vdd) v(xdut.vblp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-tran 50p 1.13u
+tran 0.5n 1.13u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(vdd) v(xdut.vblp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

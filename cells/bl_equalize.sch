@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {EQUALIZE ENABLE, EQ OR PD} 0 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l1 lab=pd}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=x1}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP2 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP2 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l5 lab=eq}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l6 lab=x1}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l7 lab=eqb}
@@ -25,8 +25,8 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l13 lab=pd}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l14 lab=eqb}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=vss}
-T {series PMOS doubled so eqb rises with the NMOS edge} 500 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP3 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {series PMOS doubled so eqb rises with the NMOS edge; every PMOS at L 0.2 um for its leakage at ff and 70 C} 500 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP3 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l17 lab=eqb}
 C {devices/lab_pin.sym} 620 -130 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l19 lab=eqi}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l25 lab=eqi}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l26 lab=bl}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l27 lab=blb}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 250 0 0 {name=MP4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 250 0 0 {name=MP4 W=1 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 250 0 0 {name=l29 lab=eqb}
 C {devices/lab_pin.sym} 220 220 0 1 {name=l30 lab=bl}
 C {devices/lab_pin.sym} 220 280 0 1 {name=l31 lab=blb}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l33 lab=eqi}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l34 lab=bl}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l35 lab=vblp}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP5 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MP5 W=0.42 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l37 lab=eqb}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l38 lab=bl}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l39 lab=vblp}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 380 400 0 0 {name=l41 lab=eqi}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l42 lab=blb}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l43 lab=vblp}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP6 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP6 W=0.42 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l45 lab=eqb}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l46 lab=blb}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l47 lab=vblp}

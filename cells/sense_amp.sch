@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=l15 lab=ntail}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l16 lab=vss}
 T {5 um2 a device: vth0 and voff mismatch give 4.9 mV for the pair} 400 -20 0 0 0.2 0.2 {}
 T {TAILS} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP3 W=4 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l17 lab=sapb}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l19 lab=ptail}
@@ -40,7 +40,8 @@ C {devices/lab_pin.sym} 320 230 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l24 lab=vss}
 T {tail sized so the pair resolves in about 1 ns at ss, not faster, to keep the offset at its static value} 400 180 0 0 0.2 0.2 {}
 T {ENABLES, FORCED OFF BY PD} 0 320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MP4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Every PMOS here is at L 0.2 um because pfet_01v8 at L 0.15 um leaks 29 nA/um at ff and 70 C, about 500 times more, and most of them are off in power-down.} 0 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 420 0 0 {name=MP4 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l25 lab=pd}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l27 lab=pdb}
@@ -50,12 +51,12 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l29 lab=pd}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l30 lab=pdb}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 420 0 0 {name=MP5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 420 0 0 {name=MP5 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 420 0 0 {name=l33 lab=san_en}
 C {devices/lab_pin.sym} 320 390 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 320 450 0 1 {name=l35 lab=sann}
 C {devices/lab_pin.sym} 320 420 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 420 0 0 {name=MP6 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 420 0 0 {name=MP6 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 420 0 0 {name=l37 lab=pdb}
 C {devices/lab_pin.sym} 520 390 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 520 450 0 1 {name=l39 lab=sann}
@@ -70,7 +71,7 @@ C {devices/lab_pin.sym} 280 620 0 0 {name=l45 lab=pdb}
 C {devices/lab_pin.sym} 320 590 0 1 {name=l46 lab=n1}
 C {devices/lab_pin.sym} 320 650 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 320 620 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 420 0 0 {name=MP7 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 420 0 0 {name=MP7 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 420 0 0 {name=l49 lab=sann}
 C {devices/lab_pin.sym} 720 390 0 1 {name=l50 lab=vdd}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l51 lab=san}
@@ -81,12 +82,12 @@ C {devices/lab_pin.sym} 720 490 0 1 {name=l54 lab=san}
 C {devices/lab_pin.sym} 720 550 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 720 520 0 1 {name=l56 lab=vss}
 T {drives the 2 um tail gate within 100 ps} 800 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=MP8 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 750 0 0 {name=MP8 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l57 lab=sap_en}
 C {devices/lab_pin.sym} 320 720 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 320 780 0 1 {name=l59 lab=sapb}
 C {devices/lab_pin.sym} 320 750 0 1 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 750 0 0 {name=MP9 W=1.68 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 750 0 0 {name=MP9 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 750 0 0 {name=l61 lab=pdb}
 C {devices/lab_pin.sym} 520 720 0 1 {name=l62 lab=vdd}
 C {devices/lab_pin.sym} 520 780 0 1 {name=l63 lab=sapb}

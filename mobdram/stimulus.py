@@ -205,10 +205,11 @@ class SliceSequence(Timeline):
         self.trials.append({"row": row, "dv_mv": millivolts, "start_ns": start, "decide_ns": start + 12.5})
         self.now = start + TRIAL_NS
 
-    def sweep(self, rows=(0, 1)):
+    def sweep(self, step_mv=1.0, rows=(0, 1)):
+        steps = int(round(SWEEP_MV / step_mv))
         for row in rows:
-            for millivolts in range(-SWEEP_MV, SWEEP_MV + 1):
-                self.trial(row, float(millivolts))
+            for index in range(-steps, steps + 1):
+                self.trial(row, index * step_mv)
 
     def record(self):
         return {"stop_ns": self.now, "reads": self.reads, "trials": self.trials, "marks": self.marks}
@@ -300,7 +301,8 @@ def split(hold_ns=1e6):
     sequence.power_down(hold_ns)
     for row in range(ROWS):
         sequence.row_access(row, "split")
-    sequence.sweep()
+    # a coarser sweep than the offset bench's: 2.5 mV steps leave 0.7 mV rms on a margin of 100 mV or more
+    sequence.sweep(step_mv=2.5)
     return sequence
 
 

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed by reading before any design work, from three sides: ordinary operation,
+limits and mode changes, and the budgets. A second reading of the plan against the specification
+added the case marked S1. The table keeps each finding, its severity, what was done and the test or
+run that covers it. Where a covering bench has not been run at the corner the finding names, the
+table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Stored high misses VDD - 150 mV at ss, 0 C, VDD 1.98 V, VPP 3.15 V: with its gate at 3.15 V
+       the L 1 um access device leaves the cell near 1.6 to 1.8 V.
+     - serious
+     - wl_boost kicks the wordline rail about 0.8 V above VPP for the restore, with a clamp that keeps
+       it at or below 5.0 V.
+     - restore bench, stored_high row at ss_cold (1.98 V, 3.15 V)
+   * - R2
+     - The access device leaks 12 to 214 pA at L 0.5 um and 70 C, so a stored 0 rises by most of
+       VDD/2 in 1 ms.
+     - serious
+     - Access device at L 1 um (1.9 to 6.3 pA), Cs about 40 fF, and gmin 1e-15 S in the hold bench.
+     - split bench (1 ms power-down hold at 70 C), split_margin at every corner
+   * - R3
+     - In power-down with floating pairs every stored 1 ends at Vgs 0 with Vds near VDD.
+     - serious
+     - vhalf_gen keeps a retention leg of at most 100 nA, and pd forces equalize inside bl_equalize.
+     - split bench (hold in power-down), powerdown bench, wake bench
+   * - R4
+     - The skew corners played the wrong roles for level shifter contention and leakage.
+     - serious
+     - Corners fs_cold and sf_hot in the limits file, with the kit's meaning of fs and sf.
+     - function_corners and split_margin at fs_cold and sf_hot
+   * - R5
+     - The offset budget left out voff mismatch, so a pair of 2 um2 devices gives about 7.8 mV at
+       ss_cold.
+     - serious
+     - NMOS pair 5 um2 a device (W 5 um, L 1 um), PMOS pair 3 um2.
+     - offset bench, sense_offset_sigma at every corner (30 seeds)
+   * - R6
+     - A strobe placed by the bench would turn read_ns and wake_ns into constants.
+     - serious
+     - Both figures come from the dout waveforms, and a wrong bit fails the figure.
+     - tests/test_measure.py and tests/test_post.py (shifted edge, factor of 2, wrong bit,
+       missing or garbled input)
+   * - R7
+     - Generator start-up budget sat on its 50 ns limit.
+     - minor
+     - Budget of 30 ns.
+     - vhalf bench, vhalf_startup at every corner
+   * - R8
+     - The selected line carries Cs when the latch fires.
+     - minor in the plan, serious as found
+     - Found at -105 mV on the first slice (design notes). The wordline now closes while the latch
+       decides and opens again for the restore, and the offset bench prints the systematic term.
+     - offset bench (systematic_mv), pattern bench at every corner
+   * - R9
+     - The energy budget was low on the bitlines.
+     - minor
+     - Latch gate area no larger than the offset needs.
+     - energy bench, read_energy at tt
+   * - R10
+     - CPU time of the longest runs was not measured.
+     - minor
+     - One pattern run, one split sample and one offset sample are timed on one thread; the README
+       lists them beside the plan's budget.
+     - README, CPU time table
+   * - S1
+     - dout is latched on writes too and held through power-down, so a word already on dout can pass
+       for a fast read when the next read expects the same word.
+     - serious
+     - Every timed read in the access and wake benches follows a read of the complement word, both a
+       0x00 and a 0xFF result are timed and the slower reported, and the measurement fails a bit that
+       already holds its expected level at the start edge.
+     - access and wake stimuli in mobdram/stimulus.py, tests/test_measure.py
+       (test_a_stale_correct_bit_cannot_pass_for_a_fast_read)
+
+Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
+1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.

@@ -1,0 +1,104 @@
+# mobdram
+
+mobdram is a 256-bit 1T1C embedded DRAM hard macro on SKY130, the sample buffer of a wearable ECG
+and motion chip. It holds its data as charge while the chip sleeps, wakes from power-down to a valid
+read within 150 ns, and carries out every read in full: isolate, connect, share, sense, restore.
+
+The array has 16 rows and 16 columns of folded bitline pairs, with even rows on BL and odd rows on
+BLB. A word is 8 bits and a 2:1 column mux selects one of the two interleaved words of a row, so bit
+i of word w sits in column 2i + w. A logical 1 is always a high cell, and the column path inverts the
+data of odd rows on both the write and the read side.
+
+```
+            ra[3:0] wl_en           wlb_en
+               |                       |
+         +-------------+   sel   +-----------+   vwl   +----------+
+         | row_decoder |-------->| wl_driver |<--------| wl_boost |<-- vpp
+         +-------------+  x16    +-----------+  x16    +----------+
+                                       | wl[15:0]
+   +-----------+  vblp   +-------------+-------------+------ ... ------+
+   | vhalf_gen |-------->| column_slice| column_slice|   16 slices     |
+   +-----------+         |  16 cells   |             |                 |
+        ^ pd             |  bl_equalize|             |                 |
+                         |  sense_amp  |             |                 |
+   eq, san_en, sap_en -->|  column_sw  |             |                 |
+                         +------+------+------+------+------ ... ------+
+                                | dl/dlb, csl0/csl1 (two columns a bit)
+                         +------+-------+
+   din[7:0], we, ---->   | write_driver | x8 --> dout[7:0]
+   csl_en, ca, ra0       +--------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | dir | level | function |
+|---|---|---|---|
+| vdd, vpp, vss | supply | 1.8 V, 3.3 V, 0 | periphery and bitlines, wordlines, ground |
+| pd | in | vdd | power-down: generator follower off with its retention leg on, latches off, every row deselected and its wordline clamped, pairs equalized |
+| eq | in | vdd | equalize and precharge the pairs and the latch tails to VBLP; pd forces it inside |
+| ra[3:0] | in | vdd | row address |
+| wl_en | in | vdd | fires the decoded wordline |
+| san_en, sap_en | in | vdd | NMOS and PMOS halves of the latches |
+| wlb_en | in | vdd | kicks the wordline rail VWL above VPP for the restore |
+| csl_en, ca | in | vdd | column select enable and word select A[0] |
+| we | in | vdd | write: the drivers pull one data line of each pair low |
+| din[7:0] | in | vdd | write data |
+| dout[7:0] | out | vdd | read data, latched while csl_en is high and held after it falls |
+
+## Access sequence
+
+One access is 20 ns, eight cycles of the 400 MHz sequencer clock. Until the sequencer lands, the
+benches time the pins themselves, and their own strobes stand for data-valid (10 ns) and row-ready
+(17.5 ns).
+
+| time | event | stage |
+|---|---|---|
+| 0 | eq falls, ra and ca are stable | isolated |
+| 1.25 ns | wl_en rises, the wordline reaches 90% of VPP by 2.5 ns | connected |
+| 2.5 to 3.0 ns | charge sharing | shared |
+| 3.0 ns | wl_en falls, so the latch decides on two equal line loads | |
+| 3.75 ns | san_en rises, then sap_en at 5 ns | sensed |
+| 6.25 ns | wl_en rises again, csl_en and wlb_en rise, VWL is kicked above VPP; on a write the drivers overwrite the selected latches | |
+| 10 ns | dout correct and settled | |
+| 6.25 to 15 ns | the latches drive the cells to full level through the open wordline | restored |
+| 13.75 ns | csl_en falls | |
+| 15 ns | wl_en falls | |
+| 16.25 ns | latches off, wlb_en falls, eq rises | |
+| 17.5 ns | row-ready | |
+
+The wordline closing between sharing and sensing is a change from the first plan, made after the
+first slice showed a systematic offset of -105 mV with the cell on the selected line
+(doc/design_notes.rst).
+
+## Using it
+
+The project needs these tools on the PATH: xschem, ngspice, GNU make, Python 3 with NumPy and pytest,
+and `signoff`, the sign-off command of this machine. Only the last line of `signoff run`,
+`SIGNOFF PASS`, is signed off; `SIGNOFF OPEN` means that every failure is on the pending list
+(signoff/pending), which CI prints.
+
+| command | what it does |
+|---|---|
+| `make pattern` | the main job: the pattern bench on the whole macro at tt |
+| `make test` | the tests of the measurement and stimulus code |
+| `make signoff` | every bench at every corner of the specification, as CI runs it |
+
+`make` netlists the xschem cells into build/xschem and types out the bench stimuli into
+build/stimulus. netlist/mobdram.spice is typed out by netlist/gen_mobdram.py and committed with it;
+netlist/column_slice.spice is hand-written.
+
+## Files
+
+| path | contents |
+|---|---|
+| cells/ | xschem schematics and symbols of the leaf cells; cells/gen_row_decoder.py types out the decoder |
+| netlist/ | the column slice and the macro above the leaves, with estimated wire loads |
+| benches/ | ngspice decks, bench drivers and the macro harness |
+| mobdram/ | bench stimuli (stimulus.py) and the waveform measurements (post.py, measure.py) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurements; tests/cases holds their written inputs |
+| doc/ | design notes and the design review |
