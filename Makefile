@@ -2,7 +2,7 @@ CELLS := cell_1t1c bl_equalize sense_amp column_switch write_driver row_decoder 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/mobdram.toml
 
-STIMULI := pattern access wake restore powerdown energy offset split
+STIMULI := pattern access wake restore powerdown energy split
 
 .PHONY: all netlist stimuli pattern test signoff clean
 

@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {LATCH} 0 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 W=3 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP1 W=3 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l1 lab=blb}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=ptail}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=bl}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MP2 W=3 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MP2 W=3 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l5 lab=bl}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l6 lab=ptail}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l7 lab=blb}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l8 lab=vdd}
-T {3 um2 a device, fires after the NMOS half so its mismatch counts about half} 400 -220 0 0 0.2 0.2 {}
+T {lvt, 3 um2 a device: with pfet_01v8 the two halves' thresholds add up to about the 1.62 V supply at ss and 0 C, and a split of a few mV never resolves. Fires after the NMOS half, so its mismatch counts about half} 400 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l9 lab=blb}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l10 lab=bl}

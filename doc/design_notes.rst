@@ -55,3 +55,90 @@ operating points, Vds 1.98 V). Every pfet_01v8 in the periphery is therefore dra
 brought the write driver to 3 to 4 nA and cost 0.5 ns of dout delay at ss_cold. The sense amplifier
 and equalize cells had the same fault, with about 190 nA a column in the PMOS tail and the enable
 inverters, and got the same fix.
+
+Half-VDD ladder with no headroom
+--------------------------------
+
+The first vhalf_gen used standard nfet_01v8 and pfet_01v8 diodes in its bias ladder. The operating
+point at tt (1.8 V, 27 C) put 0.71 V across the NMOS diode and 1.02 V across the PMOS diode, whose
+source sits at VDD/2 with its well at VDD, leaving 33 mV across each 147 kOhm resistor: the ladder
+carried 0.2 uA and VBLP came out 158 mV above VDD/2 (vhalf bench, tt). At 1.62 V the two diodes
+alone would need more than the supply.
+
+Fix: the two diodes and the two followers are lvt devices. The ladder now drops 1.22 V across its
+diodes at tt and carries 2.3 uA, and VBLP settles 16 mV above VDD/2 there (vhalf bench).
+
+Half-VDD midpoint set by the diode pair
+---------------------------------------
+
+With equal diode widths the ladder's midpoint sits at VDD/2 + (|Vgs,p| - Vgs,n)/2, and the
+operating points gave -90 mV at fs, 0 C and +30 mV at sf, 70 C. Fix: the PMOS diode and follower
+are a quarter of the width they had, which raises |Vgs,p| at tt until the two match there. The
+spread over the five corners is now -54 to +70 mV (operating points). It is set by the skew
+between the NMOS and PMOS thresholds, and a finer VBLP needs a trimmed or fed-back generator.
+
+Half-VDD retention leg pulled low
+---------------------------------
+
+A retention leg of two standard PMOS diodes and two standard NMOS diodes at L 10 um held VBLP 0.25
+to 0.44 V below VDD/2 in power-down (operating points, all five corners), since the PMOS stack with
+its higher threshold carried almost no current. Fix: both stacks are lvt. VBLP now rests between
+-181 mV (sf, 70 C) and +137 mV (fs, 0 C) of VDD/2, with 31 nA at ff and 70 C.
+
+Half-VDD tail at ss and 0 C
+---------------------------
+
+With the followers twice the width of their diodes and 147 kOhm ladder resistors, VBLP reached
+-90 mV of its final value 10 ns after enable at ss, 0 C and then crept in at about 1 mV/ns, for a
+settling time of 33 ns (vhalf bench). Near its final value the class-AB follower works at its
+idle current, about 2 uA there, and the transconductance of that current against about 1 pF of
+lines gives a 20 ns time constant. Fix: the followers are three times their diodes and the
+ladder resistors 30% lower, at 103 kOhm. The settling time became 19.9 ns at ss, 0 C (vhalf bench)
+for 9.3 uA at tt (operating point).
+The poly resistors are res_high_po rather than res_xhigh_po, whose ngspice model loses its
+temperature coefficient.
+
+Wordline kick against the load of every driver
+----------------------------------------------
+
+VWL feeds the output stage and the level shifter of all sixteen wordline drivers, about 560 fF,
+so a 300 fF kick capacitor lifts it by about 1.1 V at VPP 3.15 V, not by the full plate swing. The
+same load makes the boost and the refill of VWL the largest terms of the read energy, 18.1 pJ at
+tt (energy bench). A breakdown of the supply currents in an earlier run of that bench, at
+19.1 pJ, put about 2.5 pJ in the boost plate, 2.7 pJ in refilling VWL and 0.7 pJ in the decoder.
+Not fixed yet: a boost local to the selected row would drive one line's load instead of sixteen,
+and the read_energy row stays on the pending list with its figure.
+
+Split bench edges rounded after the hold
+----------------------------------------
+
+The first split run at tt stopped with no trip point found. The stimulus typed edge times with six
+significant digits, so every edge after the 1 ms hold moved to the nearest 10 ns: san_en rose at
+the start of each read, together with eq falling, and both lines sank together. Fix: the times
+are typed with twelve digits, and a test checks that the first sense enable after the hold keeps
+its phase. The same run then gave a margin of 388 mV at tt (split bench, no mismatch).
+
+Latch stalled at ss and 0 C
+---------------------------
+
+The first trim search at ss_cold found no trip point: up to 256 mV injected, every trial was still
+between the rails 5.25 ns after san_en (offset bench, no mismatch). Both lines sank from VBLP to
+about 0.6 V on the NMOS half and stayed there, since the PMOS half of pfet_01v8 at L 1 um barely
+conducts with its gate at 0.6 V and its source at 1.62 V. The standard thresholds of the two halves
+add up to about the supply at that corner. At tt the same latch left a window of about 11 mV that
+had not decided at the strobe, and the trip point in its middle read as a systematic term of
+-9.5 mV.
+
+Fix: the PMOS pair is pfet_01v8_lvt, same size. The NMOS pair, which fires first and sets the
+offset, stays a standard device, so it still rests with no gate drive until san_en. Five mismatch
+samples at each corner then gave a sigma of 0.9 to 2.7 mV, and the systematic term at tt fell
+to -0.2 mV (offset bench).
+
+Trim search rows run side by side
+---------------------------------
+
+The first trim search stepped both rows in one transient. At ss_cold with mismatch the row on
+BLB, which follows the row on BL, saw jumps of about 3 mV in its pair differential whenever the
+search on BL changed that row's decision, since the second trial starts from the first one's
+restore and precharge. The bisection could then not close to 0.5 mV. Fix: the rows are searched
+one after the other, and each transient stops after the decision of the row under search.

@@ -95,12 +95,17 @@ def average(time, wave, start, stop):
     return integral(time, wave, start, stop) / (stop - start)
 
 
-def decision(time, bl, blb, at, vdd):
-    """+1 when the latch has put BL high, -1 when low, 0 while it is still within half a supply."""
-    difference = value_at(time, bl, at) - value_at(time, blb, at)
+def side(difference, vdd):
+    """+1 when the latch has put BL high, -1 when low, 0 while the pair is still within half a supply."""
+    if not np.isfinite(difference):
+        raise WaveformError(f"pair differential {difference} is not a number")
     if abs(difference) < 0.5 * vdd:
         return 0
     return 1 if difference > 0 else -1
+
+
+def decision(time, bl, blb, at, vdd):
+    return side(value_at(time, bl, at) - value_at(time, blb, at), vdd)
 
 
 def trip_point(decisions):

@@ -119,15 +119,6 @@ def trip_points(waves, stimulus):
     return points
 
 
-def offset(waves, stimulus):
-    points = trip_points(waves, stimulus)
-    return {
-        "offset_mv": points[0],
-        "offset_blb_mv": points[1],
-        "systematic_mv": (points[0] - points[1]) / 2,
-    }
-
-
 def split(waves, stimulus):
     vdd = supply(waves)
     points = trip_points(waves, stimulus)
@@ -175,7 +166,6 @@ BENCHES = {
     "restore": restore,
     "powerdown": powerdown,
     "energy": energy,
-    "offset": offset,
     "split": split,
     "vhalf": vhalf,
 }

@@ -64,8 +64,9 @@ class Timeline:
         level = self.initial[pin]
         points = [f"0 {self._value(pin, level)}"]
         for at, new in self.edges[pin]:
-            points.append(f"{at:g}n {self._value(pin, level)}")
-            points.append(f"{at + EDGE_NS:g}n {self._value(pin, new)}")
+            # 12 significant digits: an edge 1 ms into a hold bench still lands on its 10 ps
+            points.append(f"{at:.12g}n {self._value(pin, level)}")
+            points.append(f"{at + EDGE_NS:.12g}n {self._value(pin, new)}")
             level = new
         return " ".join(points)
 
@@ -145,8 +146,8 @@ class Sequence(Timeline):
 
 # SLICE BENCHES
 
-TRIAL_NS = 14.0
-SWEEP_MV = 25
+SETTLE_NS = 8.0
+TRIAL_NS = 14.0 + SETTLE_NS
 ROW_PINS = [f"sel{row}" for row in range(ROWS)]
 
 
@@ -195,21 +196,24 @@ class SliceSequence(Timeline):
         stands on the pair when san_en rises, not against the injected one.
         """
         start = self.now
-        self._set("dl", f"vdd/2+({millivolts / 2000:g})", start)
-        self._set("dlb", f"vdd/2-({millivolts / 2000:g})", start)
+        # a name stands for a deck parameter in mV, so a search can alter it between runs
+        half = f"{millivolts}/2000" if isinstance(millivolts, str) else f"{millivolts / 2000:g}"
+        self._set("dl", f"vdd/2+({half})", start)
+        self._set("dlb", f"vdd/2-({half})", start)
         pin = self.row_pins[row]
-        for at, name, level in [(0.3, pin, 1), (4.0, "eq", 0), (4.2, "csl", 1), (6.0, "csl", 0), (6.5, pin, 0),
-                                (7.25, "san_en", 1), (8.5, "sap_en", 1), (9.75, pin, 1), (12.6, pin, 0),
-                                (13.0, "san_en", 0), (13.0, "sap_en", 0), (13.0, "eq", 1)]:
-            self._set(name, level, start + at)
-        self.trials.append({"row": row, "dv_mv": millivolts, "start_ns": start, "decide_ns": start + 12.5})
-        self.now = start + TRIAL_NS
+        self._set(pin, 1, start + 0.3)
 
-    def sweep(self, step_mv=1.0, rows=(0, 1)):
-        steps = int(round(SWEEP_MV / step_mv))
-        for row in rows:
-            for index in range(-steps, steps + 1):
-                self.trial(row, index * step_mv)
+        # The cell comes from a full-level restore. Through its L 1 um device at ss it needs about
+        # 10 ns to follow the equalized line to within a millivolt.
+        sense = start + SETTLE_NS
+        # No restore: a cell driven to the decided level would tilt the next trial toward the same
+        # decision, and at ss and 70 C the sweep then jumped by tens of mV at its trip point.
+        for at, name, level in [(4.0, "eq", 0), (4.2, "csl", 1), (6.0, "csl", 0), (6.5, pin, 0),
+                                (7.25, "san_en", 1), (8.5, "sap_en", 1),
+                                (13.0, "san_en", 0), (13.0, "sap_en", 0), (13.0, "eq", 1)]:
+            self._set(name, level, sense + at)
+        self.trials.append({"row": row, "dv_mv": millivolts, "start_ns": start, "decide_ns": sense + 12.5})
+        self.now = start + TRIAL_NS
 
     def record(self):
         return {"stop_ns": self.now, "reads": self.reads, "trials": self.trials, "marks": self.marks}
@@ -287,9 +291,10 @@ def energy():
     return sequence
 
 
-def offset():
+def trim():
     sequence = SliceSequence(["wl0", "wl1"], row_high="vpp")
-    sequence.sweep()
+    for row in (0, 1):
+        sequence.trial(row, f"trim{row}_mv")
     return sequence
 
 
@@ -301,8 +306,13 @@ def split(hold_ns=1e6):
     sequence.power_down(hold_ns)
     for row in range(ROWS):
         sequence.row_access(row, "split")
-    # a coarser sweep than the offset bench's: 2.5 mV steps leave 0.7 mV rms on a margin of 100 mV or more
-    sequence.sweep(step_mv=2.5)
+    # The wordline driver's falling edge pulls the selected line down by 30 to 50 mV, and at the cold
+    # corners the column switch passes only about half the injected step. Each row's sweep therefore
+    # runs mostly toward its own line, to 156 mV. Steps of 6 mV on the data lines leave at most
+    # about 1.7 mV rms on a margin of 100 mV or more.
+    for row, toward in ((0, 1), (1, -1)):
+        for index in range(-4, 27):
+            sequence.trial(row, toward * index * 6.0)
     return sequence
 
 
@@ -313,7 +323,6 @@ BENCHES = {
     "restore": restore,
     "powerdown": powerdown,
     "energy": energy,
-    "offset": offset,
     "split": split,
 }
 

@@ -146,3 +146,15 @@ def test_integral_keeps_its_sign(time):
 def test_an_empty_window_fails(time):
     with pytest.raises(WaveformError):
         measure.average(time, np.zeros_like(time), 10 * NS, 10 * NS)
+
+
+# LATCH DECISION
+
+@pytest.mark.parametrize("difference, side", [(1.0, 1), (-1.0, -1), (0.89, 0), (-0.89, 0)])
+def test_the_latch_has_decided_only_past_half_a_supply(difference, side):
+    assert measure.side(difference, 1.8) == side
+
+
+def test_a_pair_that_is_not_a_number_has_no_side():
+    with pytest.raises(WaveformError):
+        measure.side(float("nan"), 1.8)

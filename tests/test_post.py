@@ -168,7 +168,7 @@ def test_energy_divides_by_the_reads():
     assert post.energy(waves, stimulus)["read_pj"] == pytest.approx(expected, rel=1e-3)
 
 
-# OFFSET AND SPLIT
+# SPLIT AND ITS TRIP POINTS
 
 def latch_case(trips, splits=()):
     """Trials whose latch goes high above a known trip point, and reads with known splits."""
@@ -203,18 +203,17 @@ def latch_case(trips, splits=()):
             "v(san_en)": sense}, stimulus
 
 
-def test_offset_finds_known_trip_points_and_their_mean():
+def test_trip_points_of_a_sweep_are_known():
     waves, stimulus = latch_case({0: 6.5, 1: -3.5})
-    figures = post.offset(waves, stimulus)
-    assert figures["offset_mv"] == pytest.approx(6.5, abs=0.01)
-    assert figures["offset_blb_mv"] == pytest.approx(-3.5, abs=0.01)
-    assert figures["systematic_mv"] == pytest.approx(5.0, abs=0.01)
+    points = post.trip_points(waves, stimulus)
+    assert points[0] == pytest.approx(6.5, abs=0.01)
+    assert points[1] == pytest.approx(-3.5, abs=0.01)
 
 
-def test_offset_fails_when_the_sweep_never_turns_the_latch():
+def test_trip_points_fail_when_the_sweep_never_turns_the_latch():
     waves, stimulus = latch_case({0: 40.5, 1: 0.5})
     with pytest.raises(WaveformError):
-        post.offset(waves, stimulus)
+        post.trip_points(waves, stimulus)
 
 
 def test_split_margin_is_the_worst_row_less_its_own_line_offset():

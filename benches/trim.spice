@@ -1,7 +1,5 @@
-mobdram offset: trim sweep of the differential that balances the latch, with the cell on the selected line
-.include netlist/column_slice.spice
-.include benches/drivers.spice
-.include build/stimulus/offset.spice
+* offset trim search: the column slice with its drivers, trim source and cell loads; mobdram/trim.py
+* adds the models, the cells and one trial on each line
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -29,12 +27,3 @@ cdlb dlb 0 40f
 xvhalf pd vblp vdd 0 vhalf_gen
 cvblp vblp 0 100f
 xs wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 eq pd san_en sap_en csl dl dlb vblp vdd 0 column_slice
-
-.control
-save v(vdd) v(san_en) v(xs.bl) v(xs.blb)
-tran 0.2n 1.44u
-set wr_singlescale
-set wr_vecnames
-wrdata offset.txt v(vdd) v(san_en) v(xs.bl) v(xs.blb)
-.endc
-.end

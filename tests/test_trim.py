@@ -1,0 +1,173 @@
+import math
+import os
+import pathlib
+import stat
+import sys
+
+import pytest
+
+from mobdram import stimulus, trim
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def latch(trips, gain=0.94, shift_mv=-29.0, window_mv=11.0):
+    """A latch whose pair differential follows the injected one, and that decides outside a window about its trip."""
+    def run(step, probes):
+        results = {}
+        for row, injected in probes.items():
+            differential = gain * injected + shift_mv
+            away = differential - trips[row]
+            results[row] = (differential, 0 if abs(away) < window_mv / 2 else (1 if away > 0 else -1))
+        return results
+    return run
+
+
+def searched(run, rows=(0, 1)):
+    searches = {row: trim.TripSearch() for row in rows}
+    return trim.search(run, searches), searches
+
+
+# SEARCH
+
+@pytest.mark.parametrize("trip", [7.3, -7.3])
+def test_a_known_trip_is_found_within_the_final_bracket(trip):
+    points, searches = searched(latch({0: trip, 1: -trip}))
+    assert points[0] == pytest.approx(trip, abs=trim.BRACKET_MV / 2)
+    assert points[1] == pytest.approx(-trip, abs=trim.BRACKET_MV / 2)
+    for each in searches.values():
+        assert len(each.trials) < trim.MOST_TRIALS
+
+
+def test_last_low_and_last_high_sit_within_a_bracket_of_each_window_edge():
+    _, searches = searched(latch({0: 7.3}), rows=(0,))
+    lows = [trial.differential for trial in searches[0].trials if trial.decision < 0]
+    highs = [trial.differential for trial in searches[0].trials if trial.decision > 0]
+    assert 7.3 - 5.5 - trim.BRACKET_MV <= max(lows) <= 7.3 - 5.5
+    assert 7.3 + 5.5 <= min(highs) <= 7.3 + 5.5 + trim.BRACKET_MV
+
+
+@pytest.mark.parametrize("gain", [2.0, 0.5])
+def test_the_figure_is_the_pair_differential_not_the_injected_one(gain):
+    points, _ = searched(latch({0: 7.3, 1: -7.3}, gain=gain))
+    assert points[0] == pytest.approx(7.3, abs=trim.BRACKET_MV / 2)
+    assert points[1] == pytest.approx(-7.3, abs=trim.BRACKET_MV / 2)
+
+
+def test_a_latch_with_no_undecided_window_is_bracketed_too():
+    points, _ = searched(latch({0: 7.3, 1: -7.3}, window_mv=0.0))
+    assert points[0] == pytest.approx(7.3, abs=trim.BRACKET_MV / 2)
+
+
+def test_a_latch_that_never_decides_fails():
+    with pytest.raises(trim.SearchError):
+        searched(latch({0: 7.3, 1: 0.0}, window_mv=1e4))
+
+
+def test_a_trip_beyond_the_reach_fails():
+    with pytest.raises(trim.SearchError):
+        searched(latch({0: 400.0, 1: 0.0}, shift_mv=0.0))
+
+
+def test_a_decision_against_the_pair_fails():
+    # reads high below its lowest low once the search comes close
+    def run(step, probes):
+        results = latch({0: 7.3})(step, probes)
+        if step > 4:
+            results[0] = (results[0][0] - 40.0, results[0][1])
+        return results
+
+    with pytest.raises(trim.SearchError):
+        searched(run, rows=(0,))
+
+
+@pytest.mark.parametrize("result", [(math.nan, 1), (3.0, 0.5), (math.inf, -1)])
+def test_a_trial_without_a_clean_result_is_refused(result):
+    with pytest.raises(trim.SearchError):
+        trim.TripSearch().take(1.0, *result)
+
+
+# STIMULUS
+
+def test_trim_trials_keep_the_timing_of_a_sweep_trial():
+    swept = stimulus.SliceSequence(["wl0", "wl1"], row_high="vpp")
+    swept.trial(0, 4.0)
+    swept.trial(1, -4.0)
+    named = stimulus.trim().spice().replace("trim0_mv/2000", "0.002").replace("trim1_mv/2000", "-0.002")
+    assert named == swept.spice()
+
+
+# NGSPICE OUTPUT
+
+NAMES = ["fired0_3", "decided0_3"]
+
+
+def test_values_of_one_step_are_read():
+    text = "ngspice 12 -> meas tran fired0_3 find pair\nfired0_3            =  -1.022225e-02\ndecided0_3 = 1.5e+00\n"
+    assert trim.read_values(text, NAMES) == {"fired0_3": -1.022225e-02, "decided0_3": 1.5}
+
+
+@pytest.mark.parametrize("text", [
+    "fired0_3 = -1.0e-02\n",
+    "fired0_3 = -1.0e-02\ndecided0_3 = nan\n",
+    "fired0_3 = -1.0e-02\ndecided0_3 =\n",
+    "fired0_3 = abc\ndecided0_3 = 1.5\n",
+    "fired0_3 = -1.0e-02\nError: measure  decided0_3  find(AT) : out of interval\n meas tran decided0_3 find pair at=40n failed!\n",
+    "fired0_3 = -1.0e-02\ndecided0_3 = 1.5\ndoAnalyses: TRAN:  Timestep too small\n",
+    "fired0_3 = -1.0e-02\ndecided0_3 = 1.5\ndecided0_3 = 1.4\n",
+    "",
+])
+def test_missing_or_garbled_values_fail(text):
+    with pytest.raises(trim.SearchError):
+        trim.read_values(text, NAMES)
+
+
+# WHOLE COMMAND ON A FAKE NGSPICE
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_TRIPS", "7.3,-4.1")
+    run = tmp_path / "run"
+    run.mkdir()
+    return ["--folder", str(run), "--header", str(tmp_path / "header.spice"),
+            "--netlist", str(tmp_path / "cells.spice"), "--vdd", "1.8"]
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+def test_the_command_prints_the_trip_points_and_their_mean(fake_ngspice, capsys):
+    assert trim.main(fake_ngspice) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["offset_mv"] == pytest.approx(7.3, abs=trim.BRACKET_MV / 2)
+    assert printed["offset_blb_mv"] == pytest.approx(-4.1, abs=trim.BRACKET_MV / 2)
+    assert printed["systematic_mv"] == pytest.approx(5.7, abs=trim.BRACKET_MV / 2)
+
+
+@pytest.mark.parametrize("mode", ["nan", "failed", "garbled", "silent", "crash"])
+def test_the_command_fails_on_bad_ngspice_output(fake_ngspice, mode, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_MODE", mode)
+    assert trim.main(fake_ngspice) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_rows_are_searched_one_after_another():
+    seen = []
+
+    def run(step, probes):
+        seen.append(dict(probes))
+        trips = {0: 4.0, 1: -6.0}
+        return {row: (injected, 1 if injected > trips[row] else -1) for row, injected in probes.items()}
+
+    points = trim.search(run, {0: trim.TripSearch(), 1: trim.TripSearch()})
+    assert all(len(probes) == 1 for probes in seen)
+    rows = [next(iter(probes)) for probes in seen]
+    assert rows == sorted(rows)
+    assert points[0] == pytest.approx(4.0, abs=0.5)
+    assert points[1] == pytest.approx(-6.0, abs=0.5)

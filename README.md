@@ -31,7 +31,39 @@ data of odd rows on both the write and the read side.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic simulations: every leaf cell is simulated from its xschem netlist, with
+the wire loads estimated in the level above it, and nothing is drawn or extracted yet. Each comes
+from a `signoff sim` run of one bench at one corner on 2026-12-24, and the sample rows from
+SAMPLE_RUN.
+
+| row | limit | corner | figure | status |
+|---|---|---|---|---|
+| function_typical | 0 bit errors | tt | PATTERN_tt | PATTERN_STATUS_tt |
+| function_corners | 0 bit errors | ss_cold, ff_hot, fs_cold, sf_hot | PATTERN_CORNERS | PATTERN_STATUS_CORNERS |
+| wake_up | at most 150 ns | ss_cold | 38.7 ns (VBLP 47.7 mV off at the first read) | met |
+| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 8.68 ns at 0 C, 8.57 ns at 70 C | met |
+| split_margin | at least 100 mV, 3 sigma, 20 samples | every corner, 70 C | SPLIT_FIGURE | SPLIT_STATUS |
+| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | OFFSET_FIGURE | OFFSET_STATUS |
+| stored_high | at least 1.83 V | ss_cold, VDD 1.98 V, VPP 3.15 V | 1.954 V | met |
+| powerdown_current | at most 1 uA | ff_hot | 0.067 uA | met |
+| read_energy | at most 5 pJ | tt | 18.1 pJ | unmet |
+| vhalf_startup | at most 50 ns | every corner | 7.9 (tt), 19.9 (ss_cold), 12.3 (ff_hot), 8.1 (fs_cold), 8.5 ns (sf_hot) | met |
+| model_agreement | at most 10% | tt | | not built |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | tt | | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | tt | | not built |
+
+The half-VDD generator settles away from VDD/2 by the skew of its NMOS and PMOS thresholds:
++16 mV at tt, +49 mV at ss_cold, -21 mV at ff_hot, -54 mV at fs_cold and +70 mV at sf_hot (vhalf
+bench). The read energy is unmet because the wordline boost drives the rail of all sixteen
+wordline drivers (Design notes, "Wordline kick against the load of every driver").
+
+CPU time of the longest runs, one thread each, with other simulations running on the machine:
+
+| run | corner | elapsed | plan's budget |
+|---|---|---|---|
+| one pattern run | tt | PATTERN_CPU | 8 min |
+| one split sample | tt, 70 C | 48 s | 40 s |
+| one offset sample | tt | 10.4 s | 20 s |
 
 ## Ports
 
@@ -71,8 +103,8 @@ benches time the pins themselves, and their own strobes stand for data-valid (10
 | 17.5 ns | row-ready | |
 
 The wordline closing between sharing and sensing is a change from the first plan, made after the
-first slice showed a systematic offset of -105 mV with the cell on the selected line
-(doc/design_notes.rst).
+first slice showed a systematic offset of -105 mV with the cell on the selected line (Design notes,
+"Latch tilted by the cell on the selected line").
 
 ## Using it
 
@@ -98,7 +130,7 @@ netlist/column_slice.spice is hand-written.
 | cells/ | xschem schematics and symbols of the leaf cells; cells/gen_row_decoder.py types out the decoder |
 | netlist/ | the column slice and the macro above the leaves, with estimated wire loads |
 | benches/ | ngspice decks, bench drivers and the macro harness |
-| mobdram/ | bench stimuli (stimulus.py) and the waveform measurements (post.py, measure.py) |
+| mobdram/ | bench stimuli (stimulus.py), the waveform measurements (post.py, measure.py) and the offset trim search (trim.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurements; tests/cases holds their written inputs |
 | doc/ | design notes and the design review |
