@@ -142,3 +142,15 @@ BLB, which follows the row on BL, saw jumps of about 3 mV in its pair differenti
 search on BL changed that row's decision, since the second trial starts from the first one's
 restore and precharge. The bisection could then not close to 0.5 mV. Fix: the rows are searched
 one after the other, and each transient stops after the decision of the row under search.
+
+Split sweep turned over by its own restore
+------------------------------------------
+
+The split sweep at ss_cold and 70 C first stopped with "sweep never turned the latch over" (split
+bench, two mismatch samples). Each trial then opened the wordline again after the decision, as a
+read does, so the cell came back at full level and tilted the next trial toward the decision just
+made. Fix: a trial is a sense with no restore, its wordline closes before the NMOS half fires, as
+in a read, and the cell has 8 ns on the equalized line before the column switch injects. With that, all five corners gave margins of 241 to 402 mV over two samples
+each (split bench, schematic). A smaller step of about 13 mV is still seen on the trial right
+after the first change of decision at ss_cold; the figure is taken against the differential that
+stands on the pair at san_en, so it does not move the trip point.

@@ -306,10 +306,11 @@ def split(hold_ns=1e6):
     sequence.power_down(hold_ns)
     for row in range(ROWS):
         sequence.row_access(row, "split")
-    # The wordline driver's falling edge pulls the selected line down by 30 to 50 mV, and at the cold
-    # corners the column switch passes only about half the injected step. Each row's sweep therefore
-    # runs mostly toward its own line, to 156 mV. Steps of 6 mV on the data lines leave at most
-    # about 1.7 mV rms on a margin of 100 mV or more.
+    # The wordline driver's falling edge pulls the selected line down, by 16 mV at ss_cold to 48 mV
+    # at fs_cold (split bench, 70 C, no injection), and at fs_cold the column switch passes only
+    # about half the injected step. Each row's sweep therefore runs mostly toward its own line, to
+    # 156 mV, which still reaches about 30 mV past the balance on the pair at fs_cold. Steps of 6 mV
+    # on the data lines leave at most about 1.7 mV rms on a margin of 100 mV or more.
     for row, toward in ((0, 1), (1, -1)):
         for index in range(-4, 27):
             sequence.trial(row, toward * index * 6.0)

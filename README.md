@@ -57,13 +57,15 @@ The half-VDD generator settles away from VDD/2 by the skew of its NMOS and PMOS 
 bench). The read energy is unmet because the wordline boost drives the rail of all sixteen
 wordline drivers (Design notes, "Wordline kick against the load of every driver").
 
-CPU time of the longest runs, one thread each, with other simulations running on the machine:
+CPU time of the longest runs, one thread each. The split and offset samples ran alone on the
+machine (`signoff sim ... --samples 2 -j 1`, half the total); the pattern run shared the machine's
+eight cores with the four other corners:
 
 | run | corner | elapsed | plan's budget |
 |---|---|---|---|
-| one pattern run | tt | PATTERN_CPU | 8 min |
-| one split sample | tt, 70 C | 48 s | 40 s |
-| one offset sample | tt | 10.4 s | 20 s |
+| one pattern run | tt | 29.3 min (1757 s, 1717 s of CPU) | 8 min |
+| one split sample | tt, 70 C | 38.8 s | 40 s |
+| one offset sample | tt | 9.8 s | 20 s |
 
 ## Ports
 
