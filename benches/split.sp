@@ -103,7 +103,7 @@ xs wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq pd s
 
 .control
 save v(vdd) v(san_en) v(xs.bl) v(xs.blb)
-tran 1n 1.00206m 0 10u
+tran 1n 1.00233m 0 10u
 set wr_singlescale
 set wr_vecnames
 wrdata split.txt v(vdd) v(san_en) v(xs.bl) v(xs.blb)

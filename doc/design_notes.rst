@@ -154,3 +154,25 @@ in a read, and the cell has 8 ns on the equalized line before the column switch 
 each (split bench, schematic). A smaller step of about 13 mV is still seen on the trial right
 after the first change of decision at ss_cold; the figure is taken against the differential that
 stands on the pair at san_en, so it does not move the trip point.
+
+Split sweep too narrow at ss_cold
+---------------------------------
+
+The first whole CI run (``signoff run`` on a clean clone, 2026-12-25, 20 samples a corner at 70 C)
+stopped the split row with "the sweep never turned the latch over" in samples 8 and 14 at ss_cold.
+The sweep then ran from 24 mV away from the row's own line to 156 mV toward it. At ss_cold the
+injection at which the latch turned over spread from 18 mV toward the row's own line to beyond
+18 mV away from it, against 18 to 30 mV toward it at tt, so in those two samples every trial read
+the same way. Fix: the sweep starts 60 mV away from the row's own line. The deck's stop time moved
+with it, and a test now checks that each bench deck runs past the end of its stimulus.
+
+Trim search stopped by a time step in the retention leg
+-------------------------------------------------------
+
+The same run lost sample 13 of the offset row at sf_hot: ngspice stopped the fourth trial of the
+trim search with "timestep too small" at the source of the lower NMOS of the half-VDD generator's
+retention leg, 10.4 ns in, as the wordline opened. The search's tight tolerances (reltol 1e-5,
+abstol 1e-15) and trapezoidal steps gave the failure; it did not show outside signoff's start-up
+file (``ngbehavior=hsa``). Fix: the trim deck integrates with Gear steps. On that sample and on
+sample 12 the trip points then agreed within 0.03 mV with trapezoidal steps held to at most 20 ps,
+and all 13 samples at sf_hot ran (offset bench, schematic: sigma 3.13 mV).

@@ -309,10 +309,13 @@ def split(hold_ns=1e6):
     # The wordline driver's falling edge pulls the selected line down, by 16 mV at ss_cold to 48 mV
     # at fs_cold (split bench, 70 C, no injection), and at fs_cold the column switch passes only
     # about half the injected step. Each row's sweep therefore runs mostly toward its own line, to
-    # 156 mV, which still reaches about 30 mV past the balance on the pair at fs_cold. Steps of 6 mV
-    # on the data lines leave at most about 1.7 mV rms on a margin of 100 mV or more.
+    # 156 mV, which still reaches about 30 mV past the balance on the pair at fs_cold. Away from its
+    # own line it runs to 60 mV: at ss_cold and 70 C the injection that turns the latch over spread
+    # from 18 mV toward the row's own line to beyond 18 mV away from it in 20 samples, and a sweep
+    # that stopped 24 mV away missed it in 2 of the 20.
+    # Steps of 6 mV on the data lines leave at most about 1.7 mV rms on a margin of 100 mV or more.
     for row, toward in ((0, 1), (1, -1)):
-        for index in range(-4, 27):
+        for index in range(-10, 27):
             sequence.trial(row, toward * index * 6.0)
     return sequence
 

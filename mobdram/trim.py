@@ -222,7 +222,10 @@ def deck_text(header, netlist, root, sequence):
         ".param " + " ".join(f"trim{row}_mv=0" for row in ROWS),
         # Near its balance at ss and 0 C the pair moves by less than ngspice's default tolerance
         # between two runs of the same trial, so the search would see a noisy trip point.
-        ".option reltol=1e-5 vntol=1e-8 abstol=1e-15",
+        # Trapezoidal steps stopped with 'timestep too small' in the retention leg of the half-VDD
+        # generator in 1 of 30 samples at sf_hot; Gear steps ran it, and gave the trip points of
+        # trapezoidal steps of at most 20 ps within 0.03 mV on that sample and on another.
+        ".option reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear",
         sequence.spice(),
         ".save v(san_en) v(xs.bl) v(xs.blb)",
         ".end",

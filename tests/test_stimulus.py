@@ -37,3 +37,32 @@ def test_two_changes_within_one_edge_fail():
     sequence._set("eq", 0, 10.0)
     with pytest.raises(ValueError):
         sequence._set("eq", 1, 10.05)
+
+
+def tran_stop_ns(deck):
+    """Stop time in ns of the one tran line of a bench deck."""
+    scale = {"": 1e9, "m": 1e6, "u": 1e3, "n": 1.0, "p": 1e-3}
+    lines = [line.split() for line in deck.splitlines() if line.strip().lower().startswith("tran ")]
+    if len(lines) != 1:
+        raise ValueError(f"{len(lines)} tran lines in the deck, expected 1")
+    match = re.fullmatch(r"(\d+(?:\.\d+)?(?:e[+-]?\d+)?)(m|u|n|p|)s?", lines[0][2].lower())
+    if not match:
+        raise ValueError(f"tran stop {lines[0][2]!r} is not a number with a unit")
+    return float(match[1]) * scale[match[2]]
+
+
+def test_tran_stop_reads_its_unit():
+    assert tran_stop_ns("x\ntran 1n 1.00233m 0 10u\n") == pytest.approx(1002330.0)
+    assert tran_stop_ns("tran 0.5n 370n") == pytest.approx(370.0)
+    assert tran_stop_ns("tran 20p 3.87u") == pytest.approx(3870.0)
+    for garbled in ("no tran here", "tran 1n", "tran 1n 5x", "tran 1n 1u\ntran 1n 2u"):
+        with pytest.raises((ValueError, IndexError)):
+            tran_stop_ns(garbled)
+
+
+@pytest.mark.parametrize("bench", sorted(stimulus.BENCHES))
+def test_deck_runs_past_its_stimulus(bench):
+    # a deck whose tran stops before the stimulus does drops the last reads or trials
+    from pathlib import Path
+    deck = (Path(__file__).resolve().parents[1] / "benches" / f"{bench}.sp").read_text()
+    assert tran_stop_ns(deck) >= stimulus.BENCHES[bench]().record()["stop_ns"]
