@@ -171,8 +171,12 @@ Trim search stopped by a time step in the retention leg
 
 The same run lost sample 13 of the offset row at sf_hot: ngspice stopped the fourth trial of the
 trim search with "timestep too small" at the source of the lower NMOS of the half-VDD generator's
-retention leg, 10.4 ns in, as the wordline opened. The search's tight tolerances (reltol 1e-5,
-abstol 1e-15) and trapezoidal steps gave the failure; it did not show outside signoff's start-up
-file (``ngbehavior=hsa``). Fix: the trim deck integrates with Gear steps. On that sample and on
-sample 12 the trip points then agreed within 0.03 mV with trapezoidal steps held to at most 20 ps,
-and all 13 samples at sf_hot ran (offset bench, schematic: sigma 3.13 mV).
+retention leg, 10.4 ns in, as the wordline opened. Without signoff's start-up file
+(``ngbehavior=hsa``) the same sample ran. A first fix, Gear steps, ran that sample, but the next whole CI run
+(2026-12-25, 01:40 UTC) lost sample 20 at ff_hot at the same node and sample 24 at sf_hot at the
+equalize line, with Gear steps too. The likely cause, not proven: the search held abstol at
+1e-15 A, a thousandth of ngspice's default, and the source node of that NMOS sits behind 0.7 Ohm
+of series resistance. Fix: abstol
+is 1e-14 A, with trapezoidal steps and reltol still at 1e-5. All three samples then ran, with trip
+points within 0.11 mV of those of steps held to at most 20 ps, and all 30 samples at sf_hot ran
+(offset bench, schematic: sigma 2.40 mV).

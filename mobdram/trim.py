@@ -222,10 +222,10 @@ def deck_text(header, netlist, root, sequence):
         ".param " + " ".join(f"trim{row}_mv=0" for row in ROWS),
         # Near its balance at ss and 0 C the pair moves by less than ngspice's default tolerance
         # between two runs of the same trial, so the search would see a noisy trip point.
-        # Trapezoidal steps stopped with 'timestep too small' in the retention leg of the half-VDD
-        # generator in 1 of 30 samples at sf_hot; Gear steps ran it, and gave the trip points of
-        # trapezoidal steps of at most 20 ps within 0.03 mV on that sample and on another.
-        ".option reltol=1e-5 vntol=1e-8 abstol=1e-15 method=gear",
+        # An abstol of 1e-15 A stopped 1 to 2 samples in 150 with 'timestep too small', with
+        # trapezoidal and with Gear steps alike. At 1e-14 A the three samples that had stopped ran,
+        # with trip points within 0.11 mV of those of steps held to at most 20 ps.
+        ".option reltol=1e-5 vntol=1e-8 abstol=1e-14",
         sequence.spice(),
         ".save v(san_en) v(xs.bl) v(xs.blb)",
         ".end",

@@ -60,19 +60,19 @@ wordline drivers (Design notes, "Wordline kick against the load of every driver"
 Elapsed time of the longest runs, one thread each. The split and offset samples ran alone on the
 machine on 2026-12-25 (`signoff sim ... --corner tt --samples 2 -j 1`, half the total). The pattern
 run is the tt run of the whole CI run started at 00:39 UTC on 2026-12-25, which shared the
-machine's eight cores with the four other corners and the sample runs. All three are over the
-plan's budget:
+machine's eight cores with the four other corners and the sample runs. The pattern run and the
+split sample are over the plan's budget:
 
 | run | corner | elapsed | plan's budget |
 |---|---|---|---|
 | one pattern run | tt | 28.7 min (1722 s) | 8 min |
 | one split sample | tt, 70 C | 77 s | 40 s |
-| one offset sample | tt | 23.8 s | 20 s |
+| one offset sample | tt | 15.4 s | 20 s |
 
 The split sample has 74 offset trials after its 1 ms hold. With the 62 trials of the sweep before
 its widening (Design notes, "Split sweep too narrow at ss_cold") it took 65 s on the same machine
 the same day; that sweep had given 38.8 s on 2026-12-24, and the cause of the difference was not
-looked into. The offset sample now integrates with Gear steps (Design notes, "Trim search stopped
+looked into. The offset sample runs with an abstol of 1e-14 A (Design notes, "Trim search stopped
 by a time step in the retention leg").
 
 ## Ports
