@@ -32,40 +32,41 @@ data of odd rows on both the write and the read side.
 ## Results
 
 All figures are schematic simulations: every leaf cell is simulated from its xschem netlist, with
-the wire loads estimated in the level above it, and nothing is drawn or extracted yet. Each comes
-from a `signoff sim` run of one bench at one corner on 2026-12-24, and the sample rows from
-SAMPLE_RUN.
+the wire loads estimated in the level above it, and nothing is drawn or extracted yet. Every figure
+in the table comes from the whole CI run of commit 7f5374c on a clean clone with an empty HOME,
+started at 02:33 UTC on 2026-12-25 (`.ci/run`, which ran `signoff run signoff/mobdram.toml`; its
+last signoff line was SIGNOFF OPEN, and it exited 0).
 
 | row | limit | corner | figure | status |
 |---|---|---|---|---|
-| function_typical | 0 bit errors | tt | PATTERN_tt | PATTERN_STATUS_tt |
-| function_corners | 0 bit errors | ss_cold, ff_hot, fs_cold, sf_hot | PATTERN_CORNERS | PATTERN_STATUS_CORNERS |
+| function_typical | 0 bit errors | tt | 0 | met |
+| function_corners | 0 bit errors | ss_cold, ff_hot, fs_cold, sf_hot | 0 at each corner | met |
 | wake_up | at most 150 ns | ss_cold | 38.7 ns (VBLP 47.7 mV off at the first read) | met |
 | read_access | at most 12 ns | ss_cold, 0 C and 70 C | 8.68 ns at 0 C, 8.57 ns at 70 C | met |
-| split_margin | at least 100 mV, 3 sigma, 20 samples | every corner, 70 C | SPLIT_FIGURE | SPLIT_STATUS |
-| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | OFFSET_FIGURE | OFFSET_STATUS |
+| split_margin | at least 100 mV, 3 sigma, 20 samples | every corner, 70 C | mean less 3 sigma: 366.5 (tt), 257.0 (ss_cold), 370.9 (ff_hot), 336.2 (fs_cold), 257.4 mV (sf_hot) | met |
+| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 2.44 (tt), 2.39 (ss_cold), 2.57 (ff_hot), 2.12 (fs_cold), 2.40 mV (sf_hot) | met |
 | stored_high | at least 1.83 V | ss_cold, VDD 1.98 V, VPP 3.15 V | 1.954 V | met |
 | powerdown_current | at most 1 uA | ff_hot | 0.067 uA | met |
 | read_energy | at most 5 pJ | tt | 18.1 pJ | unmet |
-| vhalf_startup | at most 50 ns | every corner | 7.9 (tt), 19.9 (ss_cold), 12.3 (ff_hot), 8.1 (fs_cold), 8.5 ns (sf_hot) | met |
+| vhalf_startup | at most 50 ns | every corner | 8.0 (tt), 20.1 (ss_cold), 12.3 (ff_hot), 8.1 (fs_cold), 8.6 ns (sf_hot) | met |
 | model_agreement | at most 10% | tt | | not built |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | tt | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | tt | | not built |
 
-The half-VDD generator settles away from VDD/2 by the skew of its NMOS and PMOS thresholds:
+The half-VDD generator settles away from VDD/2 by the skew of its NMOS and PMOS thresholds (same run):
 +16 mV at tt, +49 mV at ss_cold, -21 mV at ff_hot, -54 mV at fs_cold and +70 mV at sf_hot (vhalf
 bench). The read energy is unmet because the wordline boost drives the rail of all sixteen
 wordline drivers (Design notes, "Wordline kick against the load of every driver").
 
 Elapsed time of the longest runs, one thread each. The split and offset samples ran alone on the
 machine on 2026-12-25 (`signoff sim ... --corner tt --samples 2 -j 1`, half the total). The pattern
-run is the tt run of the whole CI run started at 00:39 UTC on 2026-12-25, which shared the
-machine's eight cores with the four other corners and the sample runs. The pattern run and the
-split sample are over the plan's budget:
+run is the tt run of the CI run named above, which shared the machine's eight cores with the four
+other corners and the sample runs; in the CI run of 00:39 UTC the same day it took 28.7 min. The
+pattern run and the split sample are over the plan's budget:
 
 | run | corner | elapsed | plan's budget |
 |---|---|---|---|
-| one pattern run | tt | 28.7 min (1722 s) | 8 min |
+| one pattern run | tt | 38.1 min (2287 s) | 8 min |
 | one split sample | tt, 70 C | 77 s | 40 s |
 | one offset sample | tt | 15.4 s | 20 s |
 
