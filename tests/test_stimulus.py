@@ -1,5 +1,6 @@
 """Known-answer tests of the typed-out bench stimuli."""
 import re
+from pathlib import Path
 
 import pytest
 
@@ -63,6 +64,5 @@ def test_tran_stop_reads_its_unit():
 @pytest.mark.parametrize("bench", sorted(stimulus.BENCHES))
 def test_deck_runs_past_its_stimulus(bench):
     # a deck whose tran stops before the stimulus does drops the last reads or trials
-    from pathlib import Path
     deck = (Path(__file__).resolve().parents[1] / "benches" / f"{bench}.sp").read_text()
     assert tran_stop_ns(deck) >= stimulus.BENCHES[bench]().record()["stop_ns"]

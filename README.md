@@ -35,7 +35,8 @@ All figures are schematic simulations: every leaf cell is simulated from its xsc
 the wire loads estimated in the level above it, and nothing is drawn or extracted yet. Every figure
 in the table comes from the whole CI run of commit 7f5374c on a clean clone with an empty HOME,
 started at 02:33 UTC on 2026-12-25 (`.ci/run`, which ran `signoff run signoff/mobdram.toml`; its
-last signoff line was SIGNOFF OPEN, and it exited 0).
+last signoff line was SIGNOFF OPEN, and it exited 0). The run took about 49 minutes on eight cores,
+over the 30 minutes that CI aims at, mostly in the pattern runs and the 100 split samples.
 
 | row | limit | corner | figure | status |
 |---|---|---|---|---|
@@ -52,6 +53,8 @@ last signoff line was SIGNOFF OPEN, and it exited 0).
 | model_agreement | at most 10% | tt | | not built |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | tt | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | tt | | not built |
+| wake_up_stretch (stretch, gates nothing) | at most 80 ns | ss_cold | 38.7 ns | met |
+| hold_time_stretch (stretch, gates nothing) | at least 4 ms at 70 C, on the model | tt | | not built |
 
 The half-VDD generator settles away from VDD/2 by the skew of its NMOS and PMOS thresholds (same run):
 +16 mV at tt, +49 mV at ss_cold, -21 mV at ff_hot, -54 mV at fs_cold and +70 mV at sf_hot (vhalf
