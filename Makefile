@@ -1,4 +1,4 @@
-CELLS := cell_1t1c bl_equalize sense_amp column_switch write_driver row_decoder wl_driver wl_boost vhalf_gen
+CELLS := ctrl_buffer cell_1t1c bl_equalize sense_amp column_switch write_driver row_decoder wl_driver wl_boost vhalf_gen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/mobdram.toml
 

@@ -81,7 +81,10 @@ cdlb dlb 0 40f
 * SLICE AND ITS REFERENCE
 xvhalf pd vblp vdd 0 vhalf_gen
 cvblp vblp 0 100f
-xs wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq pd san_en sap_en csl dl dlb vblp vdd 0 column_slice
+xctl pd eq san_en sap_en 0 0 0 0 0 0 pdi eqi eqb san sapb wli wlbi csli wei cai ra0i vdd 0 ctrl_buffer
+xs wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb eqi eqb san sapb csl dl dlb vblp vdd 0 column_slice
+cbl bl 0 9f
+cblb blb 0 9f
 
 * DATA: BOTH VALUES ON BOTH LINES
 .ic v(xs.xc0.sn)={vdd}
@@ -102,10 +105,10 @@ xs wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 eq pd s
 .ic v(xs.xc15.sn)=0
 
 .control
-save v(vdd) v(san_en) v(xs.bl) v(xs.blb)
+save v(vdd) v(san_en) v(bl) v(blb)
 tran 1n 1.00233m 0 10u
 set wr_singlescale
 set wr_vecnames
-wrdata split.txt v(vdd) v(san_en) v(xs.bl) v(xs.blb)
+wrdata split.txt v(vdd) v(san_en) v(bl) v(blb)
 .endc
 .end

@@ -4,38 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {EQUALIZE ENABLE, EQ OR PD} 0 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -200 0 0 {name=l1 lab=pd}
-C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=x1}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP2 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l5 lab=eq}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l6 lab=x1}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l7 lab=eqb}
-C {devices/lab_pin.sym} 20 -100 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l9 lab=eq}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l10 lab=eqb}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l13 lab=pd}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l14 lab=eqb}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=vss}
-T {series PMOS doubled so eqb rises with the NMOS edge; every PMOS at L 0.2 um for its leakage at ff and 70 C} 500 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP3 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -100 0 0 {name=l17 lab=eqb}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l18 lab=vdd}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l19 lab=eqi}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l21 lab=eqb}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l22 lab=eqi}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l24 lab=vss}
 T {SHORT AND PRECHARGE} 0 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l25 lab=eqi}
@@ -88,10 +56,10 @@ C {devices/lab_pin.sym} 420 620 0 1 {name=l60 lab=vss}
 T {Both latch tails rest at VBLP with the pair. A tail left at its rail turns its half on in weak inversion and amplifies the split before sense enable. The short lets the two tails trade their charge instead of drawing it from VBLP.} 500 580 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -200 0 1 {name=p1 lab=bl}
 C {devices/iopin.sym} -300 -160 0 1 {name=p2 lab=blb}
-C {devices/iopin.sym} -300 -180 0 1 {name=p8 lab=ntail}
-C {devices/iopin.sym} -300 -140 0 1 {name=p9 lab=ptail}
-C {devices/iopin.sym} -300 -120 0 1 {name=p3 lab=vblp}
-C {devices/ipin.sym} -300 -80 0 0 {name=p4 lab=eq}
-C {devices/ipin.sym} -300 -40 0 0 {name=p5 lab=pd}
-C {devices/iopin.sym} -300 0 0 1 {name=p6 lab=vdd}
-C {devices/iopin.sym} -300 40 0 1 {name=p7 lab=vss}
+C {devices/iopin.sym} -300 -120 0 1 {name=p3 lab=ntail}
+C {devices/iopin.sym} -300 -80 0 1 {name=p4 lab=ptail}
+C {devices/iopin.sym} -300 -40 0 1 {name=p5 lab=vblp}
+C {devices/ipin.sym} -300 0 0 0 {name=p6 lab=eqi}
+C {devices/ipin.sym} -300 40 0 0 {name=p7 lab=eqb}
+C {devices/iopin.sym} -300 80 0 1 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 120 0 1 {name=p9 lab=vss}

@@ -7,36 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -100 80 -100 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -100 -80 100 {}
-L 4 80 -100 80 100 {}
-L 4 80 -80 100 -80 {}
-L 4 80 80 100 80 {}
-L 4 80 0 100 0 {}
-L 4 80 40 100 40 {}
+L 4 -80 -160 80 -160 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -160 -80 160 {}
+L 4 80 -160 80 160 {}
+L 4 100 -120 80 -120 {}
+B 5 97.5 -122.5 102.5 -117.5 {name=bl dir=inout}
+T {bl} 75 -125 0 1 0.15 0.15 {}
+L 4 100 -80 80 -80 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=blb dir=inout}
+T {blb} 75 -85 0 1 0.15 0.15 {}
+L 4 100 -40 80 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=ntail dir=inout}
+T {ntail} 75 -45 0 1 0.15 0.15 {}
+L 4 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=ptail dir=inout}
+T {ptail} 75 -5 0 1 0.15 0.15 {}
+L 4 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=vblp dir=inout}
+T {vblp} 75 35 0 1 0.15 0.15 {}
+L 4 -100 -120 -80 -120 {}
+B 5 -102.5 -122.5 -97.5 -117.5 {name=eqi dir=in}
+T {eqi} -75 -125 0 0 0.15 0.15 {}
 L 4 -100 -80 -80 -80 {}
-L 4 -100 -40 -80 -40 {}
-L 4 -100 0 -80 0 {}
-L 4 -100 40 -80 40 {}
-L 4 -100 80 -80 80 {}
-B 5 97.5 -82.5 102.5 -77.5 {name=bl dir=inout}
-B 5 97.5 77.5 102.5 82.5 {name=blb dir=inout}
-B 5 97.5 -2.5 102.5 2.5 {name=ntail dir=inout}
-B 5 97.5 37.5 102.5 42.5 {name=ptail dir=inout}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=vblp dir=inout}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=eq dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
-B 5 -102.5 37.5 -97.5 42.5 {name=vdd dir=inout}
-B 5 -102.5 77.5 -97.5 82.5 {name=vss dir=inout}
-T {bl} 75 -85 0 1 0.15 0.15 {}
-T {blb} 75 75 0 1 0.15 0.15 {}
-T {ntail} 75 -5 0 1 0.15 0.15 {}
-T {ptail} 75 35 0 1 0.15 0.15 {}
-T {vblp} -75 -85 0 0 0.15 0.15 {}
-T {eq} -75 -45 0 0 0.15 0.15 {}
-T {pd} -75 -5 0 0 0.15 0.15 {}
-T {vdd} -75 35 0 0 0.15 0.15 {}
-T {vss} -75 75 0 0 0.15 0.15 {}
-T {@symname} -75 105 0 0 0.2 0.2 {}
-T {@name} -75 -120 0 0 0.2 0.2 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=eqb dir=in}
+T {eqb} -75 -85 0 0 0.15 0.15 {}
+L 4 100 80 80 80 {}
+B 5 97.5 77.5 102.5 82.5 {name=vdd dir=inout}
+T {vdd} 75 75 0 1 0.15 0.15 {}
+L 4 100 120 80 120 {}
+B 5 97.5 117.5 102.5 122.5 {name=vss dir=inout}
+T {vss} 75 115 0 1 0.15 0.15 {}
+T {@symname} -75 165 0 0 0.2 0.2 {}
+T {@name} -75 -180 0 0 0.2 0.2 {}

@@ -7,36 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -100 80 -100 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -100 -80 100 {}
-L 4 80 -100 80 100 {}
-L 4 -100 -80 -80 -80 {}
-L 4 -100 -40 -80 -40 {}
-L 4 -100 0 -80 0 {}
-L 4 -100 40 -80 40 {}
-L 4 -100 80 -80 80 {}
-L 4 80 -80 100 -80 {}
-L 4 80 80 100 80 {}
-L 4 80 0 100 0 {}
-L 4 80 40 100 40 {}
-B 5 102.5 -82.5 97.5 -77.5 {name=bl dir=inout}
-B 5 102.5 77.5 97.5 82.5 {name=blb dir=inout}
-B 5 102.5 -2.5 97.5 2.5 {name=ntail dir=inout}
-B 5 102.5 37.5 97.5 42.5 {name=ptail dir=inout}
-B 5 -102.5 -82.5 -97.5 -77.5 {name=san_en dir=in}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=sap_en dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
-B 5 -102.5 37.5 -97.5 42.5 {name=vdd dir=inout}
-B 5 -102.5 77.5 -97.5 82.5 {name=vss dir=inout}
-T {bl} 75 -85 0 1 0.15 0.15 {}
-T {blb} 75 75 0 1 0.15 0.15 {}
-T {ntail} 75 -5 0 1 0.15 0.15 {}
-T {ptail} 75 35 0 1 0.15 0.15 {}
-T {san_en} -75 -85 0 0 0.15 0.15 {}
-T {sap_en} -75 -45 0 0 0.15 0.15 {}
-T {pd} -75 -5 0 0 0.15 0.15 {}
-T {vdd} -75 35 0 0 0.15 0.15 {}
-T {vss} -75 75 0 0 0.15 0.15 {}
-T {@symname} -75 105 0 0 0.2 0.2 {}
-T {@name} -75 -120 0 0 0.2 0.2 {}
+L 4 -80 -140 80 -140 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -140 -80 140 {}
+L 4 80 -140 80 140 {}
+L 4 100 -100 80 -100 {}
+B 5 97.5 -102.5 102.5 -97.5 {name=bl dir=inout}
+T {bl} 75 -105 0 1 0.15 0.15 {}
+L 4 100 -60 80 -60 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=blb dir=inout}
+T {blb} 75 -65 0 1 0.15 0.15 {}
+L 4 100 -20 80 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=ntail dir=inout}
+T {ntail} 75 -25 0 1 0.15 0.15 {}
+L 4 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=ptail dir=inout}
+T {ptail} 75 15 0 1 0.15 0.15 {}
+L 4 -100 -100 -80 -100 {}
+B 5 -102.5 -102.5 -97.5 -97.5 {name=san dir=in}
+T {san} -75 -105 0 0 0.15 0.15 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=sapb dir=in}
+T {sapb} -75 -65 0 0 0.15 0.15 {}
+L 4 100 60 80 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=vdd dir=inout}
+T {vdd} 75 55 0 1 0.15 0.15 {}
+L 4 100 100 80 100 {}
+B 5 97.5 97.5 102.5 102.5 {name=vss dir=inout}
+T {vss} 75 95 0 1 0.15 0.15 {}
+T {@symname} -75 145 0 0 0.2 0.2 {}
+T {@name} -75 -160 0 0 0.2 0.2 {}

@@ -104,7 +104,7 @@ def energy(waves, stimulus):
 def trip_points(waves, stimulus):
     """Differential on the pair at san_en that balances the latch, for a cell on BL (row 0) and on BLB."""
     vdd = supply(waves)
-    time, bl, blb, sense = waves["time"], waves["v(xs.bl)"], waves["v(xs.blb)"], waves["v(san_en)"]
+    time, bl, blb, sense = waves["time"], waves["v(bl)"], waves["v(blb)"], waves["v(san_en)"]
     points = {}
     for row in (0, 1):
         trials = [trial for trial in stimulus["trials"] if trial["row"] == row]
@@ -122,7 +122,7 @@ def trip_points(waves, stimulus):
 def split(waves, stimulus):
     vdd = supply(waves)
     points = trip_points(waves, stimulus)
-    time, bl, blb, sense = waves["time"], waves["v(xs.bl)"], waves["v(xs.blb)"], waves["v(san_en)"]
+    time, bl, blb, sense = waves["time"], waves["v(bl)"], waves["v(blb)"], waves["v(san_en)"]
     margins, splits = [], []
     for read in (read for read in stimulus["reads"] if read["label"] == "split"):
         start = read["start_ns"] * NS

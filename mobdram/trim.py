@@ -227,7 +227,7 @@ def deck_text(header, netlist, root, sequence):
         # with trip points within 0.11 mV of those of steps held to at most 20 ps.
         ".option reltol=1e-5 vntol=1e-8 abstol=1e-14",
         sequence.spice(),
-        ".save v(san_en) v(xs.bl) v(xs.blb)",
+        ".save v(san_en) v(bl) v(blb)",
         ".end",
     ]) + "\n"
 
@@ -235,7 +235,7 @@ def deck_text(header, netlist, root, sequence):
 def step_commands(step, probes, trials, vdd, stop_ns):
     commands = [f"alterparam trim{row}_mv={injected:.9g}" for row, injected in probes.items()]
     stop_ns = min(stop_ns, max(trials[row]["decide_ns"] for row in probes) + 0.5)
-    commands += ["reset", f"tran {STEP_NS:g}n {stop_ns:g}n", "let pair = v(xs.bl)-v(xs.blb)"]
+    commands += ["reset", f"tran {STEP_NS:g}n {stop_ns:g}n", "let pair = v(bl)-v(blb)"]
     # each step names its measures afresh, since a failed meas would leave an older value under its name
     for row in probes:
         trial = trials[row]

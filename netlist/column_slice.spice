@@ -1,7 +1,7 @@
 * column_slice: one folded pair with its cells, equalize, latch and column switch
 
 .subckt column_slice wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ eq pd san_en sap_en csl dl dlb vblp vdd vss
++ bl blb eqi eqb san sapb csl dl dlb vblp vdd vss
 
 * EVEN ROWS ON BL
 xc0 wl0 bl vss cell_1t1c
@@ -24,12 +24,7 @@ xc13 wl13 blb vss cell_1t1c
 xc15 wl15 blb vss cell_1t1c
 
 * PAIR PERIPHERY
-xeq bl blb ntail ptail vblp eq pd vdd vss bl_equalize
-xsa bl blb ntail ptail san_en sap_en pd vdd vss sense_amp
+xeq bl blb ntail ptail vblp eqi eqb vdd vss bl_equalize
+xsa bl blb ntail ptail san sapb vdd vss sense_amp
 xcs bl blb dl dlb csl vss column_switch
-
-* ESTIMATED WIRE LOADS
-* 110 um of metal 1 a line over the cells and the periphery, about 0.08 fF/um with its neighbours
-cbl bl vss 9f
-cblb blb vss 9f
 .ends column_slice

@@ -13,6 +13,9 @@ WIRE_FF = {
     "column_select": 10,
     "vblp": 100,
     "control": 30,
+    "periphery": 15,
+    "power_down": 60,
+    "bitline": 9,
     "row_select": 5,
 }
 
@@ -31,27 +34,32 @@ def lines():
     yield f"+ {dout}"
 
     yield ""
+    yield "* PIN BUFFERS"
+    yield ("xctl pd eq san_en sap_en wl_en wlb_en csl_en we ca ra0 "
+           "pdi eqi eqb san sapb wli wlbi csli wei cai ra0i vdd vss ctrl_buffer")
+
+    yield ""
     yield "* ROW PATH"
-    yield f"xdec ra0 ra1 ra2 ra3 wl_en pd {selects} vdd vss row_decoder"
+    yield f"xdec ra0i ra1 ra2 ra3 wli pdi {selects} vdd vss row_decoder"
     for row in range(ROWS):
-        yield f"xwld{row} sel{row} pd wl{row} vwl vdd vss wl_driver"
-    yield "xboost wlb_en pd vwl vpp vdd vss wl_boost"
+        yield f"xwld{row} sel{row} pdi wl{row} vwl vdd vss wl_driver"
+    yield "xboost wlbi pdi vwl vpp vdd vss wl_boost"
 
     yield ""
     yield "* BITLINE REFERENCE"
-    yield "xvhalf pd vblp vdd vss vhalf_gen"
+    yield "xvhalf pdi vblp vdd vss vhalf_gen"
 
     yield ""
     yield "* COLUMNS"
     for column in range(COLUMNS):
         bit, word = divmod(column, 2)
-        yield (f"xcol{column} {wordlines} eq pd san_en sap_en csl{column} "
+        yield (f"xcol{column} {wordlines} bl{column} blb{column} eqi eqb san sapb csl{column} "
                f"dl{bit} dlb{bit} vblp vdd vss column_slice")
 
     yield ""
     yield "* DATA PATH"
     for bit in range(BITS):
-        yield (f"xwd{bit} din{bit} dout{bit} dl{bit} dlb{bit} we csl_en ca ra0 pd "
+        yield (f"xwd{bit} din{bit} dout{bit} dl{bit} dlb{bit} wei csli cai ra0i pdi "
                f"csl{2 * bit} csl{2 * bit + 1} vdd vss write_driver")
 
     yield ""
@@ -66,8 +74,13 @@ def lines():
         yield f"cdlb{bit} dlb{bit} vss {WIRE_FF['data_line']}f"
     for column in range(COLUMNS):
         yield f"ccsl{column} csl{column} vss {WIRE_FF['column_select']}f"
-    for net in ("eq", "pd", "san_en", "sap_en"):
+        yield f"cbl{column} bl{column} vss {WIRE_FF['bitline']}f"
+        yield f"cblb{column} blb{column} vss {WIRE_FF['bitline']}f"
+    for net in ("eqi", "eqb", "san", "sapb"):
         yield f"c{net} {net} vss {WIRE_FF['control']}f"
+    for net in ("wli", "wlbi", "csli", "wei", "cai", "ra0i"):
+        yield f"c{net} {net} vss {WIRE_FF['periphery']}f"
+    yield f"cpdi pdi vss {WIRE_FF['power_down']}f"
     yield ".ends mobdram"
 
 

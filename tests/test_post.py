@@ -199,7 +199,7 @@ def latch_case(trips, splits=()):
         blb[decided] = 0.0 if event["high"] else VDD
         sense[(time >= fire * NS) & (time < (start + 13) * NS)] = VDD
     stimulus = {"trials": trials, "reads": reads}
-    return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(xs.bl)": bl, "v(xs.blb)": blb,
+    return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(bl)": bl, "v(blb)": blb,
             "v(san_en)": sense}, stimulus
 
 
