@@ -1,12 +1,16 @@
-CELLS := ctrl_buffer cell_1t1c bl_equalize sense_amp column_switch write_driver row_decoder wl_driver wl_boost vhalf_gen
+CELLS := ctrl_buffer cell_1t1c bl_equalize sense_amp column_switch column_decoder write_driver row_decoder wl_driver wl_boost vhalf_gen
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/mobdram.toml
+BREAKDOWN := benches/breakdown.toml
+ENERGY_CORNER := tt
 
 STIMULI := pattern access wake restore powerdown energy split
+SLICE_LEAVES := cell_1t1c bl_equalize sense_amp column_switch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist stimuli pattern test signoff clean
+.PHONY: all netlist stimuli layout picture pattern test signoff clean energy-breakdown breakdown-sim breakdown-reference
 
-all: netlist stimuli
+all: netlist stimuli layout
 
 netlist: $(CELLS:%=build/xschem/%.spice)
 
@@ -14,6 +18,22 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# the slice's SPICE with its leaves, for LVS and the slice benches
+build/netlist/column_slice.spice: netlist/column_slice.spice $(SLICE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/netlist
+	cat $^ >$@
+
+layout: build/layout/column_slice.gds build/netlist/column_slice.spice
+
+build/layout/column_slice.gds: layout/column_slice.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/column_slice.log 2>&1 </dev/null
+	@grep -q '^column_slice: ' build/layout/column_slice.log || { echo "magic did not finish the slice"; tail -20 build/layout/column_slice.log; rm -f $@; exit 1; }
+
+# the slice's picture in doc/, redrawn by hand after a layout change
+picture: build/layout/column_slice.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/column_slice.png
 
 stimuli: $(STIMULI:%=build/stimulus/%.spice)
 
@@ -25,6 +45,20 @@ netlist/mobdram.spice: netlist/gen_mobdram.py
 
 pattern: netlist stimuli
 	signoff sim $(CONFIG) pattern --corner tt
+
+# ENERGY BREAKDOWN
+# make -j2 energy-breakdown runs the metered copy and the energy bench side by side
+energy-breakdown: breakdown-sim breakdown-reference
+	python3 -m mobdram.breakdown report --corner $(ENERGY_CORNER) \
+		--folder build/signoff/breakdown.sim.breakdown/spec/breakdown/$(ENERGY_CORNER) \
+		--energy build/signoff/breakdown.sim.reference/spec/reference/$(ENERGY_CORNER)
+
+breakdown-sim: netlist stimuli netlist/mobdram.spice
+	python3 -m mobdram.breakdown deck
+	signoff sim $(BREAKDOWN) breakdown --corner $(ENERGY_CORNER)
+
+breakdown-reference: netlist stimuli
+	signoff sim $(BREAKDOWN) reference --corner $(ENERGY_CORNER)
 
 signoff: netlist stimuli
 	signoff run $(CONFIG)

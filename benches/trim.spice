@@ -28,5 +28,3 @@ xvhalf pd vblp vdd 0 vhalf_gen
 cvblp vblp 0 100f
 xctl pd eq san_en sap_en 0 0 0 0 0 0 pdi eqi eqb san sapb wli wlbi csli wei cai ra0i vdd 0 ctrl_buffer
 xs wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb eqi eqb san sapb csl dl dlb vblp vdd 0 column_slice
-cbl bl 0 9f
-cblb blb 0 9f

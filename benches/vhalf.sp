@@ -17,53 +17,21 @@ xctl pd eq 0 0 0 0 0 0 0 0 pdi eqi eqb san sapb wli wlbi csli wei cai ra0i vdd 0
 xvhalf pd vblp vdd 0 vhalf_gen
 cvblp vblp 0 100f
 xcol0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl0 blb0 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl0 bl0 0 9f
-cblb0 blb0 0 9f
 xcol1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl1 blb1 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl1 bl1 0 9f
-cblb1 blb1 0 9f
 xcol2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl2 blb2 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl2 bl2 0 9f
-cblb2 blb2 0 9f
 xcol3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl3 blb3 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl3 bl3 0 9f
-cblb3 blb3 0 9f
 xcol4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl4 blb4 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl4 bl4 0 9f
-cblb4 blb4 0 9f
 xcol5 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl5 blb5 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl5 bl5 0 9f
-cblb5 blb5 0 9f
 xcol6 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl6 blb6 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl6 bl6 0 9f
-cblb6 blb6 0 9f
 xcol7 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl7 blb7 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl7 bl7 0 9f
-cblb7 blb7 0 9f
 xcol8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl8 blb8 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl8 bl8 0 9f
-cblb8 blb8 0 9f
 xcol9 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl9 blb9 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl9 bl9 0 9f
-cblb9 blb9 0 9f
 xcol10 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl10 blb10 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl10 bl10 0 9f
-cblb10 blb10 0 9f
 xcol11 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl11 blb11 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl11 bl11 0 9f
-cblb11 blb11 0 9f
 xcol12 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl12 blb12 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl12 bl12 0 9f
-cblb12 blb12 0 9f
 xcol13 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl13 blb13 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl13 bl13 0 9f
-cblb13 blb13 0 9f
 xcol14 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl14 blb14 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl14 bl14 0 9f
-cblb14 blb14 0 9f
 xcol15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl15 blb15 eqi eqb 0 vdd 0 dl dlb vblp vdd 0 column_slice
-cbl15 bl15 0 9f
-cblb15 blb15 0 9f
 rdl dl vdd 10k
 rdlb dlb vdd 10k
 

@@ -11,9 +11,8 @@ PMOS_L = 0.2  # pfet_01v8 at L 0.15 leaks about 30 nA/um at ff, 70 C
 INVERTER = (0.5, 1)
 DRIVER = (1, 2)
 NAND2 = (1, 1)
-NAND3 = (1.5, 1)
-NOR2 = (2.5, 5)
-ENABLE = (6, 11)
+NAND4 = (2, 1)
+SELECT = (2.5, 2)
 
 
 class Sheet:
@@ -59,15 +58,6 @@ class Sheet:
             self.mos("n", x + 160 * step, y + 100 + 100 * step, upper, a, lower, sizes[0])
             upper = lower
 
-    def nor(self, x, y, out, inputs, sizes):
-        upper = "vdd"
-        for step, a in enumerate(inputs):
-            lower = out if step == len(inputs) - 1 else f"{out}_{step}"
-            self.mos("p", x + 160 * step, y + 100 * step, lower, a, upper, sizes[1])
-            upper = lower
-        for step, a in enumerate(inputs):
-            self.mos("n", x + 160 * step, y + 100 * len(inputs), out, a, "vss", sizes[0])
-
     def port(self, kind, x, y, net):
         flip = 0 if kind == "ipin" else 1
         self.lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 {flip} {{name=p{net} lab={net}}}")
@@ -85,8 +75,6 @@ def schematic():
     for bit in range(4):
         sheet.inverter(200 * bit, -300, f"rab{bit}", f"ra{bit}", INVERTER)
     sheet.inverter(800, -300, "pdb", "pd", INVERTER)
-    sheet.inverter(1000, -300, "wl_enb", "wl_en", ENABLE)
-    sheet.text(1200, -300, "drives sixteen NOR2 inputs, about 180 fF")
 
     # predecoders
     sheet.text(0, 0, "PREDECODE RA1 RA0", 0.3)
@@ -96,21 +84,21 @@ def schematic():
         sheet.inverter(x + 340, 100, f"pl{code}", f"plb{code}", DRIVER)
     sheet.text(2000, 100, "each predecoded line drives four NAND2 inputs")
 
-    sheet.text(0, 450, "PREDECODE RA3 RA2, GATED BY PD", 0.3)
+    sheet.text(0, 450, "PREDECODE RA3 RA2, GATED BY WL_EN AND PD", 0.3)
     for code in range(4):
-        x = 660 * code
-        sheet.nand(x, 550, f"phb{code}", address((2, 3), code) + ["pdb"], NAND3)
-        sheet.inverter(x + 500, 550, f"ph{code}", f"phb{code}", DRIVER)
-    sheet.text(2700, 550, "pd holds every ph low, so every sel stays low in power-down")
+        x = 820 * code
+        sheet.nand(x, 550, f"phb{code}", address((2, 3), code) + ["wl_en", "pdb"], NAND4)
+        sheet.inverter(x + 660, 550, f"ph{code}", f"phb{code}", DRIVER)
+    sheet.text(3300, 550, "wl_en enters here, so each of its two pulses moves four gate inputs and one predecoded line, not sixteen rows")
+    sheet.text(3300, 590, "pd holds every ph low, so every sel stays low in power-down")
 
     # one NAND2 and NOR2 per row
     sheet.text(0, 1000, "ROW SELECT", 0.3)
     for row in range(16):
         x, y = 700 * (row % 4), 1100 + 400 * (row // 4)
         sheet.nand(x, y, f"rowb{row}", [f"pl{row % 4}", f"ph{row // 4}"], NAND2)
-        sheet.nor(x + 340, y, f"sel{row}", [f"rowb{row}", "wl_enb"], NOR2)
-    sheet.text(2800, 1100, "wl_en reaches sel through two gates, and its PMOS sits next to the output")
-    sheet.text(2800, 1140, "NOR2 NMOS at 2.5 um: on a deselect it also sinks the charge of the driver's shifter node b")
+        sheet.inverter(x + 340, y, f"sel{row}", f"rowb{row}", SELECT)
+    sheet.text(2800, 1140, "select NMOS at 2.5 um: on a deselect it also sinks the charge of the driver's shifter node b")
     sheet.text(2800, 1180, "PMOS at L 0.2 keeps the decoder below 100 nA in power-down at ff, 70 C")
 
     inputs = ["ra0", "ra1", "ra2", "ra3", "wl_en", "pd"]

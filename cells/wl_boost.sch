@@ -4,136 +4,138 @@ K {}
 V {}
 S {}
 E {}
-T {KICK ENABLE, WLB_EN AND NOT PD} 0 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP1 W=1 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 lab=pd}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 lab=vdd}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=pdb}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MN1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l5 lab=pd}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l6 lab=pdb}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MP2 W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l9 lab=wlb_en}
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l11 lab=kickb}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MP3 W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -400 0 0 {name=l13 lab=pdb}
-C {devices/lab_pin.sym} 420 -430 0 1 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 420 -370 0 1 {name=l15 lab=kickb}
-C {devices/lab_pin.sym} 420 -400 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 -300 0 0 {name=l17 lab=wlb_en}
-C {devices/lab_pin.sym} 220 -330 0 1 {name=l18 lab=kickb}
-C {devices/lab_pin.sym} 220 -270 0 1 {name=l19 lab=n1}
-C {devices/lab_pin.sym} 220 -300 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l21 lab=pdb}
-C {devices/lab_pin.sym} 420 -230 0 1 {name=l22 lab=n1}
-C {devices/lab_pin.sym} 420 -170 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 420 -200 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP4 W=3 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l25 lab=kickb}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l26 lab=vdd}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l27 lab=kick}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MN4 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l29 lab=kickb}
-C {devices/lab_pin.sym} 620 -330 0 1 {name=l30 lab=kick}
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l32 lab=vss}
-T {PMOS at L 0.2 to keep power-down leakage in pA; kick and kickb drive 10 um shifter pull-downs} 700 -420 0 0 0.2 0.2 {}
-T {LEVEL SHIFTER ON VWL} 0 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP5 W=1.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l33 lab=y}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l34 lab=vwl}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l35 lab=x}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l36 lab=vwl}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MP6 W=1.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l37 lab=x}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l38 lab=vwl}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l39 lab=y}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l40 lab=vwl}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 100 0 0 {name=MN5 W=10 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l41 lab=kick}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l42 lab=x}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 100 0 0 {name=MN6 W=10 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 280 100 0 0 {name=l45 lab=kickb}
-C {devices/lab_pin.sym} 320 70 0 1 {name=l46 lab=y}
-C {devices/lab_pin.sym} 320 130 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 320 100 0 1 {name=l48 lab=vss}
-T {about 3 to 1 in current with the gate at 1.62 V at fs, 0 C} 400 0 0 0 0.2 0.2 {}
-T {SWITCH GATE ON VWL} 0 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MP7 W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l49 lab=x}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l50 lab=vwl}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l51 lab=swg}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l52 lab=vwl}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MN7 W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l53 lab=x}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l54 lab=swg}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l56 lab=vss}
-T {swg follows VWL through MP7 while the rail is kicked, so the switch stays off} 100 300 0 0 0.2 0.2 {}
-T {PLATE DRIVER ON VPP} 0 500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=MP8 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l57 lab=swg}
-C {devices/lab_pin.sym} 20 570 0 1 {name=l58 lab=vpp}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l59 lab=h}
-C {devices/lab_pin.sym} 20 600 0 1 {name=l60 lab=vpp}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 600 0 0 {name=MP9 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l61 lab=y}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l62 lab=vpp}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l63 lab=h}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l64 lab=vpp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 700 0 0 {name=MN8 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l65 lab=y}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l66 lab=h}
-C {devices/lab_pin.sym} 20 730 0 1 {name=l67 lab=n2}
-C {devices/lab_pin.sym} 20 700 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 800 0 0 {name=MN9 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l69 lab=swg}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l70 lab=n2}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l72 lab=vss}
-T {NAND of swg and y: the plate rises only after the switch has opened, and falls as soon as y drops, before the switch closes} 300 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 600 0 0 {name=MP10 W=16 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l73 lab=h}
-C {devices/lab_pin.sym} 520 570 0 1 {name=l74 lab=vpp}
-C {devices/lab_pin.sym} 520 630 0 1 {name=l75 lab=plate}
-C {devices/lab_pin.sym} 520 600 0 1 {name=l76 lab=vpp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 700 0 0 {name=MN10 W=8 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 480 700 0 0 {name=l77 lab=h}
-C {devices/lab_pin.sym} 520 670 0 1 {name=l78 lab=plate}
-C {devices/lab_pin.sym} 520 730 0 1 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 520 700 0 1 {name=l80 lab=vss}
-T {plate up in about 0.4 ns at ss} 600 680 0 0 0.2 0.2 {}
-T {KICK CAPACITOR} 0 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1000 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l81 lab=vwl}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l82 lab=plate}
-T {about 300 fF against about 560 fF on VWL, so the rail rises by about 1.1 V at VPP 3.15 V; top plate on VWL} 100 980 0 0 0.2 0.2 {}
-T {RAIL SWITCH AND CLAMP} 0 1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=MP11 W=20 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l83 lab=swg}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l84 lab=vpp}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l85 lab=vwl}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l86 lab=vwl}
-T {refills the rail while a wordline charges and after the release; well on VWL} 100 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1200 0 0 {name=MN11 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l87 lab=vwl}
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l88 lab=vwl}
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l89 lab=vpp}
-C {devices/lab_pin.sym} 320 1200 0 1 {name=l90 lab=vss}
-T {diode to VPP with its body at vss: the body effect puts its knee near VPP + 1.3 V} 400 1180 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=wlb_en}
-C {devices/ipin.sym} -300 -360 0 0 {name=p2 lab=pd}
-C {devices/iopin.sym} -300 -320 0 1 {name=p3 lab=vwl}
-C {devices/iopin.sym} -300 -280 0 1 {name=p4 lab=vpp}
-C {devices/iopin.sym} -300 -240 0 1 {name=p5 lab=vdd}
-C {devices/iopin.sym} -300 -200 0 1 {name=p6 lab=vss}
+T {KICK REQUEST, SEL AND WLBI} 0 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l61 lab=sel}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l63 lab=kickb}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l64 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MP2 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -200 0 0 {name=l65 lab=wlbi}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} 320 -170 0 1 {name=l67 lab=kickb}
+C {devices/lab_pin.sym} 320 -200 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MN1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l69 lab=sel}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l70 lab=kickb}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l71 lab=kick_stack}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MN2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l73 lab=wlbi}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l74 lab=kick_stack}
+C {devices/lab_pin.sym} 920 -170 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 920 -200 0 1 {name=l76 lab=vss}
+T {only the selected row decodes the boost, so fifteen rows stay quiet} 1000 -220 0 0 0.2 0.2 {}
+T {LEVEL SHIFTER ON VPP} 0 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -40 0 0 {name=MP3 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -20 -40 0 0 {name=l77 lab=kick_hvb}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l78 lab=vpp}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l79 lab=kick}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l80 lab=vpp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -40 0 0 {name=MP4 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -40 0 0 {name=l81 lab=kick}
+C {devices/lab_pin.sym} 320 -70 0 1 {name=l82 lab=vpp}
+C {devices/lab_pin.sym} 320 -10 0 1 {name=l83 lab=kick_hvb}
+C {devices/lab_pin.sym} 320 -40 0 1 {name=l84 lab=vpp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -40 0 0 {name=MN3 W=4 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 580 -40 0 0 {name=l85 lab=kickb}
+C {devices/lab_pin.sym} 620 -70 0 1 {name=l86 lab=kick}
+C {devices/lab_pin.sym} 620 -10 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 620 -40 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -40 0 0 {name=MN4 W=3 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -40 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 920 -70 0 1 {name=l90 lab=kick_hvb}
+C {devices/lab_pin.sym} 920 -10 0 1 {name=l91 lab=kickb}
+C {devices/lab_pin.sym} 920 -40 0 1 {name=l92 lab=vss}
+T {sized as the select shifter: at fs, 0 C and VPP 3.45 V a 1 um pass device let the kick flip 5 ns late} 1000 -20 0 0 0.2 0.2 {}
+T {NESTED RELEASE} 0 60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 120 0 0 {name=MP5 W=1.68 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -20 120 0 0 {name=l93 lab=kick}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l94 lab=vpp}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l95 lab=idle_stack}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l96 lab=vpp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 120 0 0 {name=MP6 W=1.68 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 120 0 0 {name=l97 lab=plate}
+C {devices/lab_pin.sym} 320 90 0 1 {name=l98 lab=idle_stack}
+C {devices/lab_pin.sym} 320 150 0 1 {name=l99 lab=idle}
+C {devices/lab_pin.sym} 320 120 0 1 {name=l100 lab=vpp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 120 0 0 {name=MN5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 580 120 0 0 {name=l101 lab=kick}
+C {devices/lab_pin.sym} 620 90 0 1 {name=l102 lab=idle}
+C {devices/lab_pin.sym} 620 150 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 620 120 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 120 0 0 {name=MN6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 880 120 0 0 {name=l105 lab=plate}
+C {devices/lab_pin.sym} 920 90 0 1 {name=l106 lab=idle}
+C {devices/lab_pin.sym} 920 150 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 920 120 0 1 {name=l108 lab=vss}
+T {idle falls with the kick request and rises only once the plate is back at vss, so the line is cut from VPP before the kick and reconnected after the release} 1000 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MP7 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l109 lab=idle}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l110 lab=vpp}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l111 lab=busy}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l112 lab=vpp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 220 0 0 {name=MN7 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 220 0 0 {name=l113 lab=idle}
+C {devices/lab_pin.sym} 320 190 0 1 {name=l114 lab=busy}
+C {devices/lab_pin.sym} 320 250 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 320 220 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 320 0 0 {name=MP8 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l117 lab=kick}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l118 lab=vpp}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l119 lab=plate_pre}
+C {devices/lab_pin.sym} 20 320 0 1 {name=l120 lab=vpp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 320 0 0 {name=MP9 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 320 0 0 {name=l121 lab=busy}
+C {devices/lab_pin.sym} 320 290 0 1 {name=l122 lab=vpp}
+C {devices/lab_pin.sym} 320 350 0 1 {name=l123 lab=plate_pre}
+C {devices/lab_pin.sym} 320 320 0 1 {name=l124 lab=vpp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 320 0 0 {name=MN8 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 580 320 0 0 {name=l125 lab=kick}
+C {devices/lab_pin.sym} 620 290 0 1 {name=l126 lab=plate_pre}
+C {devices/lab_pin.sym} 620 350 0 1 {name=l127 lab=plate_stack}
+C {devices/lab_pin.sym} 620 320 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 320 0 0 {name=MN9 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 880 320 0 0 {name=l129 lab=busy}
+C {devices/lab_pin.sym} 920 290 0 1 {name=l130 lab=plate_stack}
+C {devices/lab_pin.sym} 920 350 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 920 320 0 1 {name=l132 lab=vss}
+T {PLATE DRIVER} 0 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 460 0 0 {name=MP10 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -20 460 0 0 {name=l133 lab=plate_pre}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l134 lab=vpp}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l135 lab=plate}
+C {devices/lab_pin.sym} 20 460 0 1 {name=l136 lab=vpp}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 460 0 0 {name=MN10 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 280 460 0 0 {name=l137 lab=plate_pre}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l138 lab=plate}
+C {devices/lab_pin.sym} 320 490 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 320 460 0 1 {name=l140 lab=vss}
+T {both kick capacitors, about 30 fF with the bottom plate, in about 0.2 ns} 400 440 0 0 0.2 0.2 {}
+T {ROW WELL} 0 540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=MP11 W=1.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l141 lab=wl}
+C {devices/lab_pin.sym} 20 570 0 1 {name=l142 lab=vpp}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l143 lab=vrow}
+C {devices/lab_pin.sym} 20 600 0 1 {name=l144 lab=vrow}
+T {Gate on the line: the well node follows VPP while the line is low and floats once the line is up, so the kick lifts it without charge from VPP.} 100 580 0 0 0.2 0.2 {}
+T {KICK CAPACITORS} 0 680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 760 0 0 {name=C1 W=2.55 L=2.55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 730 0 0 {name=l145 lab=wl}
+C {devices/lab_pin.sym} 0 790 0 0 {name=l146 lab=plate}
+T {14.6 fF against about 41 fF on the line: 0.8 V of kick from a 3.3 V plate, 4.3 V at most at VPP 3.45 V} 100 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 760 0 0 {name=C2 W=2.1 L=2.1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 730 0 0 {name=l147 lab=vrow}
+C {devices/lab_pin.sym} 400 790 0 0 {name=l148 lab=plate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 760 0 0 {name=C3 W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 730 0 0 {name=l149 lab=vrow}
+C {devices/lab_pin.sym} 800 790 0 0 {name=l150 lab=vss}
+T {C2 over C2, C3 and about 4 fF of wells is 0.30 against 0.26 on the line, so the well node rides about 0.1 V above the line through the kick: the drain of the pull-up stays below its well and MP11 stays off} 900 780 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=sel}
+C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=wlbi}
+C {devices/iopin.sym} -300 -120 0 1 {name=p3 lab=wl}
+C {devices/opin.sym} -300 -80 0 1 {name=p4 lab=idle}
+C {devices/iopin.sym} -300 -40 0 1 {name=p5 lab=vrow}
+C {devices/iopin.sym} -300 0 0 1 {name=p6 lab=vpp}
+C {devices/iopin.sym} -300 40 0 1 {name=p7 lab=vdd}
+C {devices/iopin.sym} -300 80 0 1 {name=p8 lab=vss}

@@ -15,17 +15,18 @@ CONTROL_PINS = ["pd", "eq", "wl_en", "san_en", "sap_en", "wlb_en", "csl_en", "we
 PINS = CONTROL_PINS + ADDRESS_PINS + DATA_PINS
 
 # pulses of each strobe within one access, in ns from its start edge
-# The wordline closes while the latch decides and opens again with the boost, so the latch sees two
-# equal line loads and the cell is still restored through the open wordline.
+# The wordline closes while the latch decides and opens again for the restore, so the latch sees two
+# equal line loads. The boost follows one half cycle later, once the line is at VPP, and is released
+# one half cycle before the line closes.
 PHASES = [
     ("wl_en", 1.25, 3.0),
     ("san_en", 3.75, 16.25),
     ("wl_en", 6.25, 15.0),
     ("sap_en", 5.0, 16.25),
-    ("wlb_en", 6.25, 16.25),
+    ("wlb_en", 7.5, 13.75),
     ("csl_en", 6.25, 13.75),
 ]
-EQ_RISE_NS = 16.25
+EQ_RISE_NS = 17.5
 
 
 def checkerboard(address, inverse=False):

@@ -19,7 +19,10 @@ BRACKET_MV = 0.5
 MOST_TRIALS = 40
 STEP_NS = 0.2
 BLOCK_TIMEOUT_S = 600.0
-FIXTURE = ["netlist/column_slice.spice", "benches/drivers.spice", "benches/trim.spice"]
+SLICE = "netlist/column_slice.spice"
+DRIVERS = "benches/drivers.spice"
+REFERENCE = "benches/trim.spice"              # the macro's half-VDD generator and control buffers
+BENCH_REFERENCE = "benches/trim_slice.spice"  # bench drivers and a divider in their place
 
 
 class SearchError(WaveformError):
@@ -214,8 +217,17 @@ class Ngspice:
 
 # BENCH
 
+def fixture(netlist):
+    """Files included after the netlist: the slice's SPICE unless the netlist holds the slice itself (an
+    extracted one), then the drivers, then the macro's generator and control buffers where the netlist
+    holds them, or bench drivers and a divider in their place."""
+    cells = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
+    files = [] if "column_slice" in cells else [SLICE]
+    return files + [DRIVERS, REFERENCE if {"vhalf_gen", "ctrl_buffer"} <= cells else BENCH_REFERENCE]
+
+
 def deck_text(header, netlist, root, sequence):
-    includes = [header, netlist, *(root / path for path in FIXTURE)]
+    includes = [header, netlist, *(root / path for path in fixture(netlist))]
     return "\n".join([
         "mobdram offset: trim search of the differential that balances the latch, with the cell on the selected line",
         *(f'.include "{path}"' for path in includes),
@@ -284,7 +296,11 @@ def main(argv=None):
     root = pathlib.Path.cwd()
     sequence = stimulus.trim()
     deck = arguments.folder.resolve() / "trim.sp"
-    deck.write_text(deck_text(arguments.header.resolve(), arguments.netlist.resolve(), root, sequence))
+    try:
+        deck.write_text(deck_text(arguments.header.resolve(), arguments.netlist.resolve(), root, sequence))
+    except OSError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     searches = {row: TripSearch() for row in ROWS}
     try:
         with Ngspice(deck, arguments.folder / "trim.log") as session:

@@ -7,15 +7,11 @@ COLUMNS = 16
 BITS = 8
 
 WIRE_FF = {
-    "wordline": 25,
-    "vwl": 30,
     "data_line": 40,
-    "column_select": 10,
+    "column_select": 20,
     "vblp": 100,
-    "control": 30,
     "periphery": 15,
     "power_down": 60,
-    "bitline": 9,
     "row_select": 5,
 }
 
@@ -42,8 +38,8 @@ def lines():
     yield "* ROW PATH"
     yield f"xdec ra0i ra1 ra2 ra3 wli pdi {selects} vdd vss row_decoder"
     for row in range(ROWS):
-        yield f"xwld{row} sel{row} pdi wl{row} vwl vdd vss wl_driver"
-    yield "xboost wlbi pdi vwl vpp vdd vss wl_boost"
+        yield f"xwld{row} sel{row} pdi idle{row} wl{row} vrow{row} vpp vdd vss wl_driver"
+        yield f"xwlb{row} sel{row} wlbi wl{row} idle{row} vrow{row} vpp vdd vss wl_boost"
 
     yield ""
     yield "* BITLINE REFERENCE"
@@ -53,31 +49,29 @@ def lines():
     yield "* COLUMNS"
     for column in range(COLUMNS):
         bit, word = divmod(column, 2)
-        yield (f"xcol{column} {wordlines} bl{column} blb{column} eqi eqb san sapb csl{column} "
+        select = "csl_odd" if word else "csl_even"
+        yield (f"xcol{column} {wordlines} bl{column} blb{column} eqi eqb san sapb {select} "
                f"dl{bit} dlb{bit} vblp vdd vss column_slice")
 
     yield ""
     yield "* DATA PATH"
+    yield "xcd csli wei cai pdi wlbi csl_even csl_odd dl_idle dl_busy sense_clk vdd vss column_decoder"
     for bit in range(BITS):
-        yield (f"xwd{bit} din{bit} dout{bit} dl{bit} dlb{bit} wei csli cai ra0i pdi "
-               f"csl{2 * bit} csl{2 * bit + 1} vdd vss write_driver")
+        yield (f"xwd{bit} din{bit} dout{bit} dl{bit} dlb{bit} wei ra0i dl_idle dl_busy sense_clk vblp "
+               f"vdd vss write_driver")
 
     yield ""
+    # The drawn slices carry the wordlines and the lines that cross the array (eqi, eqb, san, sapb),
+    # so only the routes outside the array are estimated here.
     yield "* ESTIMATED WIRE LOADS"
     for row in range(ROWS):
-        yield f"cwl{row} wl{row} vss {WIRE_FF['wordline']}f"
         yield f"csel{row} sel{row} vss {WIRE_FF['row_select']}f"
-    yield f"cvwl vwl vss {WIRE_FF['vwl']}f"
     yield f"cvblp vblp vss {WIRE_FF['vblp']}f"
     for bit in range(BITS):
         yield f"cdl{bit} dl{bit} vss {WIRE_FF['data_line']}f"
         yield f"cdlb{bit} dlb{bit} vss {WIRE_FF['data_line']}f"
-    for column in range(COLUMNS):
-        yield f"ccsl{column} csl{column} vss {WIRE_FF['column_select']}f"
-        yield f"cbl{column} bl{column} vss {WIRE_FF['bitline']}f"
-        yield f"cblb{column} blb{column} vss {WIRE_FF['bitline']}f"
-    for net in ("eqi", "eqb", "san", "sapb"):
-        yield f"c{net} {net} vss {WIRE_FF['control']}f"
+    for net in ("csl_even", "csl_odd", "dl_idle", "dl_busy", "sense_clk"):
+        yield f"c{net} {net} vss {WIRE_FF['column_select']}f"
     for net in ("wli", "wlbi", "csli", "wei", "cai", "ra0i"):
         yield f"c{net} {net} vss {WIRE_FF['periphery']}f"
     yield f"cpdi pdi vss {WIRE_FF['power_down']}f"

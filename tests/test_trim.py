@@ -132,6 +132,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     program.chmod(program.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("FAKE_TRIPS", "7.3,-4.1")
+    (tmp_path / "cells.spice").write_text(".subckt sense_amp bl blb ntail ptail san sapb vdd vss\n.ends\n")
     run = tmp_path / "run"
     run.mkdir()
     return ["--folder", str(run), "--header", str(tmp_path / "header.spice"),
@@ -171,3 +172,45 @@ def test_rows_are_searched_one_after_another():
     assert rows == sorted(rows)
     assert points[0] == pytest.approx(4.0, abs=0.5)
     assert points[1] == pytest.approx(-6.0, abs=0.5)
+
+
+# DECK
+
+def included(tmp_path, netlist_text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    text = trim.deck_text(tmp_path / "header.spice", netlist, pathlib.Path("/project"), stimulus.trim())
+    return [line.split('"')[1] for line in text.splitlines() if line.startswith(".include")]
+
+
+LEAVES = "".join(f".subckt {name} a b\n.ends\n" for name in
+                 ["cell_1t1c", "bl_equalize", "sense_amp", "column_switch", "vhalf_gen", "ctrl_buffer"])
+EXTRACTED = "* column_slice, extracted\n.SUBCKT column_slice wl0 wl1\n.ends\n"
+
+
+def test_leaf_cells_get_the_slice_netlist_and_the_macro_reference(tmp_path):
+    paths = included(tmp_path, LEAVES + ".subckt column_slice_spare a b\n.ends\n")
+    assert paths[2:] == ["/project/netlist/column_slice.spice", "/project/benches/drivers.spice",
+                         "/project/benches/trim.spice"]
+
+
+def test_an_extracted_slice_alone_gets_bench_drivers_in_place_of_the_macro_reference(tmp_path):
+    paths = included(tmp_path, EXTRACTED)
+    assert paths[1] == str(tmp_path / "cells.spice")
+    assert paths[2:] == ["/project/benches/drivers.spice", "/project/benches/trim_slice.spice"]
+
+
+def test_an_extracted_slice_beside_the_generator_keeps_the_macro_reference(tmp_path):
+    paths = included(tmp_path, EXTRACTED + ".subckt vhalf_gen a b\n.ends\n.subckt ctrl_buffer a b\n.ends\n")
+    assert paths[2:] == ["/project/benches/drivers.spice", "/project/benches/trim.spice"]
+
+
+def test_a_generator_without_the_control_buffers_is_not_a_reference(tmp_path):
+    paths = included(tmp_path, EXTRACTED + ".subckt vhalf_gen a b\n.ends\n")
+    assert paths[-1] == "/project/benches/trim_slice.spice"
+
+
+def test_a_missing_netlist_fails(fake_ngspice, tmp_path, capsys):
+    (tmp_path / "cells.spice").unlink()
+    assert trim.main(fake_ngspice) != 0
+    assert "cells.spice" in capsys.readouterr().err

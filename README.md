@@ -79,6 +79,33 @@ the same day; that sweep had given 38.8 s on 2026-12-24, and the cause of the di
 looked into. The offset sample runs with an abstol of 1e-14 A (Design notes, "Trim search stopped
 by a time step in the retention leg").
 
+## Column slice layout
+
+The column slice is drawn in Magic by layout/column_slice.tcl (picture in doc/column_slice.png). It is
+12.52 um wide, the column pitch, and 63.50 um tall: 794.96 um2, or 49.7 um2 a bit. Each MIM row holds
+two cells, the even row's on the left MIM and BL and the odd row's on the right MIM and BLB, turned by
+half a turn, so both lines see the same neighbours. A storage node reaches its top plate through an
+island of metal 3 in the channel between the two MIM columns, which must keep 1.34 um from every MIM;
+that channel sets the pitch. Below the array lie the NMOS half of the latch, the NMOS equalize and
+tails, the PMOS half and the PMOS equalize in their n-well, and the column switch with dl, dlb and csl
+at the bottom edge. Both halves of the latch are cross-quads whose end dummies are tied to their own
+line. Wordlines, the plate and the horizontal lines (eqi, eqb, san, sapb, vblp, vdd, vss) abut from
+slice to slice.
+
+signoff/column_slice.toml judges the drawn slice alone. Its row holds the latch's trip point, with no
+mismatch, within the 8 mV of the specification's offset limit, on the extracted slice through bench
+drivers. Figures from `signoff run signoff/column_slice.toml` on 2026-12-25:
+
+| check | figure |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation (two abutted slices also clean in Magic) |
+| LVS | 49 devices and 28 ports match |
+| wiring capacitance | 151 fF in all, 21.43 fF on bl and 21.11 fF on blb |
+| slice_offset | 0.21 mV (tt), -0.10 mV (ff_hot), no trip point at ss_cold (signoff/pending) |
+| CPU time | drc 4.8 s, lvs 1.3 s, extraction 1.3 s, the whole run 34 s |
+
+The macro configuration still simulates the schematic slice with its estimated wire loads.
+
 ## Ports
 
 | port | dir | level | function |
@@ -131,7 +158,9 @@ and `signoff`, the sign-off command of this machine. Only the last line of `sign
 |---|---|
 | `make pattern` | the main job: the pattern bench on the whole macro at tt |
 | `make test` | the tests of the measurement and stimulus code |
+| `make layout` | draws the column slice into build/layout and joins its LVS netlist in build/netlist |
 | `make signoff` | every bench at every corner of the specification, as CI runs it |
+| `make -j2 energy-breakdown` | the read energy at tt block by block, from a copy of the macro with a meter on every supply pin, held against the energy bench |
 
 `make` netlists the xschem cells into build/xschem and types out the bench stimuli into
 build/stimulus. netlist/mobdram.spice is typed out by netlist/gen_mobdram.py and committed with it;
@@ -144,7 +173,8 @@ netlist/column_slice.spice is hand-written.
 | cells/ | xschem schematics and symbols of the leaf cells; cells/gen_row_decoder.py types out the decoder |
 | netlist/ | the column slice and the macro above the leaves, with estimated wire loads |
 | benches/ | ngspice decks, bench drivers and the macro harness |
-| mobdram/ | bench stimuli (stimulus.py), the waveform measurements (post.py, measure.py) and the offset trim search (trim.py) |
+| mobdram/ | bench stimuli (stimulus.py), the waveform measurements (post.py, measure.py), the offset trim search (trim.py) and the energy breakdown (breakdown.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurements; tests/cases holds their written inputs |
-| doc/ | design notes and the design review |
+| layout/ | Magic Tcl of the column slice, and the script that draws its picture |
+| tests/ | tests of the measurements; tests/cases holds their written inputs, tests/faults the planted faults |
+| doc/ | design notes, the design review and the picture of the slice |
