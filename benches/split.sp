@@ -99,22 +99,22 @@ xctl pd eq san_en sap_en 0 wlb_en 0 0 0 0 pdi eqi eqb san sapb wli wlbi csli wei
 xs wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb eqi eqb san sapb csl dl dlb vblp vdd 0 column_slice
 
 * DATA: BOTH VALUES ON BOTH LINES
-.ic v(xs.xc0.sn)={vdd}
-.ic v(xs.xc1.sn)={vdd}
-.ic v(xs.xc2.sn)=0
-.ic v(xs.xc3.sn)=0
-.ic v(xs.xc4.sn)={vdd}
-.ic v(xs.xc5.sn)={vdd}
-.ic v(xs.xc6.sn)=0
-.ic v(xs.xc7.sn)=0
-.ic v(xs.xc8.sn)={vdd}
-.ic v(xs.xc9.sn)={vdd}
-.ic v(xs.xc10.sn)=0
-.ic v(xs.xc11.sn)=0
-.ic v(xs.xc12.sn)={vdd}
-.ic v(xs.xc13.sn)={vdd}
-.ic v(xs.xc14.sn)=0
-.ic v(xs.xc15.sn)=0
+.ic v(xs.xc0_sn)={vdd}
+.ic v(xs.xc1_sn)={vdd}
+.ic v(xs.xc2_sn)=0
+.ic v(xs.xc3_sn)=0
+.ic v(xs.xc4_sn)={vdd}
+.ic v(xs.xc5_sn)={vdd}
+.ic v(xs.xc6_sn)=0
+.ic v(xs.xc7_sn)=0
+.ic v(xs.xc8_sn)={vdd}
+.ic v(xs.xc9_sn)={vdd}
+.ic v(xs.xc10_sn)=0
+.ic v(xs.xc11_sn)=0
+.ic v(xs.xc12_sn)={vdd}
+.ic v(xs.xc13_sn)={vdd}
+.ic v(xs.xc14_sn)=0
+.ic v(xs.xc15_sn)=0
 
 .control
 save v(vdd) v(san_en) v(bl) v(blb)

@@ -88,192 +88,202 @@ C {devices/lab_pin.sym} 880 1080 0 0 {name=l61 lab=en}
 C {devices/lab_pin.sym} 920 1050 0 1 {name=l62 lab=clk_b_stack0}
 C {devices/lab_pin.sym} 920 1110 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 920 1080 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP17 W=4 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP17 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l65 lab=clk_b}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l67 lab=clk}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MN18 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MN18 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l69 lab=clk_b}
 C {devices/lab_pin.sym} 320 1170 0 1 {name=l70 lab=clk}
 C {devices/lab_pin.sym} 320 1230 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l72 lab=vss}
-T {strobe is the buffered wlb_en, one half cycle after csl_en; clk drives the eight read amplifiers, about 80 fF with its wire} 1600 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MP19 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l73 lab=we_b}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MP19 W=6 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l73 lab=clk}
 C {devices/lab_pin.sym} 20 1290 0 1 {name=l74 lab=vdd}
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l75 lab=window}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l75 lab=sense_b}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1320 0 0 {name=MP20 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1320 0 0 {name=MN20 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1320 0 0 {name=l77 lab=clk}
-C {devices/lab_pin.sym} 320 1290 0 1 {name=l78 lab=vdd}
-C {devices/lab_pin.sym} 320 1350 0 1 {name=l79 lab=window}
-C {devices/lab_pin.sym} 320 1320 0 1 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1320 0 0 {name=MN21 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 1320 0 0 {name=l81 lab=we_b}
-C {devices/lab_pin.sym} 620 1290 0 1 {name=l82 lab=window}
-C {devices/lab_pin.sym} 620 1350 0 1 {name=l83 lab=window_stack0}
-C {devices/lab_pin.sym} 620 1320 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=MN22 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 1320 0 0 {name=l85 lab=clk}
-C {devices/lab_pin.sym} 920 1290 0 1 {name=l86 lab=window_stack0}
-C {devices/lab_pin.sym} 920 1350 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 920 1320 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=MP23 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1440 0 0 {name=l89 lab=en}
-C {devices/lab_pin.sym} 20 1410 0 1 {name=l90 lab=vdd}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l91 lab=open_b}
-C {devices/lab_pin.sym} 20 1440 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1440 0 0 {name=MP24 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1440 0 0 {name=l93 lab=window}
-C {devices/lab_pin.sym} 320 1410 0 1 {name=l94 lab=vdd}
-C {devices/lab_pin.sym} 320 1470 0 1 {name=l95 lab=open_b}
-C {devices/lab_pin.sym} 320 1440 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1440 0 0 {name=MN25 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 1440 0 0 {name=l97 lab=en}
-C {devices/lab_pin.sym} 620 1410 0 1 {name=l98 lab=open_b}
-C {devices/lab_pin.sym} 620 1470 0 1 {name=l99 lab=open_b_stack0}
-C {devices/lab_pin.sym} 620 1440 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1440 0 0 {name=MN26 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 1440 0 0 {name=l101 lab=window}
-C {devices/lab_pin.sym} 920 1410 0 1 {name=l102 lab=open_b_stack0}
-C {devices/lab_pin.sym} 920 1470 0 1 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 920 1440 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MP27 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l105 lab=open_b}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l106 lab=vdd}
-C {devices/lab_pin.sym} 20 1590 0 1 {name=l107 lab=open}
-C {devices/lab_pin.sym} 20 1560 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1560 0 0 {name=MN28 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1560 0 0 {name=l109 lab=open_b}
-C {devices/lab_pin.sym} 320 1530 0 1 {name=l110 lab=open}
-C {devices/lab_pin.sym} 320 1590 0 1 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 320 1560 0 1 {name=l112 lab=vss}
-T {A read shuts its column switches as the amplifiers fire, so the data lines stop moving. A write keeps them open for the whole csl_en window.} 1600 1640 0 0 0.2 0.2 {}
-T {COLUMN SELECT} 0 1780 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1840 0 0 {name=MP29 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1840 0 0 {name=l113 lab=open}
-C {devices/lab_pin.sym} 20 1810 0 1 {name=l114 lab=vdd}
-C {devices/lab_pin.sym} 20 1870 0 1 {name=l115 lab=csl0_b}
-C {devices/lab_pin.sym} 20 1840 0 1 {name=l116 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1840 0 0 {name=MP30 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1840 0 0 {name=l117 lab=ca_b}
-C {devices/lab_pin.sym} 320 1810 0 1 {name=l118 lab=vdd}
-C {devices/lab_pin.sym} 320 1870 0 1 {name=l119 lab=csl0_b}
-C {devices/lab_pin.sym} 320 1840 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1840 0 0 {name=MP31 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 1840 0 0 {name=l121 lab=busy}
-C {devices/lab_pin.sym} 620 1810 0 1 {name=l122 lab=vdd}
-C {devices/lab_pin.sym} 620 1870 0 1 {name=l123 lab=csl0_b}
-C {devices/lab_pin.sym} 620 1840 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1840 0 0 {name=MN32 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 1840 0 0 {name=l125 lab=open}
-C {devices/lab_pin.sym} 920 1810 0 1 {name=l126 lab=csl0_b}
-C {devices/lab_pin.sym} 920 1870 0 1 {name=l127 lab=csl0_b_stack0}
-C {devices/lab_pin.sym} 920 1840 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1840 0 0 {name=MN33 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1840 0 0 {name=l129 lab=ca_b}
-C {devices/lab_pin.sym} 1220 1810 0 1 {name=l130 lab=csl0_b_stack0}
-C {devices/lab_pin.sym} 1220 1870 0 1 {name=l131 lab=csl0_b_stack1}
-C {devices/lab_pin.sym} 1220 1840 0 1 {name=l132 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1840 0 0 {name=MN34 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 1840 0 0 {name=l133 lab=busy}
-C {devices/lab_pin.sym} 1520 1810 0 1 {name=l134 lab=csl0_b_stack1}
-C {devices/lab_pin.sym} 1520 1870 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 1520 1840 0 1 {name=l136 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1960 0 0 {name=MP35 W=4 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1960 0 0 {name=l137 lab=csl0_b}
-C {devices/lab_pin.sym} 20 1930 0 1 {name=l138 lab=vdd}
-C {devices/lab_pin.sym} 20 1990 0 1 {name=l139 lab=csl0}
-C {devices/lab_pin.sym} 20 1960 0 1 {name=l140 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1960 0 0 {name=MN36 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1960 0 0 {name=l141 lab=csl0_b}
-C {devices/lab_pin.sym} 320 1930 0 1 {name=l142 lab=csl0}
-C {devices/lab_pin.sym} 320 1990 0 1 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 320 1960 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MP37 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 2080 0 0 {name=l145 lab=open}
+C {devices/lab_pin.sym} 320 1290 0 1 {name=l78 lab=sense_b}
+C {devices/lab_pin.sym} 320 1350 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 320 1320 0 1 {name=l80 lab=vss}
+T {strobe is the buffered wlb_en, one half cycle after csl_en; sense_b fires the eight read amplifiers, about 80 fF with its wire} 1600 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=MP21 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1440 0 0 {name=l81 lab=we_b}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l82 lab=vdd}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l83 lab=window}
+C {devices/lab_pin.sym} 20 1440 0 1 {name=l84 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1440 0 0 {name=MP22 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1440 0 0 {name=l85 lab=clk}
+C {devices/lab_pin.sym} 320 1410 0 1 {name=l86 lab=vdd}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=l87 lab=window}
+C {devices/lab_pin.sym} 320 1440 0 1 {name=l88 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1440 0 0 {name=MN23 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1440 0 0 {name=l89 lab=we_b}
+C {devices/lab_pin.sym} 620 1410 0 1 {name=l90 lab=window}
+C {devices/lab_pin.sym} 620 1470 0 1 {name=l91 lab=window_stack0}
+C {devices/lab_pin.sym} 620 1440 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1440 0 0 {name=MN24 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 1440 0 0 {name=l93 lab=clk}
+C {devices/lab_pin.sym} 920 1410 0 1 {name=l94 lab=window_stack0}
+C {devices/lab_pin.sym} 920 1470 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 920 1440 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MP25 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l97 lab=en}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 20 1590 0 1 {name=l99 lab=open_b}
+C {devices/lab_pin.sym} 20 1560 0 1 {name=l100 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1560 0 0 {name=MP26 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1560 0 0 {name=l101 lab=window}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} 320 1590 0 1 {name=l103 lab=open_b}
+C {devices/lab_pin.sym} 320 1560 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=MN27 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1560 0 0 {name=l105 lab=en}
+C {devices/lab_pin.sym} 620 1530 0 1 {name=l106 lab=open_b}
+C {devices/lab_pin.sym} 620 1590 0 1 {name=l107 lab=open_b_stack0}
+C {devices/lab_pin.sym} 620 1560 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1560 0 0 {name=MN28 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 1560 0 0 {name=l109 lab=window}
+C {devices/lab_pin.sym} 920 1530 0 1 {name=l110 lab=open_b_stack0}
+C {devices/lab_pin.sym} 920 1590 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 920 1560 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MP29 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1680 0 0 {name=l113 lab=open_b}
+C {devices/lab_pin.sym} 20 1650 0 1 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 20 1710 0 1 {name=l115 lab=open}
+C {devices/lab_pin.sym} 20 1680 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1680 0 0 {name=MN30 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1680 0 0 {name=l117 lab=open_b}
+C {devices/lab_pin.sym} 320 1650 0 1 {name=l118 lab=open}
+C {devices/lab_pin.sym} 320 1710 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 320 1680 0 1 {name=l120 lab=vss}
+T {A read shuts its column switches as the amplifiers fire, so the data lines stop moving. A write keeps them open for the whole csl_en window.} 1600 1760 0 0 0.2 0.2 {}
+T {COLUMN SELECT} 0 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1960 0 0 {name=MP31 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 1960 0 0 {name=l121 lab=open}
+C {devices/lab_pin.sym} 20 1930 0 1 {name=l122 lab=vdd}
+C {devices/lab_pin.sym} 20 1990 0 1 {name=l123 lab=csl0_b}
+C {devices/lab_pin.sym} 20 1960 0 1 {name=l124 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1960 0 0 {name=MP32 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1960 0 0 {name=l125 lab=ca_b}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} 320 1990 0 1 {name=l127 lab=csl0_b}
+C {devices/lab_pin.sym} 320 1960 0 1 {name=l128 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1960 0 0 {name=MP33 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1960 0 0 {name=l129 lab=busy}
+C {devices/lab_pin.sym} 620 1930 0 1 {name=l130 lab=vdd}
+C {devices/lab_pin.sym} 620 1990 0 1 {name=l131 lab=csl0_b}
+C {devices/lab_pin.sym} 620 1960 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1960 0 0 {name=MN34 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 1960 0 0 {name=l133 lab=open}
+C {devices/lab_pin.sym} 920 1930 0 1 {name=l134 lab=csl0_b}
+C {devices/lab_pin.sym} 920 1990 0 1 {name=l135 lab=csl0_b_stack0}
+C {devices/lab_pin.sym} 920 1960 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1960 0 0 {name=MN35 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1960 0 0 {name=l137 lab=ca_b}
+C {devices/lab_pin.sym} 1220 1930 0 1 {name=l138 lab=csl0_b_stack0}
+C {devices/lab_pin.sym} 1220 1990 0 1 {name=l139 lab=csl0_b_stack1}
+C {devices/lab_pin.sym} 1220 1960 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1960 0 0 {name=MN36 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1960 0 0 {name=l141 lab=busy}
+C {devices/lab_pin.sym} 1520 1930 0 1 {name=l142 lab=csl0_b_stack1}
+C {devices/lab_pin.sym} 1520 1990 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 1520 1960 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=MP37 W=6 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l145 lab=csl0_b}
 C {devices/lab_pin.sym} 20 2050 0 1 {name=l146 lab=vdd}
-C {devices/lab_pin.sym} 20 2110 0 1 {name=l147 lab=csl1_b}
+C {devices/lab_pin.sym} 20 2110 0 1 {name=l147 lab=csl0}
 C {devices/lab_pin.sym} 20 2080 0 1 {name=l148 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2080 0 0 {name=MP38 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2080 0 0 {name=l149 lab=ca}
-C {devices/lab_pin.sym} 320 2050 0 1 {name=l150 lab=vdd}
-C {devices/lab_pin.sym} 320 2110 0 1 {name=l151 lab=csl1_b}
-C {devices/lab_pin.sym} 320 2080 0 1 {name=l152 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2080 0 0 {name=MP39 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 2080 0 0 {name=l153 lab=busy}
-C {devices/lab_pin.sym} 620 2050 0 1 {name=l154 lab=vdd}
-C {devices/lab_pin.sym} 620 2110 0 1 {name=l155 lab=csl1_b}
-C {devices/lab_pin.sym} 620 2080 0 1 {name=l156 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2080 0 0 {name=MN40 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 2080 0 0 {name=l157 lab=open}
-C {devices/lab_pin.sym} 920 2050 0 1 {name=l158 lab=csl1_b}
-C {devices/lab_pin.sym} 920 2110 0 1 {name=l159 lab=csl1_b_stack0}
-C {devices/lab_pin.sym} 920 2080 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2080 0 0 {name=MN41 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 2080 0 0 {name=l161 lab=ca}
-C {devices/lab_pin.sym} 1220 2050 0 1 {name=l162 lab=csl1_b_stack0}
-C {devices/lab_pin.sym} 1220 2110 0 1 {name=l163 lab=csl1_b_stack1}
-C {devices/lab_pin.sym} 1220 2080 0 1 {name=l164 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2080 0 0 {name=MN42 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 2080 0 0 {name=l165 lab=busy}
-C {devices/lab_pin.sym} 1520 2050 0 1 {name=l166 lab=csl1_b_stack1}
-C {devices/lab_pin.sym} 1520 2110 0 1 {name=l167 lab=vss}
-C {devices/lab_pin.sym} 1520 2080 0 1 {name=l168 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MP43 W=4 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l169 lab=csl1_b}
-C {devices/lab_pin.sym} 20 2170 0 1 {name=l170 lab=vdd}
-C {devices/lab_pin.sym} 20 2230 0 1 {name=l171 lab=csl1}
-C {devices/lab_pin.sym} 20 2200 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2200 0 0 {name=MN44 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2200 0 0 {name=l173 lab=csl1_b}
-C {devices/lab_pin.sym} 320 2170 0 1 {name=l174 lab=csl1}
-C {devices/lab_pin.sym} 320 2230 0 1 {name=l175 lab=vss}
-C {devices/lab_pin.sym} 320 2200 0 1 {name=l176 lab=vss}
-T {Each select drives the switches of one word, eight columns and about 60 fF with its wire, with edges near 100 ps. It waits for busy, so a switch opens only once the equalize is off.} 1600 2280 0 0 0.2 0.2 {}
-T {DATA LINE EQUALIZE} 0 2420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2480 0 0 {name=MP45 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 2480 0 0 {name=l177 lab=en}
-C {devices/lab_pin.sym} 20 2450 0 1 {name=l178 lab=vdd}
-C {devices/lab_pin.sym} 20 2510 0 1 {name=l179 lab=idle_stack0}
-C {devices/lab_pin.sym} 20 2480 0 1 {name=l180 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2480 0 0 {name=MP46 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2480 0 0 {name=l181 lab=csl0}
-C {devices/lab_pin.sym} 320 2450 0 1 {name=l182 lab=idle_stack0}
-C {devices/lab_pin.sym} 320 2510 0 1 {name=l183 lab=idle_stack1}
-C {devices/lab_pin.sym} 320 2480 0 1 {name=l184 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2480 0 0 {name=MP47 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 2480 0 0 {name=l185 lab=csl1}
-C {devices/lab_pin.sym} 620 2450 0 1 {name=l186 lab=idle_stack1}
-C {devices/lab_pin.sym} 620 2510 0 1 {name=l187 lab=idle}
-C {devices/lab_pin.sym} 620 2480 0 1 {name=l188 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2480 0 0 {name=MN48 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 2480 0 0 {name=l189 lab=en}
-C {devices/lab_pin.sym} 920 2450 0 1 {name=l190 lab=idle}
-C {devices/lab_pin.sym} 920 2510 0 1 {name=l191 lab=vss}
-C {devices/lab_pin.sym} 920 2480 0 1 {name=l192 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2480 0 0 {name=MN49 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 2480 0 0 {name=l193 lab=csl0}
-C {devices/lab_pin.sym} 1220 2450 0 1 {name=l194 lab=idle}
-C {devices/lab_pin.sym} 1220 2510 0 1 {name=l195 lab=vss}
-C {devices/lab_pin.sym} 1220 2480 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2480 0 0 {name=MN50 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 2480 0 0 {name=l197 lab=csl1}
-C {devices/lab_pin.sym} 1520 2450 0 1 {name=l198 lab=idle}
-C {devices/lab_pin.sym} 1520 2510 0 1 {name=l199 lab=vss}
-C {devices/lab_pin.sym} 1520 2480 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MP51 W=3 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l201 lab=idle}
-C {devices/lab_pin.sym} 20 2570 0 1 {name=l202 lab=vdd}
-C {devices/lab_pin.sym} 20 2630 0 1 {name=l203 lab=busy}
-C {devices/lab_pin.sym} 20 2600 0 1 {name=l204 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2600 0 0 {name=MN52 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2600 0 0 {name=l205 lab=idle}
-C {devices/lab_pin.sym} 320 2570 0 1 {name=l206 lab=busy}
-C {devices/lab_pin.sym} 320 2630 0 1 {name=l207 lab=vss}
-C {devices/lab_pin.sym} 320 2600 0 1 {name=l208 lab=vss}
-T {busy rises with en but falls only after both selects, so the equalize never meets an open switch; idle and busy each drive eight pairs, about 50 fF} 1600 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2080 0 0 {name=MN38 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2080 0 0 {name=l149 lab=csl0_b}
+C {devices/lab_pin.sym} 320 2050 0 1 {name=l150 lab=csl0}
+C {devices/lab_pin.sym} 320 2110 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 320 2080 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MP39 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l153 lab=open}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l154 lab=vdd}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l155 lab=csl1_b}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l156 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2200 0 0 {name=MP40 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2200 0 0 {name=l157 lab=ca}
+C {devices/lab_pin.sym} 320 2170 0 1 {name=l158 lab=vdd}
+C {devices/lab_pin.sym} 320 2230 0 1 {name=l159 lab=csl1_b}
+C {devices/lab_pin.sym} 320 2200 0 1 {name=l160 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2200 0 0 {name=MP41 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 2200 0 0 {name=l161 lab=busy}
+C {devices/lab_pin.sym} 620 2170 0 1 {name=l162 lab=vdd}
+C {devices/lab_pin.sym} 620 2230 0 1 {name=l163 lab=csl1_b}
+C {devices/lab_pin.sym} 620 2200 0 1 {name=l164 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2200 0 0 {name=MN42 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 2200 0 0 {name=l165 lab=open}
+C {devices/lab_pin.sym} 920 2170 0 1 {name=l166 lab=csl1_b}
+C {devices/lab_pin.sym} 920 2230 0 1 {name=l167 lab=csl1_b_stack0}
+C {devices/lab_pin.sym} 920 2200 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=MN43 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l169 lab=ca}
+C {devices/lab_pin.sym} 1220 2170 0 1 {name=l170 lab=csl1_b_stack0}
+C {devices/lab_pin.sym} 1220 2230 0 1 {name=l171 lab=csl1_b_stack1}
+C {devices/lab_pin.sym} 1220 2200 0 1 {name=l172 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=MN44 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 2200 0 0 {name=l173 lab=busy}
+C {devices/lab_pin.sym} 1520 2170 0 1 {name=l174 lab=csl1_b_stack1}
+C {devices/lab_pin.sym} 1520 2230 0 1 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 1520 2200 0 1 {name=l176 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2320 0 0 {name=MP45 W=6 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2320 0 0 {name=l177 lab=csl1_b}
+C {devices/lab_pin.sym} 20 2290 0 1 {name=l178 lab=vdd}
+C {devices/lab_pin.sym} 20 2350 0 1 {name=l179 lab=csl1}
+C {devices/lab_pin.sym} 20 2320 0 1 {name=l180 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2320 0 0 {name=MN46 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2320 0 0 {name=l181 lab=csl1_b}
+C {devices/lab_pin.sym} 320 2290 0 1 {name=l182 lab=csl1}
+C {devices/lab_pin.sym} 320 2350 0 1 {name=l183 lab=vss}
+C {devices/lab_pin.sym} 320 2320 0 1 {name=l184 lab=vss}
+T {Each select drives the switches of one word, eight columns and about 60 fF with its wire, with edges near 100 ps. It waits for busy, so a switch opens only once the equalize is off.} 1600 2400 0 0 0.2 0.2 {}
+T {DATA LINE EQUALIZE} 0 2540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MP47 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l185 lab=en}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l186 lab=vdd}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l187 lab=idle_stack0}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l188 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2600 0 0 {name=MP48 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2600 0 0 {name=l189 lab=csl0}
+C {devices/lab_pin.sym} 320 2570 0 1 {name=l190 lab=idle_stack0}
+C {devices/lab_pin.sym} 320 2630 0 1 {name=l191 lab=idle_stack1}
+C {devices/lab_pin.sym} 320 2600 0 1 {name=l192 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2600 0 0 {name=MP49 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 2600 0 0 {name=l193 lab=csl1}
+C {devices/lab_pin.sym} 620 2570 0 1 {name=l194 lab=idle_stack1}
+C {devices/lab_pin.sym} 620 2630 0 1 {name=l195 lab=idle}
+C {devices/lab_pin.sym} 620 2600 0 1 {name=l196 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MN50 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 2600 0 0 {name=l197 lab=en}
+C {devices/lab_pin.sym} 920 2570 0 1 {name=l198 lab=idle}
+C {devices/lab_pin.sym} 920 2630 0 1 {name=l199 lab=vss}
+C {devices/lab_pin.sym} 920 2600 0 1 {name=l200 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MN51 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l201 lab=csl0}
+C {devices/lab_pin.sym} 1220 2570 0 1 {name=l202 lab=idle}
+C {devices/lab_pin.sym} 1220 2630 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 1220 2600 0 1 {name=l204 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=MN52 W=1.68 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 2600 0 0 {name=l205 lab=csl1}
+C {devices/lab_pin.sym} 1520 2570 0 1 {name=l206 lab=idle}
+C {devices/lab_pin.sym} 1520 2630 0 1 {name=l207 lab=vss}
+C {devices/lab_pin.sym} 1520 2600 0 1 {name=l208 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2720 0 0 {name=MP53 W=6 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2720 0 0 {name=l209 lab=idle}
+C {devices/lab_pin.sym} 20 2690 0 1 {name=l210 lab=vdd}
+C {devices/lab_pin.sym} 20 2750 0 1 {name=l211 lab=busy}
+C {devices/lab_pin.sym} 20 2720 0 1 {name=l212 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2720 0 0 {name=MN54 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 2720 0 0 {name=l213 lab=idle}
+C {devices/lab_pin.sym} 320 2690 0 1 {name=l214 lab=busy}
+C {devices/lab_pin.sym} 320 2750 0 1 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 320 2720 0 1 {name=l216 lab=vss}
+T {busy rises with en but falls only after both selects, so the equalize never meets an open switch; idle and busy each drive eight pairs, about 50 fF} 1600 2800 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=csl_en}
 C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=we}
 C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=ca}
@@ -283,6 +293,6 @@ C {devices/opin.sym} -300 0 0 1 {name=p6 lab=csl0}
 C {devices/opin.sym} -300 40 0 1 {name=p7 lab=csl1}
 C {devices/opin.sym} -300 80 0 1 {name=p8 lab=idle}
 C {devices/opin.sym} -300 120 0 1 {name=p9 lab=busy}
-C {devices/opin.sym} -300 160 0 1 {name=p10 lab=clk}
+C {devices/opin.sym} -300 160 0 1 {name=p10 lab=sense_b}
 C {devices/iopin.sym} -300 200 0 1 {name=p11 lab=vdd}
 C {devices/iopin.sym} -300 240 0 1 {name=p12 lab=vss}

@@ -39,8 +39,8 @@ L 4 100 0 80 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=busy dir=out}
 T {busy} 75 -5 0 1 0.15 0.15 {}
 L 4 100 40 80 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=clk dir=out}
-T {clk} 75 35 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=sense_b dir=out}
+T {sense_b} 75 35 0 1 0.15 0.15 {}
 L 4 100 80 80 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=vdd dir=inout}
 T {vdd} 75 75 0 1 0.15 0.15 {}

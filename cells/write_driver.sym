@@ -36,8 +36,8 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=busy dir=in}
 T {busy} -75 55 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=clk dir=in}
-T {clk} -75 95 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=sense_b dir=in}
+T {sense_b} -75 95 0 0 0.15 0.15 {}
 L 4 100 20 80 20 {}
 B 5 97.5 17.5 102.5 22.5 {name=vblp dir=inout}
 T {vblp} 75 15 0 1 0.15 0.15 {}

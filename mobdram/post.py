@@ -77,7 +77,7 @@ def restore(waves, stimulus):
         wordline = value_at(waves["time"], waves[f"v(xdut.wl{row})"], ready)
         if wordline > 0.1:
             raise WaveformError(f"wordline {row} still at {wordline:.3f} V when row-ready rises")
-        levels.append(value_at(waves["time"], waves[f"v(xdut.xcol0.xc{row}.sn)"], ready))
+        levels.append(value_at(waves["time"], waves[f"v(xdut.xcol0.xc{row}_sn)"], ready))
     if not levels:
         raise WaveformError("no restore read in the stimulus")
     return {"stored_high_v": min(levels)}

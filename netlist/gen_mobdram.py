@@ -55,9 +55,9 @@ def lines():
 
     yield ""
     yield "* DATA PATH"
-    yield "xcd csli wei cai pdi wlbi csl_even csl_odd dl_idle dl_busy sense_clk vdd vss column_decoder"
+    yield "xcd csli wei cai pdi wlbi csl_even csl_odd dl_idle dl_busy sense_b vdd vss column_decoder"
     for bit in range(BITS):
-        yield (f"xwd{bit} din{bit} dout{bit} dl{bit} dlb{bit} wei ra0i dl_idle dl_busy sense_clk vblp "
+        yield (f"xwd{bit} din{bit} dout{bit} dl{bit} dlb{bit} wei ra0i dl_idle dl_busy sense_b vblp "
                f"vdd vss write_driver")
 
     yield ""
@@ -70,7 +70,7 @@ def lines():
     for bit in range(BITS):
         yield f"cdl{bit} dl{bit} vss {WIRE_FF['data_line']}f"
         yield f"cdlb{bit} dlb{bit} vss {WIRE_FF['data_line']}f"
-    for net in ("csl_even", "csl_odd", "dl_idle", "dl_busy", "sense_clk"):
+    for net in ("csl_even", "csl_odd", "dl_idle", "dl_busy", "sense_b"):
         yield f"c{net} {net} vss {WIRE_FF['column_select']}f"
     for net in ("wli", "wlbi", "csli", "wei", "cai", "ra0i"):
         yield f"c{net} {net} vss {WIRE_FF['periphery']}f"

@@ -65,15 +65,15 @@ xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl1
 xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl15 blb15 eqi eqb san sapb csl_odd dl7 dlb7 vblp vdd vss column_slice
 
 * DATA PATH
-xcd csli wei cai pdi wlbi csl_even csl_odd dl_idle dl_busy sense_clk vdd vss column_decoder
-xwd0 din0 dout0 dl0 dlb0 wei ra0i dl_idle dl_busy sense_clk vblp vdd vss write_driver
-xwd1 din1 dout1 dl1 dlb1 wei ra0i dl_idle dl_busy sense_clk vblp vdd vss write_driver
-xwd2 din2 dout2 dl2 dlb2 wei ra0i dl_idle dl_busy sense_clk vblp vdd vss write_driver
-xwd3 din3 dout3 dl3 dlb3 wei ra0i dl_idle dl_busy sense_clk vblp vdd vss write_driver
-xwd4 din4 dout4 dl4 dlb4 wei ra0i dl_idle dl_busy sense_clk vblp vdd vss write_driver
-xwd5 din5 dout5 dl5 dlb5 wei ra0i dl_idle dl_busy sense_clk vblp vdd vss write_driver
-xwd6 din6 dout6 dl6 dlb6 wei ra0i dl_idle dl_busy sense_clk vblp vdd vss write_driver
-xwd7 din7 dout7 dl7 dlb7 wei ra0i dl_idle dl_busy sense_clk vblp vdd vss write_driver
+xcd csli wei cai pdi wlbi csl_even csl_odd dl_idle dl_busy sense_b vdd vss column_decoder
+xwd0 din0 dout0 dl0 dlb0 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
+xwd1 din1 dout1 dl1 dlb1 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
+xwd2 din2 dout2 dl2 dlb2 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
+xwd3 din3 dout3 dl3 dlb3 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
+xwd4 din4 dout4 dl4 dlb4 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
+xwd5 din5 dout5 dl5 dlb5 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
+xwd6 din6 dout6 dl6 dlb6 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
+xwd7 din7 dout7 dl7 dlb7 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
 
 * ESTIMATED WIRE LOADS
 csel0 sel0 vss 5f
@@ -113,7 +113,7 @@ ccsl_even csl_even vss 20f
 ccsl_odd csl_odd vss 20f
 cdl_idle dl_idle vss 20f
 cdl_busy dl_busy vss 20f
-csense_clk sense_clk vss 20f
+csense_b sense_b vss 20f
 cwli wli vss 15f
 cwlbi wlbi vss 15f
 ccsli csli vss 15f

@@ -135,7 +135,7 @@ def restore_case(wordline_fall_ns):
     reads = [{"start_ns": 20.0, "address": 0, "expect": 0xFF, "label": "restore"}]
     waves = {"time": time, "v(vdd)": np.full_like(time, VDD),
              "v(xdut.wl0)": np.where(time < wordline_fall_ns * NS, 4.1, 0.0),
-             "v(xdut.xcol0.xc0.sn)": np.interp(time, [20 * NS, 35 * NS], [0.9, 1.86])}
+             "v(xdut.xcol0.xc0_sn)": np.interp(time, [20 * NS, 35 * NS], [0.9, 1.86])}
     return waves, {"reads": reads}
 
 
