@@ -1,5 +1,8 @@
 mobdram wordline: one row's driver and boost through a read, with sixteen cells and the wire on the line
 .include benches/drivers.spice
+* The cells are not a block of their own in the configuration any more, since the drawn slice
+* replaced them, so their schematic is included here as the line load.
+.include build/xschem/cell_1t1c.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -23,9 +23,6 @@ T {ca} -75 -45 0 0 0.15 0.15 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
 T {pd} -75 -5 0 0 0.15 0.15 {}
-L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=strobe dir=in}
-T {strobe} -75 35 0 0 0.15 0.15 {}
 L 4 100 -120 80 -120 {}
 B 5 97.5 -122.5 102.5 -117.5 {name=csl0 dir=out}
 T {csl0} 75 -125 0 1 0.15 0.15 {}

@@ -5,6 +5,7 @@ import json
 import os
 import pathlib
 import sys
+import tomllib
 
 from mobdram import measure, post
 from mobdram.waves import WaveformError, load
@@ -14,6 +15,7 @@ MACRO = "mobdram"
 DECK = "benches/energy.sp"
 LIBRARY = "build/xschem/*.spice"
 OUTPUT = "build/breakdown"
+CONFIG = "signoff/mobdram.toml"
 PLAN = "meters.json"
 WAVES = "breakdown.txt"
 NS = 1e-9
@@ -404,8 +406,25 @@ def tran_line(parts, deck):
     return kept[0]
 
 
-def build(deck=DECK, library=(LIBRARY,), output=OUTPUT, macro=MACRO):
-    """Write the metered copy of the deck's levels, its deck and its meter plan into output."""
+def drawn_cells(config):
+    """Names of the cells that the configuration simulates from their layout: blocks, never opened."""
+    try:
+        with open(config, "rb") as handle:
+            settings = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BreakdownError(f"{config}: {error}") from error
+    cells = settings.get("cell", [])
+    if not isinstance(cells, list):
+        raise BreakdownError(f"{config}: cell is not a list of tables")
+    return sorted(cell["name"] for cell in cells if cell.get("layout"))
+
+
+def build(deck=DECK, library=(LIBRARY,), output=OUTPUT, macro=MACRO, drawn=()):
+    """Write the metered copy of the deck's levels, its deck and its meter plan into output.
+
+    A drawn cell that the deck also defines is a block: the simulation takes its extracted netlist in
+    place of the deck's schematic, so meters inside it would never be seen.
+    """
     output = pathlib.Path(output)
     parts, files, outside = read_deck(deck)
 
@@ -418,8 +437,13 @@ def build(deck=DECK, library=(LIBRARY,), output=OUTPUT, macro=MACRO):
             levels[name] = definition
             home[name] = path
 
+    cells = read_library(library)
+    for name in drawn:
+        if name in levels:
+            cells[name] = levels.pop(name).ports
+            del home[name]
     instance, nets = macro_instance(outside, levels, macro)
-    hierarchy = Hierarchy(levels, read_library(library), macro, instance)
+    hierarchy = Hierarchy(levels, cells, macro, instance)
     supplies, bench = sources(outside, hierarchy, nets)
     tran = tran_line(parts, deck)
 
@@ -583,6 +607,7 @@ def main(argv=None):
     deck.add_argument("--library", nargs="+", default=[LIBRARY])
     deck.add_argument("--output", default=OUTPUT)
     deck.add_argument("--macro", default=MACRO)
+    deck.add_argument("--config", default=CONFIG, help="sign-off configuration whose drawn cells are blocks")
     for name in ("table", "report"):
         each = commands.add_parser(name)
         each.add_argument("--plan", type=pathlib.Path, default=pathlib.Path(OUTPUT) / PLAN)
@@ -595,7 +620,8 @@ def main(argv=None):
 
     try:
         if arguments.command == "deck":
-            plan = build(arguments.deck, arguments.library, arguments.output, arguments.macro)
+            drawn = drawn_cells(arguments.config)
+            plan = build(arguments.deck, arguments.library, arguments.output, arguments.macro, drawn)
             print(f"{len(plan['meters'])} meters in {len(plan['counts'])} rows, written to {arguments.output}")
             return 0
         for name in ("folder", "corner"):

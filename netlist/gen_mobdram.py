@@ -55,7 +55,7 @@ def lines():
 
     yield ""
     yield "* DATA PATH"
-    yield "xcd csli wei cai pdi wlbi csl_even csl_odd dl_idle dl_busy sense_b vdd vss column_decoder"
+    yield "xcd csli wei cai pdi csl_even csl_odd dl_idle dl_busy sense_b vdd vss column_decoder"
     for bit in range(BITS):
         yield (f"xwd{bit} din{bit} dout{bit} dl{bit} dlb{bit} wei ra0i dl_idle dl_busy sense_b vblp "
                f"vdd vss write_driver")

@@ -65,7 +65,7 @@ xcol14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl1
 xcol15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl15 blb15 eqi eqb san sapb csl_odd dl7 dlb7 vblp vdd vss column_slice
 
 * DATA PATH
-xcd csli wei cai pdi wlbi csl_even csl_odd dl_idle dl_busy sense_b vdd vss column_decoder
+xcd csli wei cai pdi csl_even csl_odd dl_idle dl_busy sense_b vdd vss column_decoder
 xwd0 din0 dout0 dl0 dlb0 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
 xwd1 din1 dout1 dl1 dlb1 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver
 xwd2 din2 dout2 dl2 dlb2 wei ra0i dl_idle dl_busy sense_b vblp vdd vss write_driver

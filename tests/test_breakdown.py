@@ -262,3 +262,27 @@ def test_the_table_command_fails_on_a_missing_or_garbled_input(toy, damage):
     if damage == "no plan":
         pathlib.Path("out/meters.json").unlink()
     assert run("run") == 1
+
+
+# DRAWN CELLS
+
+def test_a_drawn_level_is_metered_as_a_block(toy):
+    plan = breakdown.build(str(CASES / "deck.sp"), [str(CASES / "cells.spice")], "out", "toy", ("row",))
+    assert plan["levels"] == {}
+    assert plan["counts"]["row"] == 2
+    assert not any(".xrow" in meter["vector"] for meter in plan["meters"])
+
+
+def test_drawn_cells_come_from_the_layout_keys(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "slice"\nlayout = "a.gds"\n[[cell]]\nname = "other"\n')
+    assert breakdown.drawn_cells(config) == ["slice"]
+
+
+@pytest.mark.parametrize("text", ["[[cell]\nname = 1", None])
+def test_a_missing_or_garbled_configuration_fails(tmp_path, text):
+    config = tmp_path / "config.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(BreakdownError):
+        breakdown.drawn_cells(config)
