@@ -5,24 +5,24 @@ V {}
 S {}
 E {}
 T {LEVEL SHIFTER ON VPP} 0 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MP2 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=b}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l2 lab=vpp}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=a}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vpp}
-T {raises a on deselect; minimum, because each select and deselect charges the shifter twice an access} 100 40 0 0 0.2 0.2 {}
+T {raises a on deselect, the one weak edge in the fall path; at W 0.42 um the line took 1.05 ns to close at ss and 0 C} 100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MP3 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l6 lab=vpp}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l7 lab=b}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=vpp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 120 0 0 {name=MN2 W=3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 120 0 0 {name=MN2 W=6 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l9 lab=sel}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l10 lab=a}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l12 lab=vss}
 T {about twice MP2 with the gate at 1.62 V at fs, 0 C} 100 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 120 0 0 {name=MN3 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 120 0 0 {name=MN3 W=3 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 120 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 320 90 0 1 {name=l14 lab=b}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l15 lab=sel}
@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} 280 300 0 0 {name=l21 lab=a}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l22 lab=c}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=MP5 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 300 0 0 {name=MP5 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l25 lab=c}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l26 lab=vpp}
 C {devices/lab_pin.sym} 620 330 0 1 {name=l27 lab=d}
 C {devices/lab_pin.sym} 620 300 0 1 {name=l28 lab=vpp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MN5 W=0.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MN5 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l29 lab=c}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l30 lab=d}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l31 lab=vss}
@@ -77,12 +77,12 @@ C {devices/lab_pin.sym} 20 530 0 1 {name=l50 lab=vpp}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l51 lab=wl}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l52 lab=vrow}
 T {16 cell gates and 25 fF of wire to 90% of VPP within 1.25 ns at ss; its well sits on the row node, which the boost lifts above the line} 100 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 560 0 0 {name=MN8 W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 560 0 0 {name=MN8 W=4 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 560 0 0 {name=l53 lab=d}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l54 lab=wl}
 C {devices/lab_pin.sym} 320 590 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 320 560 0 1 {name=l56 lab=vss}
-T {discharges the line in about 0.2 ns} 400 600 0 0 0.2 0.2 {}
+T {the line must be below 10% of VPP within 0.75 ns of its deselect, before the NMOS half of the latch fires} 400 600 0 0 0.2 0.2 {}
 T {POWER-DOWN CLAMP} 0 660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=MN9 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l57 lab=pdi}

@@ -101,13 +101,81 @@ temperature coefficient.
 Wordline kick against the load of every driver
 ----------------------------------------------
 
-VWL feeds the output stage and the level shifter of all sixteen wordline drivers, about 560 fF,
-so a 300 fF kick capacitor lifts it by about 1.1 V at VPP 3.15 V, not by the full plate swing. The
-same load makes the boost and the refill of VWL the largest terms of the read energy, 18.1 pJ at
-tt (energy bench). A breakdown of the supply currents in an earlier run of that bench, at
-19.1 pJ, put about 2.5 pJ in the boost plate, 2.7 pJ in refilling VWL and 0.7 pJ in the decoder.
-Not fixed yet: a boost local to the selected row would drive one line's load instead of sixteen,
-and the read_energy row stays on the pending list with its figure.
+VWL fed the output stage and the level shifter of all sixteen wordline drivers, about 560 fF, so a
+300 fF kick capacitor lifted it by about 1.1 V at VPP 3.15 V, and the boost and the refill of VWL
+were the largest terms of the read energy: 7.5 pJ of VPP in a read of 18.1 pJ at tt (energy bench,
+breakdown with a meter on each block's supply).
+
+Fix: every row has its own wl_boost, decoded by the row's select and the buffered wlb_en. Its
+plate kicks the wordline through 14.6 fF and the row's well node through a 10 fF and 20 fF divider,
+and the pull-up PMOS sits in a well on that node. The shifters stay on VPP and fifteen rows stay
+quiet. The boost and the wordline stages together now take 3.8 pJ of VPP, of which about 1 pJ is
+charging the line twice (breakdown below).
+
+Row node drained by its own gates
+---------------------------------
+
+The first local boost drove the line from a row node that was cut from VPP at the kick request.
+The shifter outputs, the pull-up gate and the hold node then charged from that node, which fell from
+3.30 V to 2.85 V before the plate rose (wordline bench, tt). The pull-up's gate ended above its
+source, the line rose only 0.35 V, and the line sat 1.0 V above the node.
+
+Fix: the line is charged from VPP through its own pull-up, and the row node only carries wells. The
+boost logic runs on VPP, and the pull-up's gate rests at VPP through the kick, 0.8 V below the
+boosted line. At that bias the kit's pfet_g5v0d10v5 of W 4 um leaks 80 nA at tt and 0.5 uA at fs
+and 0 C (single-device operating points), about 40 mV of the boost in 6 ns.
+
+Row well kicked too far
+-----------------------
+
+With a 2 x 2 um kick capacitor on a well node that carries only about 4 fF of wells, the node rose
+by 2.2 V to 5.67 V, MP11 turned on with its gate on the 4.3 V line and bled the node, and after the
+release it sat 0.5 V below VPP (wordline bench, tt). Fix: a 10 fF and 20 fF divider gives the well
+node a kick ratio of 0.30 against 0.26 on the line, so it rides about 0.1 V above the line. At every
+corner the node now stays within 60 mV of VPP or above the line, and peaks at 4.66 V (wordline bench).
+
+Boost shifter late at fs and 0 C
+--------------------------------
+
+The kick shifter first had a 1 um pass device and a 2 um pull-down against its cross-coupled PMOS.
+At fs, 0 C and VPP 3.45 V the slow NMOS with its gate at 1.62 V lost to the fast PMOS, and the kick
+came about 5 ns late. Fix: the same sizes as the select shifter (4 um and 3 um). The kick now follows
+wlb_en by 1.0 to 1.4 ns at every corner (wordline bench, kick_delay_ns).
+
+Equalize lines of opposite polarity
+-----------------------------------
+
+The first control buffer drove eqi through three inverters from a node that already had eqi's
+polarity, so eqi and eqb were equal and the equalize pair was never on at the same time as its
+partner. The offset bench at tt found a pair differential of 4 mV whatever was injected, since the
+equalize NMOS held the pair shorted through the whole trial. Fix: two inverters.
+
+Data path repeated in every bit
+-------------------------------
+
+The first clocked read path kept the enable, the sense clock, the read window, the column select
+decode and the data line precharge control inside each of the eight write drivers. The write drivers
+then took 3.56 pJ of a read of 11.6 pJ (tt, schematic slice), almost all of it in logic that was the
+same in every bit. Fix: one column_decoder drives the two word selects, the equalize controls and
+the sense clock of all eight bits.
+
+Read amplifier and data lines at ss and 0 C
+-------------------------------------------
+
+With NMOS ties to VBLP the data lines rested at 0.71 V instead of 0.81 V at ss, 0 C and 1.62 V,
+and the NMOS column switch passes a high line only to about 0.8 V there. The first NMOS-input read
+amplifier then saw inputs near 0.1 and 0.8 V, barely conducted, and took 4 ns to decide, so
+read_access came out at 12.89 ns against 12 ns (access bench, extracted slice). Fix: the ties are
+transmission gates and the amplifier has a PMOS input pair. read_access is then 9.75 ns at
+ss_cold, 0 C.
+
+Read pulse ended before busy rose
+---------------------------------
+
+The self-timed read pulse was first timed from en. At sf and 70 C the busy signal, which every
+column switch waits for, rose after the pulse had ended, the switches never opened, and every read
+gave 0x00 (access bench). Fix: the pulse and the sense clock are timed from busy, with seven
+inverter delays. The access bench then read correctly at every corner, 8.02 to 9.75 ns.
 
 Split bench edges rounded after the hold
 ----------------------------------------

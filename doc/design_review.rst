@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed by reading before any design work, from three sides: ordinary operation,
 limits and mode changes, and the budgets. A second reading of the plan against the specification
-added the case marked S1. The table keeps each finding, its severity, what was done and the test or
+added the case marked S1. After the first landing read at 18.1 pJ, a breakdown of the energy bench
+by block changed the plan, and a second review of the changed plan added R11 to R18. The cost of
+CI is the last row. The table keeps each finding, its severity, what was done and the test or
 run that covers it. Where a covering bench has not been run at the corner the finding names, the
 table says so.
 
@@ -82,6 +84,64 @@ table says so.
        already holds its expected level at the start edge.
      - access and wake stimuli in mobdram/stimulus.py, tests/test_measure.py
        (test_a_stale_correct_bit_cannot_pass_for_a_fast_read)
+
+   * - R11
+     - The boost lifted VWL, the rail of the level shifters, inverters and n-wells of all sixteen
+       wordline drivers: 7.5 pJ of VPP a read at tt against 0.8 pJ planned.
+     - serious
+     - Each row has its own boost (wl_boost), which kicks only its own line and its own well node,
+       decoded by the row's select, so fifteen rows stay quiet.
+     - energy bench and the per-block breakdown (``make -j2 energy-breakdown``); wordline bench
+   * - R12
+     - The control pins fanned out to sixteen slices straight from the bench drivers, whose 1.6 pJ
+       a read was not counted, and each pin loaded its driver with sixteen columns of gates.
+     - serious
+     - ctrl_buffer buffers every control input from the macro's vdd behind one minimum gate, and the
+       lines across the array carry their wiring from the extracted slice.
+     - energy bench and breakdown (ctrl_buffer row); pin capacitances in the README
+   * - R13
+     - A boosted PMOS in a well at VPP forward-biases its drain junction by about 0.8 V.
+     - serious
+     - The wordline pull-up sits in a well on the row's own well node, which the boost lifts about
+       0.1 V further than the line; the node rests at VPP through a PMOS gated by the line.
+     - wordline bench at every corner: row wordline_well_margin (well node against the line and VPP,
+       at least -100 mV), wordline_boost_peak (at most 5.0 V). Junction currents are not read out;
+       the bench reports the junction voltages instead.
+   * - R14
+     - Full-swing data lines cannot fit the energy: 4.0 pJ a read in the data path.
+     - serious
+     - The data lines rest at VBLP, a shared column decoder opens the switches of a read for a
+       self-timed pulse, and a clocked PMOS-input amplifier per bit decides. The swing is set by
+       charge sharing with the resolved pair (several hundred mV), not 0.3 V.
+     - read_access at every corner (access bench); energy bench. The amplifier's offset over
+       mismatch samples has not been run; its input split is hundreds of mV.
+   * - R15
+     - A boost released after the wordline closed pulled the driver node below VPP.
+     - serious
+     - wlb_en falls at 13.75 ns with the line still open; inside wl_boost the pull-up reconnects only
+       after the plate is back at vss.
+     - wordline bench at every corner (wordline_well_margin covers the node against VPP)
+   * - R16
+     - The energy table had rows that cancel.
+     - minor
+     - The budget was replaced by the measured breakdown by block.
+     - design notes, energy attempts
+   * - R17
+     - eq at 16.75 ns lay off the sequencer's 1.25 ns grid.
+     - minor
+     - eq rises at 17.5 ns, with row-ready.
+     - stimulus timing (mobdram/stimulus.py); the sequencer is not built yet
+   * - R18
+     - The smaller latch raises the tilt from the cell on the selected line.
+     - minor
+     - The wordline stays closed while the latch decides, as before.
+     - offset bench (systematic term printed)
+   * - C1
+     - A whole CI run took about 49 minutes on eight cores against the 30 minutes aimed at: the
+       pattern bench ran 30 to 38 minutes a corner.
+     - serious
+     - See the CPU table in the README.
+     - README, CPU time per bench from the last whole run
 
 Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
 1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.

@@ -59,13 +59,17 @@ def wake(waves, stimulus):
             raise WaveformError(f"wake read at {read['start_ns']:g} ns follows no power-down")
         released = read["released_ns"] * NS
         settled = measure.word_settled(waves["time"], bits(waves), start, start + 19.5 * NS, read["expect"], vdd)
-        error = value_at(waves["time"], waves["v(xdut.vblp)"], start) - vdd / 2
-        results.append((start + settled - released, error))
+        reference = waves["v(xdut.vblp)"]
+        error = value_at(waves["time"], reference, start) - vdd / 2
+        # a reference still moving at the release would make the wake look faster than after a long sleep
+        drift = value_at(waves["time"], reference, released) - value_at(waves["time"], reference, released - 100 * NS)
+        results.append((start + settled - released, error, drift))
     if not results:
         raise WaveformError("no wake read in the stimulus")
     slowest = max(results)
     worst_error = max(results, key=lambda item: abs(item[1]))[1]
-    return {"wake_ns": slowest[0] / NS, "vblp_error_mv": worst_error * 1e3}
+    worst_drift = max(abs(item[2]) for item in results)
+    return {"wake_ns": slowest[0] / NS, "vblp_error_mv": worst_error * 1e3, "sleep_drift_mv": worst_drift * 1e3}
 
 
 def restore(waves, stimulus):

@@ -117,6 +117,19 @@ def test_wake_counts_from_the_release_and_reports_the_reference_error():
     figures = post.wake(waves, {"reads": reads})
     assert figures["wake_ns"] == pytest.approx(40.18, abs=0.02)
     assert figures["vblp_error_mv"] == pytest.approx(12.0, abs=0.01)
+    assert figures["sleep_drift_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("slope", [0.05, -0.05])
+def test_wake_reports_a_reference_still_moving_at_the_release(slope):
+    reads = [{"start_ns": 100.0, "address": 1, "expect": 0xFF, "label": None, "released_ns": None},
+             {"start_ns": 530.0, "address": 0, "expect": 0x00, "label": "wake", "released_ns": 500.0}]
+    time = timebase(560)
+    waves = {"time": time, "v(vdd)": np.full_like(time, VDD), **douts(time, [(108.0, 0xFF), (530.0 + 10.0, 0x00)])}
+    # slope in mV/ns: 5 mV over the last 100 ns of the sleep, whichever way it moves
+    waves["v(xdut.vblp)"] = VDD / 2 + slope * 1e-3 * time / NS
+    figures = post.wake(waves, {"reads": reads})
+    assert figures["sleep_drift_mv"] == pytest.approx(5.0, abs=0.05)
 
 
 def test_wake_needs_a_power_down():
