@@ -1,11 +1,11 @@
 # LATCH AND TAIL SIZES (um)
 set latch_nmos_w 1.5
 set latch_nmos_l 1.0
-set latch_pmos_w 1.0
+set latch_pmos_w 2.0
 set latch_pmos_l 1.0
-set tail_nmos_w 0.6
+set tail_nmos_w 1.2
 set tail_nmos_l 0.15
-set tail_pmos_w 1.2
+set tail_pmos_w 2.4
 set tail_pmos_l 0.2
 
 # OUTPUT
