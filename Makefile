@@ -8,7 +8,7 @@ STIMULI := pattern access wake restore powerdown energy split
 SLICE_LEAVES := cell_1t1c bl_equalize sense_amp column_switch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist stimuli layout picture pattern test signoff clean energy-breakdown breakdown-sim breakdown-reference
+.PHONY: all netlist stimuli layout picture pattern test signoff clean energy-breakdown breakdown-sim breakdown-reference crossings crossing-runs
 
 all: netlist stimuli layout
 
@@ -62,6 +62,33 @@ breakdown-reference: netlist stimuli
 
 signoff: netlist stimuli
 	signoff run $(CONFIG)
+
+# CORNER CROSSINGS
+# One nominal run of each block bench at the crossings of the specification's ranges, outside CI.
+# Each run is held at its crossing's temperature and supplies, so a row's own conditions do not move it.
+CROSSINGS := benches/crossings.toml
+EDGES := ss_cold ss_cold_vpp_high ss_cold_vdd_high ss_cold_both_high ff_hot_low_supply ff_hot_high_passives ss_cold_low_passives
+BLOCK_BENCHES := wordline vhalf offset
+MACRO_BENCHES := restore access powerdown wake
+CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(EDGES) sf_hot_high_supply fs_cold_restore,$(bench).$(corner))) \
+	$(foreach bench,$(MACRO_BENCHES),$(EDGES:%=$(bench).%)) restore.fs_cold_restore split.sf_hot_high_supply
+
+# The runs always start afresh, and the inner make holds them to two ngspice processes.
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -j2 crossing-runs
+	python3 -m mobdram.crossings table $(CROSSINGS) $(CROSSING_RUNS:%=build/crossings/%.log) >build/crossings/table.md; \
+		status=$$?; cat build/crossings/table.md; exit $$status
+
+crossing-runs: $(CROSSING_RUNS:%=build/crossings/%.log)
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	pins=$$(python3 -m mobdram.crossings pins $(CROSSINGS) $(subst ., ,$*)) || exit 1; \
+	signoff sim $(CROSSINGS) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) $$pins \
+		--samples 0 -j 1 --out build/crossings/$* >build/crossings/$*.part 2>&1; \
+	echo "signoff exited $$?" >>build/crossings/$*.part
+	mv build/crossings/$*.part $@
 
 test: netlist
 	python3 -m pytest -q tests

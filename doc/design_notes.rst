@@ -248,3 +248,92 @@ of series resistance. Fix: abstol
 is 1e-14 A, with trapezoidal steps and reltol still at 1e-5. All three samples then ran, with trip
 points within 0.11 mV of those of steps held to at most 20 ps, and all 30 samples at sf_hot ran
 (offset bench, schematic: sigma 2.40 mV).
+
+Read energy against 5 pJ
+------------------------
+
+The read_energy row asks for at most 5 pJ a read at tt, VDD and VPP together. The first landing
+read 18.1 pJ. Each attempt below was run on the energy bench at tt (eight reads, VDD and VPP
+integrated over them), and each figure names what was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Attempt
+     - Change
+     - Figure
+     - Netlist
+   * - 0
+     - Control inputs buffered in the macro (ctrl_buffer) so their energy counts; latch pair cut from
+       5 and 3 um2 to 1.5 and 1 um2; the per-slice enable gates moved into the buffer
+     - 16.14 pJ
+     - schematic
+   * - 1
+     - A boost of its own in every row (wl_boost), decoded by the row's select, in place of the
+       VWL rail kicked under all sixteen drivers
+     - 11.96 pJ
+     - schematic
+   * - 2
+     - wl_en enters the decoder at the predecode, so its two pulses move four gates instead of
+       sixteen; smaller select shifter; data lines on VBLP with a clocked read amplifier per bit
+       and one column decoder for all bits
+     - 9.90 pJ
+     - schematic
+   * - 2, extracted
+     - The same with the drawn slice extracted in place of its four leaves, and the estimated wire
+       loads that the slice now carries taken out of the macro
+     - 11.30 pJ
+     - extracted slice
+   * - 3
+     - Self-timed read pulse, so a read drains the data lines less, with the PMOS-input amplifier
+       and transmission-gate ties that ss and 0 C needed
+     - 11.58 pJ
+     - extracted slice
+
+Attempt 2 was not kept as it stood: its read amplifier failed read_access at ss_cold (12.89 ns),
+and the first form of attempt 3 (11.43 pJ) read 0x00 at sf_hot. The closing of the wordline within
+0.75 ns (a wider line pull-down and the shifter pull-up restored) and the larger latch PMOS pair
+and tails that ss and 0 C needed were added after attempt 3 and raised the figure to 12.48 pJ
+(energy bench, tt, extracted slice); the README gives the figure of the last whole run.
+
+A breakdown with a meter on every supply pin (``make -j2 energy-breakdown``, tt, extracted slice,
+attempt 3 at 11.58 pJ, within 0.05% of the energy bench) put the energy here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - pJ
+   * - wl_driver x16 (VPP)
+     - 2.96
+   * - ctrl_buffer
+     - 2.09
+   * - column_slice x16
+     - 2.05
+   * - column_decoder
+     - 1.26
+   * - write_driver x8
+     - 1.24
+   * - wl_boost x16
+     - 0.89
+   * - vhalf_gen
+     - 0.68
+   * - row_decoder
+     - 0.42
+
+We take 5 pJ to be out of reach in this architecture, for these reasons:
+
+- The wordline opens twice in every read, once to share and once to restore, because the latch
+  must decide on two equal line loads (see "Latch tilted by the cell on the selected line"). With
+  sixteen cell gates and the extracted wiring each opening costs about 0.5 pJ of VPP, so the line
+  alone takes about 1 pJ, and its select shifter and buffers switch twice as well.
+- The lines that cross the array (eqi, eqb, san, sapb) reach sixteen slices. With their extracted
+  wiring and the gates they drive they take about 1.5 pJ a read before any buffer.
+- The sixteen pairs and their latches take 2.0 pJ with the extracted line capacitance, which is
+  about twice the estimate the plan was made with.
+
+These three alone are about 4.5 pJ, and the decoder, the boost, the data path and the half-VDD
+generator add at least 2 pJ more. Reaching 5 pJ would need a different read, for example one that
+opens the wordline once and balances the reference line another way, or shorter control lines in
+a banked array. The row stays in signoff/pending with its best figure.

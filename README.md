@@ -10,23 +10,20 @@ i of word w sits in column 2i + w. A logical 1 is always a high cell, and the co
 data of odd rows on both the write and the read side.
 
 ```
-            ra[3:0] wl_en           wlb_en
-               |                       |
-         +-------------+   sel   +-----------+   vwl   +----------+
-         | row_decoder |-------->| wl_driver |<--------| wl_boost |<-- vpp
-         +-------------+  x16    +-----------+  x16    +----------+
-                                       | wl[15:0]
-   +-----------+  vblp   +-------------+-------------+------ ... ------+
-   | vhalf_gen |-------->| column_slice| column_slice|   16 slices     |
-   +-----------+         |  16 cells   |             |                 |
-        ^ pd             |  bl_equalize|             |                 |
-                         |  sense_amp  |             |                 |
-   eq, san_en, sap_en -->|  column_sw  |             |                 |
-                         +------+------+------+------+------ ... ------+
-                                | dl/dlb, csl0/csl1 (two columns a bit)
-                         +------+-------+
-   din[7:0], we, ---->   | write_driver | x8 --> dout[7:0]
-   csl_en, ca, ra0       +--------------+
+   pd eq san_en sap_en wl_en wlb_en csl_en we ca ra0
+     |
+ +-------------+  wli, pdi      +-------------+  sel x16  +-----------+  wl x16
+ | ctrl_buffer |--------------->| row_decoder |---------->| wl_driver |-----------+
+ +-------------+                +-------------+     +---->|  + boost  |<-- vpp    |
+     | eqi eqb san sapb                    wlbi ----+     +-----------+  x16      |
+     v                                                                            v
+ +-----------+  vblp   +--------------+--------------+------- ... -------+
+ | vhalf_gen |-------->| column_slice | column_slice |    16 slices      |
+ +-----------+         +------+-------+------+-------+------- ... -------+
+                              | dl/dlb (two columns a bit), csl_even, csl_odd
+ +----------------+    +------+-------+
+ | column_decoder |--->| write_driver | x8 <-- din[7:0], --> dout[7:0]
+ +----------------+    +--------------+
 ```
 
 ## Results
@@ -82,45 +79,44 @@ by a time step in the retention leg").
 ## Column slice layout
 
 The column slice is drawn in Magic by layout/column_slice.tcl (picture in doc/column_slice.png). It is
-12.52 um wide, the column pitch, and 63.50 um tall: 794.96 um2, or 49.7 um2 a bit. Each MIM row holds
-two cells, the even row's on the left MIM and BL and the odd row's on the right MIM and BLB, turned by
-half a turn, so both lines see the same neighbours. A storage node reaches its top plate through an
-island of metal 3 in the channel between the two MIM columns, which must keep 1.34 um from every MIM;
-that channel sets the pitch. Below the array lie the NMOS half of the latch, the NMOS equalize and
-tails, the PMOS half and the PMOS equalize in their n-well, and the column switch with dl, dlb and csl
-at the bottom edge. Both halves of the latch are cross-quads whose end dummies are tied to their own
-line. Wordlines, the plate and the horizontal lines (eqi, eqb, san, sapb, vblp, vdd, vss) abut from
-slice to slice.
+12.52 um wide, the column pitch, and 66.3 um tall: 830 um2, or 51.9 um2 a bit (`signoff run
+signoff/column_slice.toml`). Each MIM row holds two cells, the even row's on the left MIM and BL and
+the odd row's on the right MIM and BLB, turned by half a turn, so both lines see the same neighbours.
+A storage node reaches its top plate through an island of metal 3 in the channel between the two MIM
+columns, which must keep 1.34 um from every MIM; that channel sets the pitch. Below the array lie the
+NMOS half of the latch, the NMOS equalize and tails, the PMOS half and the PMOS equalize in their
+n-well, and the column switch with dl, dlb and csl at the bottom edge. Both halves of the latch are
+cross-quads whose end dummies are tied to their own line. Wordlines, the plate and the horizontal
+lines (eqi, eqb, san, sapb, vblp, vdd, vss) abut from slice to slice.
 
-signoff/column_slice.toml judges the drawn slice alone. Its row holds the latch's trip point, with no
-mismatch, within the 8 mV of the specification's offset limit, on the extracted slice through bench
-drivers. Figures from `signoff run signoff/column_slice.toml` on 2026-12-25:
-
-| check | figure |
-|---|---|
-| DRC, KLayout deck and Magic's full rules | no violation (two abutted slices also clean in Magic) |
-| LVS | 49 devices and 28 ports match |
-| wiring capacitance | 151 fF in all, 21.43 fF on bl and 21.11 fF on blb |
-| slice_offset | 0.21 mV (tt), -0.10 mV (ff_hot), no trip point at ss_cold (signoff/pending) |
-| CPU time | drc 4.8 s, lvs 1.3 s, extraction 1.3 s, the whole run 34 s |
-
-The macro configuration still simulates the schematic slice with its estimated wire loads.
+signoff/column_slice.toml judges the drawn slice alone: zero DRC errors in the KLayout deck and in
+Magic's full rules, an LVS match, and one row, the latch's trip point with no mismatch within the
+8 mV of the specification's offset limit, at tt, ss_cold and ff_hot. Its planted fault
+(tests/faults/cell_drain_open.patch) drops the via that joins the cells' drains to their line, and
+LVS must catch it. signoff/mobdram.toml lists the slice with its layout, so every macro and slice
+bench simulates it extracted (capacitance only), in place of its four leaves. The estimated line
+loads, wordline loads and the loads of the lines that cross the array were taken out of the macro
+netlist, since the extracted slice carries them.
 
 ## Ports
 
-| port | dir | level | function |
-|---|---|---|---|
-| vdd, vpp, vss | supply | 1.8 V, 3.3 V, 0 | periphery and bitlines, wordlines, ground |
-| pd | in | vdd | power-down: generator follower off with its retention leg on, latches off, every row deselected and its wordline clamped, pairs equalized |
-| eq | in | vdd | equalize and precharge the pairs and the latch tails to VBLP; pd forces it inside |
-| ra[3:0] | in | vdd | row address |
-| wl_en | in | vdd | fires the decoded wordline |
-| san_en, sap_en | in | vdd | NMOS and PMOS halves of the latches |
-| wlb_en | in | vdd | kicks the wordline rail VWL above VPP for the restore |
-| csl_en, ca | in | vdd | column select enable and word select A[0] |
-| we | in | vdd | write: the drivers pull one data line of each pair low |
-| din[7:0] | in | vdd | write data |
-| dout[7:0] | out | vdd | read data, latched while csl_en is high and held after it falls |
+Input loads are the charge a 1.8 V ramp draws into the first gate behind each pin, on the schematic
+at tt (a transient of ctrl_buffer, row_decoder and write_driver), with Miller charge included.
+
+| port | dir | level | load | function |
+|---|---|---|---|---|
+| vdd, vpp, vss | supply | 1.8 V, 3.3 V, 0 | | periphery and bitlines, wordlines, ground |
+| pd | in | vdd | 5.3 fF | power-down: generator follower off with its retention leg on, latches off, every row deselected and its wordline clamped, pairs and data lines equalized |
+| eq | in | vdd | 3.5 fF | equalize and precharge the pairs and the latch tails to VBLP; pd forces it inside |
+| ra0 | in | vdd | 1.8 fF | row address, bit 0 (also the parity of the column path) |
+| ra[3:1] | in | vdd | 7.5 fF | row address |
+| wl_en | in | vdd | 1.8 fF | fires the decoded wordline |
+| san_en, sap_en | in | vdd | 2.4 fF | NMOS and PMOS halves of the latches |
+| wlb_en | in | vdd | 1.8 fF | lifts the selected wordline above VPP for the restore |
+| csl_en, ca | in | vdd | 1.8 fF | column select enable and word select A[0] |
+| we | in | vdd | 1.8 fF | write: the drivers pull one data line of each pair low |
+| din[7:0] | in | vdd | 5.3 fF | write data |
+| dout[7:0] | out | vdd | | read data, latched by the read amplifiers and held until the next read or write |
 
 ## Access sequence
 
@@ -131,17 +127,17 @@ benches time the pins themselves, and their own strobes stand for data-valid (10
 | time | event | stage |
 |---|---|---|
 | 0 | eq falls, ra and ca are stable | isolated |
-| 1.25 ns | wl_en rises, the wordline reaches 90% of VPP by 2.5 ns | connected |
+| 1.25 ns | wl_en rises, the wordline reaches 90% of VPP within 1.25 ns | connected |
 | 2.5 to 3.0 ns | charge sharing | shared |
-| 3.0 ns | wl_en falls, so the latch decides on two equal line loads | |
+| 3.0 ns | wl_en falls, the wordline is below 10% of VPP within 0.75 ns, so the latch decides on two equal line loads | |
 | 3.75 ns | san_en rises, then sap_en at 5 ns | sensed |
-| 6.25 ns | wl_en rises again, csl_en and wlb_en rise, VWL is kicked above VPP; on a write the drivers overwrite the selected latches | |
+| 6.25 ns | wl_en rises again and csl_en rises; a read opens the selected word's switches for a self-timed pulse and the read amplifiers fire after it; on a write the switches stay open and the drivers overwrite the selected latches | |
+| 7.5 ns | wlb_en rises and the selected row's boost lifts its wordline about 0.8 V above VPP | restored |
 | 10 ns | dout correct and settled | |
-| 6.25 to 15 ns | the latches drive the cells to full level through the open wordline | restored |
-| 13.75 ns | csl_en falls | |
+| 13.75 ns | csl_en and wlb_en fall, the wordline returns to VPP, still open | |
 | 15 ns | wl_en falls | |
-| 16.25 ns | latches off, wlb_en falls, eq rises | |
-| 17.5 ns | row-ready | |
+| 16.25 ns | latches off | |
+| 17.5 ns | eq rises; row-ready | |
 
 The wordline closing between sharing and sensing is a change from the first plan, made after the
 first slice showed a systematic offset of -105 mV with the cell on the selected line (Design notes,
@@ -161,6 +157,7 @@ and `signoff`, the sign-off command of this machine. Only the last line of `sign
 | `make layout` | draws the column slice into build/layout and joins its LVS netlist in build/netlist |
 | `make signoff` | every bench at every corner of the specification, as CI runs it |
 | `make -j2 energy-breakdown` | the read energy at tt block by block, from a copy of the macro with a meter on every supply pin, held against the energy bench |
+| `make crossings` | one nominal run of each block bench at the crossings of the specification's ranges (benches/crossings.toml), two at a time and outside CI, with the table of bench by crossing in build/crossings/table.md |
 
 `make` netlists the xschem cells into build/xschem and types out the bench stimuli into
 build/stimulus. netlist/mobdram.spice is typed out by netlist/gen_mobdram.py and committed with it;
