@@ -1,7 +1,5 @@
-mobdram split: worst-cell split at sense enable after a 1 ms power-down hold, less this sample's offset
-.include netlist/column_slice.spice
-.include benches/drivers.spice
-.include build/stimulus/split.spice
+* The hold deck and the trim deck of the split bench both include this file unchanged, so they draw
+* one mismatch sample. Keep stimulus, options of one deck alone and analyses out of it.
 
 * A stored 0 creeps up by leakage alone, and gmin at its default of 1e-12 S would drain every cell
 * by tens of mV in 1 ms.
@@ -103,12 +101,3 @@ cblb blb 0 9f
 .ic v(xs.xc13.sn)={vdd}
 .ic v(xs.xc14.sn)=0
 .ic v(xs.xc15.sn)=0
-
-.control
-save v(vdd) v(san_en) v(bl) v(blb)
-tran 1n 1.00233m 0 10u
-set wr_singlescale
-set wr_vecnames
-wrdata split.txt v(vdd) v(san_en) v(bl) v(blb)
-.endc
-.end

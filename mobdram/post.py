@@ -101,44 +101,41 @@ def energy(waves, stimulus):
     return {"read_pj": joules / len(reads) * 1e12}
 
 
-def trip_points(waves, stimulus):
-    """Differential on the pair at san_en that balances the latch, for a cell on BL (row 0) and on BLB."""
+def split_reads(waves, stimulus):
+    """(row, stored value, differential on BL less BLB in mV) at san_en of each read after the hold."""
     vdd = supply(waves)
     time, bl, blb, sense = waves["time"], waves["v(bl)"], waves["v(blb)"], waves["v(san_en)"]
-    points = {}
-    for row in (0, 1):
-        trials = [trial for trial in stimulus["trials"] if trial["row"] == row]
-        if not trials:
-            raise WaveformError(f"no offset trial on row {row}")
-        decisions = []
-        for trial in trials:
-            fired = crossing(time, sense, vdd / 2, rising=True, after=trial["start_ns"] * NS)
-            difference = (value_at(time, bl, fired) - value_at(time, blb, fired)) * 1e3
-            decisions.append((difference, measure.decision(time, bl, blb, trial["decide_ns"] * NS, vdd)))
-        points[row] = measure.trip_point(decisions)
-    return points
-
-
-def split(waves, stimulus):
-    vdd = supply(waves)
-    points = trip_points(waves, stimulus)
-    time, bl, blb, sense = waves["time"], waves["v(bl)"], waves["v(blb)"], waves["v(san_en)"]
-    margins, splits = [], []
+    reads = []
     for read in (read for read in stimulus["reads"] if read["label"] == "split"):
-        start = read["start_ns"] * NS
-        fired = crossing(time, sense, vdd / 2, rising=True, after=start)
-        difference = (value_at(time, bl, fired) - value_at(time, blb, fired)) * 1e3
-        row = read["row"]
+        fired = crossing(time, sense, vdd / 2, rising=True, after=read["start_ns"] * NS)
+        reads.append((read["row"], read["expect"], (value_at(time, bl, fired) - value_at(time, blb, fired)) * 1e3))
+    each_row_once(reads)
+    return reads
+
+
+def each_row_once(reads):
+    rows = sorted(row for row, _, _ in reads)
+    if rows != list(range(16)):
+        raise WaveformError(f"split reads of rows {rows}, expected each of the 16 once")
+
+
+def split(reads, trips):
+    """Worst split over the rows, and the worst margin of a row over the trip point of its own line."""
+    each_row_once(reads)
+    if sorted(trips) != [0, 1]:
+        raise WaveformError(f"trip points of lines {sorted(trips)}, expected BL (0) and BLB (1)")
+    margins, splits = [], []
+    for row, expect, difference in reads:
+        if expect not in (0, 1):
+            raise WaveformError(f"row {row} holds {expect!r}, not a bit")
         # an even row sits on BL, so a stored 1 pushes BL up; an odd row pushes BLB up
-        sign = 1 if (row % 2 == 0) == bool(read["expect"]) else -1
-        margins.append(sign * (difference - points[row % 2]))
+        sign = 1 if (row % 2 == 0) == bool(expect) else -1
+        margins.append(sign * (difference - trips[row % 2]))
         splits.append(sign * difference)
-    if len(margins) != 16:
-        raise WaveformError(f"{len(margins)} split reads in the stimulus, expected 16")
     return {
         "margin_mv": min(margins),
         "split_mv": min(splits),
-        "offset_mv": points[0],
+        "offset_mv": trips[0],
     }
 
 
@@ -166,7 +163,6 @@ BENCHES = {
     "restore": restore,
     "powerdown": powerdown,
     "energy": energy,
-    "split": split,
     "vhalf": vhalf,
 }
 

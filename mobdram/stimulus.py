@@ -149,6 +149,7 @@ class Sequence(Timeline):
 SETTLE_NS = 8.0
 TRIAL_NS = 14.0 + SETTLE_NS
 ROW_PINS = [f"sel{row}" for row in range(ROWS)]
+SLOT_PIN = "slot"
 
 
 def stored(row):
@@ -159,11 +160,12 @@ def stored(row):
 class SliceSequence(Timeline):
     """Column-slice benches: row accesses without a column, and offset trials through the column switch."""
 
-    def __init__(self, row_pins, row_high="vdd", start_ns=10.0):
+    def __init__(self, row_pins, row_high="vdd", start_ns=10.0, slot=False):
         pins = ["eq", "pd", "san_en", "sap_en", "csl", "wlb_en", "dl", "dlb"] + list(row_pins)
+        pins += [SLOT_PIN] if slot else []
         middle = "vdd/2"
         super().__init__(pins, start_ns, initial={"eq": 1, "dl": middle, "dlb": middle},
-                         high={pin: row_high for pin in row_pins})
+                         high={pin: row_high for pin in [*row_pins, SLOT_PIN] if pin in pins})
         self.row_pins = list(row_pins)
         self.reads = []
         self.trials = []
@@ -195,12 +197,20 @@ class SliceSequence(Timeline):
         before the NMOS half fires, as in a read. The figure is taken against the differential that
         stands on the pair when san_en rises, not against the injected one.
         """
-        start = self.now
         # a name stands for a deck parameter in mV, so a search can alter it between runs
         half = f"{millivolts}/2000" if isinstance(millivolts, str) else f"{millivolts / 2000:g}"
-        self._set("dl", f"vdd/2+({half})", start)
-        self._set("dlb", f"vdd/2-({half})", start)
-        pin = self.row_pins[row]
+        self._set("dl", f"vdd/2+({half})", self.now)
+        self._set("dlb", f"vdd/2-({half})", self.now)
+        self._sense(self.row_pins[row], row, millivolts)
+
+    def slot(self):
+        """A trial on the slot pin, which a search gates onto a row, with the injection left to the search."""
+        if SLOT_PIN not in self.pins:
+            raise ValueError("this sequence has no slot pin")
+        self._sense(SLOT_PIN, None, None)
+
+    def _sense(self, pin, row, millivolts):
+        start = self.now
         self._set(pin, 1, start + 0.3)
 
         # The cell comes from a full-level restore. Through its L 1 um device at ss it needs about
@@ -306,17 +316,13 @@ def split(hold_ns=1e6):
     sequence.power_down(hold_ns)
     for row in range(ROWS):
         sequence.row_access(row, "split")
-    # The wordline driver's falling edge pulls the selected line down, by 16 mV at ss_cold to 48 mV
-    # at fs_cold (split bench, 70 C, no injection), and at fs_cold the column switch passes only
-    # about half the injected step. Each row's sweep therefore runs mostly toward its own line, to
-    # 156 mV, which still reaches about 30 mV past the balance on the pair at fs_cold. Away from its
-    # own line it runs to 60 mV: at ss_cold and 70 C the injection that turns the latch over spread
-    # from 18 mV toward the row's own line to beyond 18 mV away from it in 20 samples, and a sweep
-    # that stopped 24 mV away missed it in 2 of the 20.
-    # Steps of 6 mV on the data lines leave at most about 1.7 mV rms on a margin of 100 mV or more.
-    for row, toward in ((0, 1), (1, -1)):
-        for index in range(-10, 27):
-            sequence.trial(row, toward * index * 6.0)
+    return sequence
+
+
+def split_trim():
+    # one trial on the slot pin, which the search gates onto the row under test
+    sequence = SliceSequence(ROW_PINS, slot=True)
+    sequence.slot()
     return sequence
 
 

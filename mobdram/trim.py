@@ -4,22 +4,23 @@ import math
 import os
 import pathlib
 import re
-import select
 import subprocess
 import sys
-import time
 
-from mobdram import measure, stimulus
-from mobdram.waves import WaveformError
+from mobdram import measure, post, stimulus
+from mobdram.waves import WaveformError, load
 
 ROWS = (0, 1)
 SPAN_MV = 32.0
 LIMIT_MV = 256.0
 BRACKET_MV = 0.5
+SPLIT_BRACKET_MV = 1.0                 # the split's trials run at ngspice's default tolerance
+SPLIT_STEP_NS = 1.0                    # print step of a split search, whose edges are breakpoints
 MOST_TRIALS = 40
 STEP_NS = 0.2
-BLOCK_TIMEOUT_S = 600.0
-FIXTURE = ["netlist/column_slice.spice", "benches/drivers.spice", "benches/trim.spice"]
+MOST_LINES = 20000                     # of ngspice output in one block, which holds at most one transient
+SLICE = ["netlist/column_slice.spice", "benches/drivers.spice"]
+FIXTURES = {"offset": "benches/trim.spice", "split": "benches/split.sp"}
 
 
 class SearchError(WaveformError):
@@ -155,8 +156,8 @@ def read_values(text, names):
 class Ngspice:
     """One ngspice process in pipe mode: the models load once, and the mismatch sample stays."""
 
-    def __init__(self, deck, log, timeout_s=BLOCK_TIMEOUT_S):
-        self.timeout_s = timeout_s
+    def __init__(self, deck, log, most_lines=MOST_LINES):
+        self.most_lines = most_lines
         self.blocks = 0
         self.pending = b""
         self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, stdin=subprocess.PIPE,
@@ -176,12 +177,12 @@ class Ngspice:
             self.process.stdin.flush()
         except BrokenPipeError:
             raise SearchError(f"ngspice ended with status {self.process.wait()}") from None
-        lines, deadline = [], time.monotonic() + self.timeout_s
-        while True:
+
+        # A block is bounded by its output, not by a clock. A silent hang is left to the bench time-out
+        # that signoff keeps around the whole command.
+        lines = []
+        while len(lines) < self.most_lines:
             while b"\n" not in self.pending:
-                left = deadline - time.monotonic()
-                if left <= 0 or not select.select([self.process.stdout], [], [], left)[0]:
-                    raise SearchError(f"ngspice gave no answer in {self.timeout_s:g} s")
                 chunk = os.read(self.process.stdout.fileno(), 65536)
                 if not chunk:
                     raise SearchError(f"ngspice ended with status {self.process.wait()}")
@@ -192,66 +193,169 @@ class Ngspice:
             if line.strip() == marker:
                 return "\n".join(lines)
             lines.append(line)
+        raise SearchError(f"ngspice gave more than {self.most_lines} lines in block {self.blocks}")
 
-    def close(self):
+    def close(self, abandon=False):
         if self.process.poll() is None:
-            try:
-                self.process.stdin.write(b"quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=30)
-            except (BrokenPipeError, subprocess.TimeoutExpired):
+            if abandon:
                 self.process.kill()
-                self.process.wait()
+            else:
+                try:
+                    self.process.stdin.write(b"quit\n")
+                    self.process.stdin.close()
+                except BrokenPipeError:
+                    pass
+            self.process.wait()
         self.process.stdout.close()
         self.log.close()
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exception):
-        self.close()
+    def __exit__(self, kind, value, traceback):
+        # a session left in a transient is killed, since quit would wait for the transient's end
+        self.close(abandon=kind is not None)
+
+
+# MISMATCH
+
+MISMATCH = [("m", "delvto"), ("c", "capacitance"), ("r", "resistance")]
+
+
+def device_values(text, parameter):
+    """(device, value) pairs of one 'show KIND : PARAMETER' listing, in the order that ngspice gives."""
+    pairs, names = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["device"]:
+            names = words[1:]
+        elif words[:1] == [parameter] and names is not None:
+            if len(words) != len(names) + 1:
+                raise SearchError(f"ngspice listed {len(names)} devices and {len(words) - 1} values of {parameter}")
+            pairs += zip(names, words[1:])
+            names = None
+    return pairs
+
+
+def drawn(session):
+    """Every device value that a mismatch sample draws: MOS threshold shifts, capacitors and resistors."""
+    values = {}
+    for kind, parameter in MISMATCH:
+        text = session.run([f"show {kind} : {parameter}"])
+        if bad := failures(text):
+            raise SearchError(f"ngspice: {bad[0]}")
+        values[kind] = device_values(text, parameter)
+    if not values["m"]:
+        raise SearchError("ngspice listed no MOS threshold shift")
+    return values
+
+
+def same_mismatch(first, second):
+    """Fail unless two listings hold the same devices with the same drawn values."""
+    for kind, _ in MISMATCH:
+        a, b = first.get(kind), second.get(kind)
+        if a is None or b is None:
+            raise SearchError(f"no listing of kind {kind} to compare")
+        if len(a) != len(b):
+            raise SearchError(f"{len(a)} and {len(b)} devices of kind {kind} in the two listings")
+        for (name_a, value_a), (name_b, value_b) in zip(a, b):
+            if (name_a, value_a) != (name_b, value_b):
+                raise SearchError(f"two listings of the sample differ: {name_a} {value_a} against {name_b} {value_b}")
 
 
 # BENCH
 
-def deck_text(header, netlist, root, sequence):
-    includes = [header, netlist, *(root / path for path in FIXTURE)]
-    return "\n".join([
-        "mobdram offset: trim search of the differential that balances the latch, with the cell on the selected line",
-        *(f'.include "{path}"' for path in includes),
-        ".param " + " ".join(f"trim{row}_mv=0" for row in ROWS),
-        # Near its balance at ss and 0 C the pair moves by less than ngspice's default tolerance
-        # between two runs of the same trial, so the search would see a noisy trip point.
-        # An abstol of 1e-15 A stopped 1 to 2 samples in 150 with 'timestep too small', with
-        # trapezoidal and with Gear steps alike. At 1e-14 A the three samples that had stopped ran,
-        # with trip points within 0.11 mV of those of steps held to at most 20 ps.
-        ".option reltol=1e-5 vntol=1e-8 abstol=1e-14",
-        sequence.spice(),
-        ".save v(san_en) v(bl) v(blb)",
-        ".end",
-    ]) + "\n"
+TITLES = {
+    "offset": "mobdram offset: trim search of the differential that balances the latch, with the cell on the selected line",
+    "hold": "mobdram split: every row read after a 1 ms power-down hold, for the split at sense enable",
+    "split": "mobdram split: trim search of each line's trip point through the split bench's own row path",
+}
+
+# Near its balance at ss and 0 C the pair moves by less than ngspice's default tolerance between two
+# runs of the same trial, so the search would see a noisy trip point. An abstol of 1e-15 A stopped 1
+# to 2 samples in 150 with 'timestep too small', with trapezoidal and with Gear steps alike. At 1e-14 A
+# the three samples that had stopped ran, with trip points within 0.11 mV of those of steps held to at
+# most 20 ps.
+OFFSET_OPTIONS = ".option reltol=1e-5 vntol=1e-8 abstol=1e-14"
+
+
+# The split search keeps one deck for all its steps: the slot pin reaches the row under test through
+# a gain of 0 or 1, and the injection comes from a source in series with each data line. A step
+# then needs alter, not alterparam and reset, which would parse the deck again. Each step is its own
+# transient from t = 0. Trials paused and resumed within the hold run inherited up to about 10 mV on
+# the pair from the trials before them at ss_cold, and the bisection there never closed.
+GATES = {"sel0": "esel0 stim_sel0 base_sel0 stim_slot 0 0",
+         "sel1": "esel1 stim_sel1 base_sel1 stim_slot 0 0",
+         "dl": "vtrim_dl stim_dl base_dl dc 0",
+         "dlb": "vtrim_dlb stim_dlb base_dlb dc 0"}
+
+
+def gated(text):
+    """Typed stimulus with the gated pins moved onto their base nodes and the gates added."""
+    lines, moved = [], set()
+    for line in text.splitlines():
+        for pin in GATES:
+            head = f"vstim_{pin} stim_{pin} 0 "
+            if line.startswith(head):
+                line = f"vstim_{pin} base_{pin} 0 " + line[len(head):]
+                moved.add(pin)
+        lines.append(line)
+    if missing := [pin for pin in GATES if pin not in moved]:
+        raise SearchError(f"no stimulus source for {', '.join(missing)}")
+    return "\n".join([*lines, *GATES.values()]) + "\n"
+
+
+def deck_text(kind, header, netlist, root, sequence):
+    fixture = FIXTURES["offset" if kind == "offset" else "split"]
+    includes = [header, netlist, *(root / path for path in SLICE), root / fixture]
+    lines = [TITLES[kind], *(f'.include "{path}"' for path in includes)]
+    if kind == "offset":
+        lines += [".param " + " ".join(f"trim{row}_mv=0" for row in ROWS), OFFSET_OPTIONS,
+                  ".save v(san_en) v(bl) v(blb)", sequence.spice()]
+    elif kind == "split":
+        lines += [".option klu", ".save v(san_en) v(bl) v(blb)", gated(sequence.spice())]
+    else:
+        lines += [".option klu", ".save v(vdd) v(san_en) v(bl) v(blb)", sequence.spice()]
+    return "\n".join([*lines, ".end"]) + "\n"
+
+
+def measures(step, row, trial, vdd):
+    # each step names its measures afresh, since a failed meas would leave an older value under its name
+    return [f"meas tran fired{row}_{step} find pair when v(san_en)={vdd / 2:g} rise=1 td={trial['start_ns']:g}n",
+            f"meas tran decided{row}_{step} find pair at={trial['decide_ns']:g}n"]
 
 
 def step_commands(step, probes, trials, vdd, stop_ns):
     commands = [f"alterparam trim{row}_mv={injected:.9g}" for row, injected in probes.items()]
     stop_ns = min(stop_ns, max(trials[row]["decide_ns"] for row in probes) + 0.5)
     commands += ["reset", f"tran {STEP_NS:g}n {stop_ns:g}n", "let pair = v(bl)-v(blb)"]
-    # each step names its measures afresh, since a failed meas would leave an older value under its name
     for row in probes:
-        trial = trials[row]
-        commands.append(f"meas tran fired{row}_{step} find pair when v(san_en)={vdd / 2:g} rise=1 td={trial['start_ns']:g}n")
-        commands.append(f"meas tran decided{row}_{step} find pair at={trial['decide_ns']:g}n")
-    commands.append("destroy all")
-    return commands
+        commands += measures(step, row, trials[row], vdd)
+    return commands + ["destroy all"]
+
+
+def gate_commands(step, row, injected, slot, vdd):
+    commands = [f"alter esel0 gain={int(row == 0)}", f"alter esel1 gain={int(row == 1)}",
+                f"alter vtrim_dl dc={injected / 2000:.9g}", f"alter vtrim_dlb dc={-injected / 2000:.9g}",
+                f"tran {SPLIT_STEP_NS:g}n {slot['decide_ns'] + 0.5:g}n", "let pair = v(bl)-v(blb)"]
+    return commands + measures(step, row, slot, vdd) + ["destroy all"]
+
+
+def hold_commands(record):
+    # 10 us steps at most through the hold, where only leakage moves
+    return [f"tran 1n {record['stop_ns'] + 1.0:.12g}n 0 10u", "set wr_singlescale", "set wr_vecnames",
+            "wrdata split.txt v(vdd) v(san_en) v(bl) v(blb)", "destroy all"]
+
+
+def start(session):
+    # one thread also when the command runs outside signoff; this block holds the deck's loading too
+    if bad := failures(session.run(["set num_threads=1"])):
+        raise SearchError(f"ngspice: {bad[0]}")
 
 
 def slice_runner(session, vdd, sequence):
     record = sequence.record()
     trials = {trial["row"]: trial for trial in record["trials"]}
-
-    # one thread also when the command runs outside signoff; this block holds the deck's loading too
-    if bad := failures(session.run(["set num_threads=1"])):
-        raise SearchError(f"ngspice: {bad[0]}")
 
     def run(step, probes):
         text = session.run(step_commands(step, probes, trials, vdd, record["stop_ns"]))
@@ -263,6 +367,18 @@ def slice_runner(session, vdd, sequence):
     return run
 
 
+def gate_runner(session, vdd, sequence):
+    slot, = sequence.record()["trials"]
+
+    def run(step, probes):
+        (row, injected), = probes.items()
+        text = session.run(gate_commands(step, row, injected, slot, vdd))
+        found = read_values(text, [f"fired{row}_{step}", f"decided{row}_{step}"])
+        return {row: (found[f"fired{row}_{step}"] * 1e3, measure.side(found[f"decided{row}_{step}"], vdd))}
+
+    return run
+
+
 def write_trials(path, searches):
     lines = ["row injected_mv differential_mv decision"]
     for row, each in searches.items():
@@ -270,8 +386,58 @@ def write_trials(path, searches):
     path.write_text("\n".join(lines) + "\n")
 
 
+def trip_points(kind, arguments, root, searches):
+    """Trip point of each line by a trim search, and the drawn device values that the search saw."""
+    sequence = stimulus.trim() if kind == "offset" else stimulus.split_trim()
+    deck = arguments.folder / f"{kind}_trim.sp"
+    deck.write_text(deck_text(kind, arguments.header, arguments.netlist, root, sequence))
+    with Ngspice(deck, arguments.folder / f"{kind}_trim.log") as session:
+        start(session)
+        before = drawn(session)
+        runner = slice_runner if kind == "offset" else gate_runner
+        points = search(runner(session, arguments.vdd, sequence), searches)
+        # no step may draw the sample again
+        same_mismatch(before, drawn(session))
+    return points, before
+
+
+def hold_reads(arguments, root):
+    """Split reads after the hold, and the drawn device values of the hold run."""
+    sequence = stimulus.split()
+    record = sequence.record()
+    deck = arguments.folder / "split_hold.sp"
+    deck.write_text(deck_text("hold", arguments.header, arguments.netlist, root, sequence))
+    with Ngspice(deck, arguments.folder / "split_hold.log") as session:
+        start(session)
+        values = drawn(session)
+        if bad := failures(session.run(hold_commands(record))):
+            raise SearchError(f"ngspice: {bad[0]}")
+    return post.split_reads(load(arguments.folder / "split.txt"), record), values
+
+
+def offset(arguments, root, searches):
+    points, _ = trip_points("offset", arguments, root, searches)
+    # a cell on BL tilts the trip one way and a cell on BLB the other, so half their difference is
+    # the term that the selected line's cell load puts on the latch
+    return {
+        "offset_mv": points[0],
+        "offset_blb_mv": points[1],
+        "systematic_mv": (points[0] - points[1]) / 2,
+    }
+
+
+def split(arguments, root, searches):
+    # The hold and the search are two decks on one fixture, each in its own session. Each session
+    # draws the sample from the same seed, and the drawn values are compared to prove it.
+    reads, held = hold_reads(arguments, root)
+    points, searched = trip_points("split", arguments, root, searches)
+    same_mismatch(held, searched)
+    return post.split(reads, points)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Offset trim search on the column slice, one corner and sample.")
+    parser = argparse.ArgumentParser(description="Trim searches on the column slice, one corner and sample.")
+    parser.add_argument("bench", choices=["offset", "split"])
     parser.add_argument("--folder", type=pathlib.Path, default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", type=pathlib.Path, default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", type=pathlib.Path, default=os.environ.get("SIGNOFF_NETLIST"))
@@ -280,28 +446,19 @@ def main(argv=None):
     for name, variable in (("folder", "DIR"), ("header", "HEADER"), ("netlist", "NETLIST"), ("vdd", "VDD")):
         if getattr(arguments, name) is None:
             parser.error(f"no {name}: give --{name} or set SIGNOFF_{variable}")
+    for name in ("folder", "header", "netlist"):
+        setattr(arguments, name, getattr(arguments, name).resolve())
 
-    root = pathlib.Path.cwd()
-    sequence = stimulus.trim()
-    deck = arguments.folder.resolve() / "trim.sp"
-    deck.write_text(deck_text(arguments.header.resolve(), arguments.netlist.resolve(), root, sequence))
-    searches = {row: TripSearch() for row in ROWS}
+    bracket = BRACKET_MV if arguments.bench == "offset" else SPLIT_BRACKET_MV
+    searches = {row: TripSearch(bracket_mv=bracket) for row in ROWS}
     try:
-        with Ngspice(deck, arguments.folder / "trim.log") as session:
-            points = search(slice_runner(session, arguments.vdd, sequence), searches)
+        figures = {"offset": offset, "split": split}[arguments.bench](arguments, pathlib.Path.cwd(), searches)
     except (WaveformError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
     finally:
         write_trials(arguments.folder / "trials.txt", searches)
 
-    # a cell on BL tilts the trip one way and a cell on BLB the other, so half their difference is
-    # the term that the selected line's cell load puts on the latch
-    figures = {
-        "offset_mv": points[0],
-        "offset_blb_mv": points[1],
-        "systematic_mv": (points[0] - points[1]) / 2,
-    }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -168,74 +168,105 @@ def test_energy_divides_by_the_reads():
     assert post.energy(waves, stimulus)["read_pj"] == pytest.approx(expected, rel=1e-3)
 
 
-# SPLIT AND ITS TRIP POINTS
+# SPLIT
 
-def latch_case(trips, splits=()):
-    """Trials whose latch goes high above a known trip point, and reads with known splits."""
-    trials, edges = [], []
-    time_ns = 10.0
-    for row, trip in trips.items():
-        for millivolts in range(-25, 26):
-            trials.append({"row": row, "dv_mv": float(millivolts), "start_ns": time_ns,
-                           "decide_ns": time_ns + 12.5, "difference": millivolts, "high": millivolts > trip})
-            time_ns += 14.0
-    reads = []
-    for row, difference, expect in splits:
-        reads.append({"start_ns": time_ns, "row": row, "expect": expect, "label": "split",
-                      "difference": difference, "high": difference > trips[row % 2]})
-        time_ns += 20.0
-    time = timebase(time_ns + 20, 0.05)
+def stored_split(row, millivolts):
+    """(row, stored value, BL less BLB) of a read whose split toward its stored value is millivolts."""
+    expect = 1 if row % 4 in (0, 1) else 0
+    toward = 1 if (row % 2 == 0) == bool(expect) else -1
+    return row, expect, toward * millivolts
+
+
+def hold_case(reads):
+    """Waves of split reads, each sensed 3.75 ns after its start with the given differential on the pair."""
+    time = timebase(20.0 * len(reads) + 20, 0.05)
     bl = np.full_like(time, VDD / 2)
     blb = np.full_like(time, VDD / 2)
     sense = np.zeros_like(time)
-    for event in trials + reads:
-        start = event["start_ns"]
-        fire = start + 7.25
-        window = (time >= (start + 1) * NS) & (time < fire * NS + 2 * NS)
-        bl[window] = VDD / 2 + event["difference"] * 1e-3 / 2
-        blb[window] = VDD / 2 - event["difference"] * 1e-3 / 2
-        decided = (time >= (fire + 2) * NS) & (time < (start + 13.5) * NS)
-        bl[decided] = VDD if event["high"] else 0.0
-        blb[decided] = 0.0 if event["high"] else VDD
-        sense[(time >= fire * NS) & (time < (start + 13) * NS)] = VDD
-    stimulus = {"trials": trials, "reads": reads}
-    return {"time": time, "v(vdd)": np.full_like(time, VDD), "v(bl)": bl, "v(blb)": blb,
-            "v(san_en)": sense}, stimulus
+    records = []
+    for index, (row, expect, difference) in enumerate(reads):
+        start = 10.0 + 20.0 * index
+        window = (time >= (start + 1) * NS) & (time < (start + 12) * NS)
+        bl[window] = VDD / 2 + difference * 1e-3 / 2
+        blb[window] = VDD / 2 - difference * 1e-3 / 2
+        # the pair moves on once the latch fires, so a late strobe reads another number
+        bl[(time >= (start + 4.5) * NS) & (time < (start + 12) * NS)] += 0.2
+        sense[(time >= (start + 3.75) * NS) & (time < (start + 13) * NS)] = VDD
+        records.append({"start_ns": start, "row": row, "expect": expect, "label": "split"})
+    records.insert(0, {"start_ns": 0.0, "row": 3, "expect": 0, "label": "restore"})
+    waves = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(bl)": bl, "v(blb)": blb, "v(san_en)": sense}
+    return waves, {"reads": records}
 
 
-def test_trip_points_of_a_sweep_are_known():
-    waves, stimulus = latch_case({0: 6.5, 1: -3.5})
-    points = post.trip_points(waves, stimulus)
-    assert points[0] == pytest.approx(6.5, abs=0.01)
-    assert points[1] == pytest.approx(-3.5, abs=0.01)
+def test_split_reads_take_the_pair_at_sense_enable():
+    reads = [stored_split(row, 200.0 + row) for row in range(16)]
+    waves, stimulus = hold_case(reads)
+    found = post.split_reads(waves, stimulus)
+    assert [(row, expect) for row, expect, _ in found] == [(row, expect) for row, expect, _ in reads]
+    for (_, _, measured), (_, _, known) in zip(found, reads):
+        assert measured == pytest.approx(known, abs=0.05)
 
 
-def test_trip_points_fail_when_the_sweep_never_turns_the_latch():
-    waves, stimulus = latch_case({0: 40.5, 1: 0.5})
+@pytest.mark.parametrize("rows", [list(range(15)), list(range(15)) + [14]])
+def test_split_reads_need_each_row_once(rows):
+    waves, stimulus = hold_case([stored_split(row, 200.0) for row in rows])
     with pytest.raises(WaveformError):
-        post.trip_points(waves, stimulus)
+        post.split_reads(waves, stimulus)
 
 
-def test_split_margin_is_the_worst_row_less_its_own_line_offset():
-    # even rows take row 0's trip point, odd rows row 1's
-    splits = [(row, 0.0, 0) for row in range(16)]
-    splits = [(row, (200.0 if row % 4 in (0, 1) else -200.0) * (1 if row % 2 == 0 else -1), 1 if row % 4 in (0, 1) else 0)
-              for row in range(16)]
-    splits[5] = (5, -150.0, 1)   # a stored 1 on BLB, 150 mV
-    splits[2] = (2, -170.0, 0)   # a stored 0 on BL, 170 mV
-    waves, stimulus = latch_case({0: 10.5, 1: -20.5}, splits)
-    figures = post.split(waves, stimulus)
-    # row 5: BLB should win, the trip is -20.5, so 150 - 20.5; row 2: 170 + 10.5
-    assert figures["margin_mv"] == pytest.approx(150.0 - 20.5, abs=0.1)
-    assert figures["split_mv"] == pytest.approx(150.0, abs=0.1)
+def test_split_reads_fail_without_a_sense_enable():
+    waves, stimulus = hold_case([stored_split(row, 200.0) for row in range(16)])
+    waves["v(san_en)"] = np.zeros_like(waves["time"])
+    with pytest.raises(WaveformError):
+        post.split_reads(waves, stimulus)
+
+
+def split_rows(**worse):
+    rows = [stored_split(row, 200.0) for row in range(16)]
+    for name, millivolts in worse.items():
+        rows[int(name[3:])] = stored_split(int(name[3:]), millivolts)
+    return rows
+
+
+def test_split_margin_is_the_worst_row_less_its_own_line_trip():
+    # row 5 holds a 1 on BLB, so a BLB trip of -20.5 mV costs it 20.5 mV; row 2 holds a 0 on BL,
+    # so a BL trip of +10.5 mV gives it 10.5 mV
+    reads = split_rows(row5=150.0, row2=145.0)
+    figures = post.split(reads, {0: 10.5, 1: -20.5})
+    assert figures["margin_mv"] == pytest.approx(150.0 - 20.5)
+    assert figures["split_mv"] == pytest.approx(145.0)
+    assert figures["offset_mv"] == pytest.approx(10.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_split_picks_the_worst_row_in_either_order(order):
+    reads = split_rows(row3=180.0, row12=170.0)[::order]
+    assert post.split(reads, {0: 0.0, 1: 0.0})["margin_mv"] == pytest.approx(170.0)
+    assert post.split(reads, {0: -15.0, 1: 0.0})["margin_mv"] == pytest.approx(180.0)
+
+
+def test_split_trips_swap_sign_with_the_stored_value():
+    one = post.split(split_rows(row0=100.0), {0: 10.0, 1: 0.0})
+    zero = post.split(split_rows(row2=100.0), {0: 10.0, 1: 0.0})
+    assert one["margin_mv"] == pytest.approx(90.0)
+    assert zero["margin_mv"] == pytest.approx(110.0)
 
 
 def test_split_counts_a_misread_row_as_negative_margin():
-    splits = [(row, (200.0 if row % 4 in (0, 1) else -200.0) * (1 if row % 2 == 0 else -1), 1 if row % 4 in (0, 1) else 0)
-              for row in range(16)]
-    splits[0] = (0, -30.0, 1)
-    waves, stimulus = latch_case({0: 0.5, 1: 0.5}, splits)
-    assert post.split(waves, stimulus)["margin_mv"] < 0
+    assert post.split(split_rows(row0=-30.0), {0: 0.5, 1: 0.5})["margin_mv"] < 0
+
+
+@pytest.mark.parametrize("trips", [{0: 1.0}, {1: 1.0}, {0: 1.0, 1: 1.0, 2: 1.0}])
+def test_split_needs_the_trip_of_both_lines(trips):
+    with pytest.raises(WaveformError):
+        post.split(split_rows(), trips)
+
+
+@pytest.mark.parametrize("reads", [split_rows()[:15], split_rows()[:15] + [split_rows()[3]],
+                                   split_rows()[:15] + [(15, 2, 200.0)]])
+def test_split_needs_sixteen_rows_of_bits(reads):
+    with pytest.raises(WaveformError):
+        post.split(reads, {0: 0.0, 1: 0.0})
 
 
 # VHALF

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from mobdram import stimulus
+from mobdram import stimulus, trim
 
 
 def edge_times(line):
@@ -61,8 +61,39 @@ def test_tran_stop_reads_its_unit():
             tran_stop_ns(garbled)
 
 
-@pytest.mark.parametrize("bench", sorted(stimulus.BENCHES))
+# the split bench's hold run is typed by its command, not by a deck
+@pytest.mark.parametrize("bench", sorted(set(stimulus.BENCHES) - {"split"}))
 def test_deck_runs_past_its_stimulus(bench):
     # a deck whose tran stops before the stimulus does drops the last reads or trials
     deck = (Path(__file__).resolve().parents[1] / "benches" / f"{bench}.sp").read_text()
     assert tran_stop_ns(deck) >= stimulus.BENCHES[bench]().record()["stop_ns"]
+
+
+def test_the_split_hold_runs_past_its_stimulus():
+    record = stimulus.split().record()
+    assert tran_stop_ns("\n".join(trim.hold_commands(record))) >= record["stop_ns"]
+
+
+def test_a_split_search_step_runs_past_its_decision_and_within_its_stimulus():
+    record = stimulus.split_trim().record()
+    slot, = record["trials"]
+    stop = tran_stop_ns("\n".join(trim.gate_commands(1, 0, 0.0, slot, 1.8)))
+    assert slot["decide_ns"] < stop <= record["stop_ns"]
+
+
+def test_a_slot_keeps_the_timing_of_a_row_trial():
+    slotted = stimulus.SliceSequence(stimulus.ROW_PINS, slot=True)
+    slotted.slot()
+    rowed = stimulus.SliceSequence(stimulus.ROW_PINS, slot=True)
+    rowed.trial(0, 0.0)
+    lines = {line.split()[0]: line.split(" ", 3)[3] for line in slotted.spice().splitlines()[1:]}
+    others = {line.split()[0]: line.split(" ", 3)[3] for line in rowed.spice().splitlines()[1:]}
+    assert lines["vstim_slot"] == others["vstim_sel0"]
+    for pin in ("eq", "san_en", "sap_en", "csl"):
+        assert lines[f"vstim_{pin}"] == others[f"vstim_{pin}"]
+    assert slotted.record()["trials"][0]["decide_ns"] == rowed.record()["trials"][0]["decide_ns"]
+
+
+def test_a_sequence_without_a_slot_pin_takes_no_slot():
+    with pytest.raises(ValueError):
+        stimulus.SliceSequence(stimulus.ROW_PINS).slot()

@@ -122,6 +122,77 @@ def test_missing_or_garbled_values_fail(text):
         trim.read_values(text, NAMES)
 
 
+# MISMATCH LISTINGS
+
+LISTING = """ngspice 12 -> show m : delvto
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xs.xcs.xmn2.msky130 m.xs.xsa.xmn3.msky130
+      model xs.xcs.xmn2:nshort_mo xs.xsa.xmn3:nshort_mo
+     delvto             0.0491785            -0.0129286
+
+     device m.xs.xc0.xm1.msky130_
+      model xs.xc0.xm1:nshort_mo
+     delvto              0.010166
+"""
+
+
+def test_a_listing_is_read_in_order():
+    assert trim.device_values(LISTING, "delvto") == [
+        ("m.xs.xcs.xmn2.msky130", "0.0491785"), ("m.xs.xsa.xmn3.msky130", "-0.0129286"),
+        ("m.xs.xc0.xm1.msky130_", "0.010166")]
+
+
+def test_a_listing_with_a_value_missing_fails():
+    with pytest.raises(trim.SearchError):
+        trim.device_values(LISTING.replace("            -0.0129286", ""), "delvto")
+
+
+def drawn(values):
+    return {"m": [(f"m{index}", value) for index, value in enumerate(values)], "c": [("c1", "4e-14")], "r": []}
+
+
+def test_equal_draws_pass():
+    trim.same_mismatch(drawn(["0.01", "-0.02"]), drawn(["0.01", "-0.02"]))
+
+
+@pytest.mark.parametrize("first, second", [
+    (drawn(["0.01", "-0.02"]), drawn(["0.01", "-0.021"])),
+    (drawn(["0.01", "-0.021"]), drawn(["0.01", "-0.02"])),
+    (drawn(["0.01", "-0.02"]), drawn(["0.01"])),
+    (drawn(["0.01"]), {"m": [("m0", "0.01")], "c": [("c1", "4e-14")]}),
+])
+def test_different_draws_fail(first, second):
+    with pytest.raises(trim.SearchError):
+        trim.same_mismatch(first, second)
+
+
+# SPLIT SEARCH DECK
+
+def test_the_gates_take_over_the_rows_and_the_data_lines():
+    text = trim.gated(stimulus.split_trim().spice())
+    assert "vstim_sel0 base_sel0 0 pwl(" in text
+    assert "vstim_dlb base_dlb 0 pwl(" in text
+    assert "vstim_sel2 stim_sel2 0 pwl(" in text
+    assert all(gate in text.splitlines() for gate in trim.GATES.values())
+
+
+def test_a_stimulus_without_a_gated_pin_fails():
+    text = stimulus.split_trim().spice()
+    with pytest.raises(trim.SearchError):
+        trim.gated("\n".join(line for line in text.splitlines() if not line.startswith("vstim_dlb ")))
+
+
+@pytest.mark.parametrize("row, other", [(0, 1), (1, 0)])
+def test_a_step_gates_its_own_row_and_splits_the_injection(row, other):
+    slot, = stimulus.split_trim().record()["trials"]
+    commands = trim.gate_commands(3, row, 12.0, slot, 1.8)
+    assert f"alter esel{row} gain=1" in commands
+    assert f"alter esel{other} gain=0" in commands
+    assert "alter vtrim_dl dc=0.006" in commands
+    assert "alter vtrim_dlb dc=-0.006" in commands
+    assert not any(command.startswith(("reset", "alterparam")) for command in commands)
+
+
 # WHOLE COMMAND ON A FAKE NGSPICE
 
 @pytest.fixture
@@ -142,18 +213,36 @@ def figures(text):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
 
 
-def test_the_command_prints_the_trip_points_and_their_mean(fake_ngspice, capsys):
-    assert trim.main(fake_ngspice) == 0
+def test_the_offset_command_prints_the_trip_points_and_their_mean(fake_ngspice, capsys):
+    assert trim.main(["offset", *fake_ngspice]) == 0
     printed = figures(capsys.readouterr().out)
     assert printed["offset_mv"] == pytest.approx(7.3, abs=trim.BRACKET_MV / 2)
     assert printed["offset_blb_mv"] == pytest.approx(-4.1, abs=trim.BRACKET_MV / 2)
     assert printed["systematic_mv"] == pytest.approx(5.7, abs=trim.BRACKET_MV / 2)
 
 
-@pytest.mark.parametrize("mode", ["nan", "failed", "garbled", "silent", "crash"])
-def test_the_command_fails_on_bad_ngspice_output(fake_ngspice, mode, monkeypatch, capsys):
+def test_the_split_command_takes_each_row_against_its_own_line(fake_ngspice, capsys):
+    # splits of 300 mV on row 0 and 5 mV more a row; row 0's stored 1 on BL meets the BL trip of
+    # +7.3 mV, so it keeps 292.7 mV, and row 1's stored 1 on BLB keeps 305 - 4.1 mV
+    assert trim.main(["split", *fake_ngspice]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["margin_mv"] == pytest.approx(292.7, abs=trim.SPLIT_BRACKET_MV / 2)
+    assert printed["split_mv"] == pytest.approx(300.0, abs=1e-3)
+    assert printed["offset_mv"] == pytest.approx(7.3, abs=trim.SPLIT_BRACKET_MV / 2)
+
+
+@pytest.mark.parametrize("bench", ["offset", "split"])
+@pytest.mark.parametrize("mode", ["nan", "failed", "garbled", "silent", "crash", "drift", "chatty"])
+def test_the_command_fails_on_bad_ngspice_output(fake_ngspice, bench, mode, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_MODE", mode)
-    assert trim.main(fake_ngspice) != 0
+    assert trim.main([bench, *fake_ngspice]) != 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("mode", ["redraw", "short_hold"])
+def test_the_split_command_fails_on_another_sample_or_a_short_hold(fake_ngspice, mode, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_MODE", mode)
+    assert trim.main(["split", *fake_ngspice]) != 0
     assert capsys.readouterr().out == ""
 
 
