@@ -337,3 +337,142 @@ These three alone are about 4.5 pJ, and the decoder, the boost, the data path an
 generator add at least 2 pJ more. Reaching 5 pJ would need a different read, for example one that
 opens the wordline once and balances the reference line another way, or shorter control lines in
 a banked array. The row stays in signoff/pending with its best figure.
+
+Latch stalled on the extracted slice
+------------------------------------
+
+With the slice extracted in place of its schematic, each line carries about 21 fF of wiring and the
+latch's end dummies, against the 9 fF that was estimated. At ss, 0 C and 1.62 V the latch with its
+1 um2 lvt PMOS pair then left a window of about 100 mV undecided at the decision time, and two of
+four mismatch samples of the offset bench found no trip point (offset bench, ss_cold). Fix: the
+PMOS pair is 2 um2 a device and both tails are doubled. Four samples at ss_cold then gave a sigma of
+4.05 mV, and the slice's own row gives 0.32, 1.58 and 0.10 mV at tt, ss_cold and ff_hot
+(``signoff run signoff/column_slice.toml``). The layout took the new widths from the variables at
+the top of its script and passed DRC and LVS again.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block's shortest bench was run once, nominal (no mismatch), at the crossings that the
+specification's ranges allow, by ``make crossings`` (benches/crossings.toml), with the drawn slice
+extracted and every other block on its schematic. Each run is held at its crossing's temperature
+and supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, temperature, VDD, VPP, passives
+   * - A
+     - ss, 0 C, 1.62 V, 3.15 V, high (the locked ss_cold)
+   * - B
+     - ss, 0 C, 1.62 V, 3.45 V, high
+   * - C
+     - ss, 0 C, 1.98 V, 3.15 V, high
+   * - D
+     - ss, 0 C, 1.98 V, 3.45 V, high
+   * - E
+     - ff, 70 C, 1.62 V, 3.15 V, low
+   * - F
+     - sf, 70 C, 1.98 V, 3.45 V, low
+   * - G
+     - fs, 0 C, 1.98 V, 3.15 V, typical
+   * - H
+     - ff, 70 C, 1.98 V, 3.45 V, high
+   * - I
+     - ss, 0 C, 1.62 V, 3.15 V, low
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - A
+     - B
+     - C
+     - D
+     - E
+     - F
+     - G
+     - H
+     - I
+   * - wordline, well margin (mV)
+     - -97.5
+     - -111.3 (missed)
+     - -98.9
+     - -113.5 (missed)
+     - -78.2
+     - -84.4
+     - -86.1
+     - -127.8 (missed)
+     - -61.7
+   * - wordline, fall (ns)
+     - 0.67
+     - 0.62
+     - 0.63
+     - 0.58
+     - 0.61
+     - 0.58
+     - 0.58
+     - 0.56
+     - 0.65
+   * - offset, trip point on BL (mV)
+     - 1.76
+     - 1.93
+     - 0.15
+     - 0.10
+     - 0.07
+     - -0.18
+     - -0.01
+     - -0.10
+     - 1.70
+   * - access, read_ns
+     - 9.72
+     - 9.76
+     - 8.61
+     - 8.60
+     - 8.74
+     -
+     -
+     - 8.05
+     -
+   * - restore, stored_high_v
+     - 1.587
+     - 1.587
+     - 1.939
+     - 1.947
+     - 1.584
+     -
+     - 1.938
+     - 1.947
+     - 1.585
+   * - wake, wake_ns
+     - 39.7
+     - 39.7
+     - 38.6
+     - 38.6
+     - 38.7
+     -
+     -
+     - 38.0
+     -
+
+The wordline, offset, access, restore and wake runs are of the final circuits. The vhalf, powerdown
+and split runs came from the first pass, before the read path, the wordline pull-down and the latch
+PMOS pair changed; they showed vhalf settling in 6.7 to 20.4 ns (VBLP +80 mV off VDD/2 at F),
+powerdown at most 0.056 uA (H), and a split margin of 352 mV at F, and they were not repeated.
+
+What the crossings found, and what was done:
+
+- The wordline closed in 0.85 to 1.05 ns, past the 0.75 ns in which it must be shut before the
+  NMOS half fires, at every crossing. The shifter's pull-up had been cut to 0.42 um for energy.
+  Fix: the shifter as before and a 4 um line pull-down; 0.56 to 0.67 ns now.
+- The latch with its 1 um2 PMOS pair stalled near 0.7 V at ss, 0 C and 1.62 V on the extracted
+  slice, and the offset bench found no trip point. Fix: PMOS pair and tails doubled (see "Latch stalled on
+  the extracted slice").
+- With VPP at 3.45 V the row well node dips 111 to 128 mV below VPP for under 1 ns as the line
+  closes (B, D, H), against the project's own -100 mV row. It is listed in signoff/pending.
+- stored_high reads 1.58 to 1.59 V at VDD 1.62 V (A, B, E, I), which is VDD less 33 to 36 mV. The
+  1.83 V of the row is the specification's VDD less 150 mV at VDD 1.98 V, the only supply at which
+  the specification judges it, so these are not misses of the rule.
+- The wake runs printed the reference drift before the release as 0.03 mV, which signoff took for a
+  figure without its unit prefix; the wake bench now names it in as_printed.
