@@ -17,71 +17,44 @@ xdrv_san_en stim_san_en san_en vbench 0 bench_driver
 xdrv_sap_en stim_sap_en sap_en vbench 0 bench_driver
 xdrv_csl stim_csl csl vbench 0 bench_driver
 xdrv_wlb_en stim_wlb_en wlb_en vbench 0 bench_driver
-xdrv_sel0 stim_sel0 sel0 vbench 0 bench_driver
-xdrv_sel1 stim_sel1 sel1 vbench 0 bench_driver
-xdrv_sel2 stim_sel2 sel2 vbench 0 bench_driver
-xdrv_sel3 stim_sel3 sel3 vbench 0 bench_driver
-xdrv_sel4 stim_sel4 sel4 vbench 0 bench_driver
-xdrv_sel5 stim_sel5 sel5 vbench 0 bench_driver
-xdrv_sel6 stim_sel6 sel6 vbench 0 bench_driver
-xdrv_sel7 stim_sel7 sel7 vbench 0 bench_driver
-xdrv_sel8 stim_sel8 sel8 vbench 0 bench_driver
-xdrv_sel9 stim_sel9 sel9 vbench 0 bench_driver
-xdrv_sel10 stim_sel10 sel10 vbench 0 bench_driver
-xdrv_sel11 stim_sel11 sel11 vbench 0 bench_driver
-xdrv_sel12 stim_sel12 sel12 vbench 0 bench_driver
-xdrv_sel13 stim_sel13 sel13 vbench 0 bench_driver
-xdrv_sel14 stim_sel14 sel14 vbench 0 bench_driver
-xdrv_sel15 stim_sel15 sel15 vbench 0 bench_driver
+xdrv_wl0 stim_sel0 wl0 vpp 0 bench_hv_driver
+xdrv_wl1 stim_sel1 wl1 vpp 0 bench_hv_driver
+xdrv_wl2 stim_sel2 wl2 vpp 0 bench_hv_driver
+xdrv_wl3 stim_sel3 wl3 vpp 0 bench_hv_driver
+xdrv_wl4 stim_sel4 wl4 vpp 0 bench_hv_driver
+xdrv_wl5 stim_sel5 wl5 vpp 0 bench_hv_driver
+xdrv_wl6 stim_sel6 wl6 vpp 0 bench_hv_driver
+xdrv_wl7 stim_sel7 wl7 vpp 0 bench_hv_driver
+xdrv_wl8 stim_sel8 wl8 vpp 0 bench_hv_driver
+xdrv_wl9 stim_sel9 wl9 vpp 0 bench_hv_driver
+xdrv_wl10 stim_sel10 wl10 vpp 0 bench_hv_driver
+xdrv_wl11 stim_sel11 wl11 vpp 0 bench_hv_driver
+xdrv_wl12 stim_sel12 wl12 vpp 0 bench_hv_driver
+xdrv_wl13 stim_sel13 wl13 vpp 0 bench_hv_driver
+xdrv_wl14 stim_sel14 wl14 vpp 0 bench_hv_driver
+xdrv_wl15 stim_sel15 wl15 vpp 0 bench_hv_driver
 
-* ROW PATH
-xwld0 sel0 pdi idle0 wl0 vrow0 vpp vdd 0 wl_driver
-xwlb0 sel0 wlbi wl0 idle0 vrow0 vpp vdd 0 wl_boost
+* WORDLINES
+* Thick-oxide bench drivers from VPP stand in for the row path: with sixteen drivers and boosts each
+* split sample took 4 to 11 minutes on a loaded machine, which CI cannot hold for 100 samples. The
+* drivers charge every line to VPP, which restores a stored 1 to VDD at every corner of this row
+* without the boost, and hold the lines at 0 V through the hold. The wordline bench judges the real
+* driver and its boost. 25 fF stands for the other fifteen slices on each line.
 cwl0 wl0 0 25f
-xwld1 sel1 pdi idle1 wl1 vrow1 vpp vdd 0 wl_driver
-xwlb1 sel1 wlbi wl1 idle1 vrow1 vpp vdd 0 wl_boost
 cwl1 wl1 0 25f
-xwld2 sel2 pdi idle2 wl2 vrow2 vpp vdd 0 wl_driver
-xwlb2 sel2 wlbi wl2 idle2 vrow2 vpp vdd 0 wl_boost
 cwl2 wl2 0 25f
-xwld3 sel3 pdi idle3 wl3 vrow3 vpp vdd 0 wl_driver
-xwlb3 sel3 wlbi wl3 idle3 vrow3 vpp vdd 0 wl_boost
 cwl3 wl3 0 25f
-xwld4 sel4 pdi idle4 wl4 vrow4 vpp vdd 0 wl_driver
-xwlb4 sel4 wlbi wl4 idle4 vrow4 vpp vdd 0 wl_boost
 cwl4 wl4 0 25f
-xwld5 sel5 pdi idle5 wl5 vrow5 vpp vdd 0 wl_driver
-xwlb5 sel5 wlbi wl5 idle5 vrow5 vpp vdd 0 wl_boost
 cwl5 wl5 0 25f
-xwld6 sel6 pdi idle6 wl6 vrow6 vpp vdd 0 wl_driver
-xwlb6 sel6 wlbi wl6 idle6 vrow6 vpp vdd 0 wl_boost
 cwl6 wl6 0 25f
-xwld7 sel7 pdi idle7 wl7 vrow7 vpp vdd 0 wl_driver
-xwlb7 sel7 wlbi wl7 idle7 vrow7 vpp vdd 0 wl_boost
 cwl7 wl7 0 25f
-xwld8 sel8 pdi idle8 wl8 vrow8 vpp vdd 0 wl_driver
-xwlb8 sel8 wlbi wl8 idle8 vrow8 vpp vdd 0 wl_boost
 cwl8 wl8 0 25f
-xwld9 sel9 pdi idle9 wl9 vrow9 vpp vdd 0 wl_driver
-xwlb9 sel9 wlbi wl9 idle9 vrow9 vpp vdd 0 wl_boost
 cwl9 wl9 0 25f
-xwld10 sel10 pdi idle10 wl10 vrow10 vpp vdd 0 wl_driver
-xwlb10 sel10 wlbi wl10 idle10 vrow10 vpp vdd 0 wl_boost
 cwl10 wl10 0 25f
-xwld11 sel11 pdi idle11 wl11 vrow11 vpp vdd 0 wl_driver
-xwlb11 sel11 wlbi wl11 idle11 vrow11 vpp vdd 0 wl_boost
 cwl11 wl11 0 25f
-xwld12 sel12 pdi idle12 wl12 vrow12 vpp vdd 0 wl_driver
-xwlb12 sel12 wlbi wl12 idle12 vrow12 vpp vdd 0 wl_boost
 cwl12 wl12 0 25f
-xwld13 sel13 pdi idle13 wl13 vrow13 vpp vdd 0 wl_driver
-xwlb13 sel13 wlbi wl13 idle13 vrow13 vpp vdd 0 wl_boost
 cwl13 wl13 0 25f
-xwld14 sel14 pdi idle14 wl14 vrow14 vpp vdd 0 wl_driver
-xwlb14 sel14 wlbi wl14 idle14 vrow14 vpp vdd 0 wl_boost
 cwl14 wl14 0 25f
-xwld15 sel15 pdi idle15 wl15 vrow15 vpp vdd 0 wl_driver
-xwlb15 sel15 wlbi wl15 idle15 vrow15 vpp vdd 0 wl_boost
 cwl15 wl15 0 25f
 
 * TRIM SOURCE ON THE DATA LINES

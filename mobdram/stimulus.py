@@ -310,7 +310,7 @@ def trim():
 
 
 def split(hold_ns=1e6):
-    sequence = SliceSequence(ROW_PINS)
+    sequence = SliceSequence(ROW_PINS, row_high="vpp")
     for row in range(ROWS):
         sequence.row_access(row, "restore")
     sequence.wait(10.0)
@@ -322,7 +322,7 @@ def split(hold_ns=1e6):
 
 def split_trim():
     # one trial on the slot pin, which the search gates onto the row under test
-    sequence = SliceSequence(ROW_PINS, slot=True)
+    sequence = SliceSequence(ROW_PINS, row_high="vpp", slot=True)
     sequence.slot()
     return sequence
 
