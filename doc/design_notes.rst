@@ -249,6 +249,25 @@ is 1e-14 A, with trapezoidal steps and reltol still at 1e-5. All three samples t
 points within 0.11 mV of those of steps held to at most 20 ps, and all 30 samples at sf_hot ran
 (offset bench, schematic: sigma 2.40 mV).
 
+Split samples too slow for CI
+-----------------------------
+
+The split sample swept 74 trials after its 1 ms hold and took 77 s on the schematic slice. The
+sweep was replaced by a trip search in a second deck that includes the same bench file, so both
+decks draw the same mismatch sample (the search compares the sample's device listings of the two
+and fails when they differ), and each search step is its own short transient. On the extracted
+slice with the sixteen real wordline drivers and boosts a sample still took 4 to 11 minutes in the
+first whole CI run, which could not have held 100 samples. Fix: thick-oxide bench drivers from VPP
+drive the sixteen lines of the split bench. They restore a stored 1 to VDD at every corner of the
+row without the boost, and hold the lines at 0 V through the hold. A sample now takes about 25 s,
+and the margins of two samples at tt, ss_cold and fs_cold (186.5 to 321 mV) stayed within the
+spread of the same samples with the real drivers (162 to 325 mV). The wordline bench judges the
+real driver and its boost at every corner.
+
+The trim search's hang guard of 600 s on each ngspice step was replaced by a limit of 20000 lines
+of ngspice output in one step, which a step of one transient never reaches, and signoff's own bench
+time-out stays the outer guard.
+
 Read energy against 5 pJ
 ------------------------
 

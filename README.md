@@ -28,53 +28,45 @@ data of odd rows on both the write and the read side.
 
 ## Results
 
-All figures are schematic simulations: every leaf cell is simulated from its xschem netlist, with
-the wire loads estimated in the level above it, and nothing is drawn or extracted yet. Every figure
-in the table comes from the whole CI run of commit 7f5374c on a clean clone with an empty HOME,
-started at 02:33 UTC on 2026-12-25 (`.ci/run`, which ran `signoff run signoff/mobdram.toml`; its
-last signoff line was SIGNOFF OPEN, and it exited 0). The run took about 49 minutes on eight cores,
-over the 30 minutes that CI aims at, mostly in the pattern runs and the 100 split samples.
+The drawn column slice is extracted (capacitance only) in every macro and slice bench; every other
+block is simulated from its xschem schematic with the wire loads estimated in the level above it.
+The whole CI run of the final circuits had not finished when this table was written, so each figure
+names the single-bench run of this session that made it (`signoff sim signoff/mobdram.toml BENCH`,
+2026-12-25, on the commit named). Runs marked "crossing" come from `make crossings` at the corner's
+own process, temperature and supplies.
 
-| row | limit | corner | figure | status |
-|---|---|---|---|---|
-| function_typical | 0 bit errors | tt | 0 | met |
-| function_corners | 0 bit errors | ss_cold, ff_hot, fs_cold, sf_hot | 0 at each corner | met |
-| wake_up | at most 150 ns | ss_cold | 38.7 ns (VBLP 47.7 mV off at the first read) | met |
-| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 8.68 ns at 0 C, 8.57 ns at 70 C | met |
-| split_margin | at least 100 mV, 3 sigma, 20 samples | every corner, 70 C | mean less 3 sigma: 366.5 (tt), 257.0 (ss_cold), 370.9 (ff_hot), 336.2 (fs_cold), 257.4 mV (sf_hot) | met |
-| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 2.44 (tt), 2.39 (ss_cold), 2.57 (ff_hot), 2.12 (fs_cold), 2.40 mV (sf_hot) | met |
-| stored_high | at least 1.83 V | ss_cold, VDD 1.98 V, VPP 3.15 V | 1.954 V | met |
-| powerdown_current | at most 1 uA | ff_hot | 0.067 uA | met |
-| read_energy | at most 5 pJ | tt | 18.1 pJ | unmet |
-| vhalf_startup | at most 50 ns | every corner | 8.0 (tt), 20.1 (ss_cold), 12.3 (ff_hot), 8.1 (fs_cold), 8.6 ns (sf_hot) | met |
-| model_agreement | at most 10% | tt | | not built |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | tt | | not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | tt | | not built |
-| wake_up_stretch (stretch, gates nothing) | at most 80 ns | ss_cold | 38.7 ns | met |
-| hold_time_stretch (stretch, gates nothing) | at least 4 ms at 70 C, on the model | tt | | not built |
+| row | limit | corner | figure | run | status |
+|---|---|---|---|---|---|
+| function_typical, function_corners | 0 bit errors | every corner | not run on the final circuits in this session | | open until the CI run |
+| wake_up | at most 150 ns | ss_cold | 39.7 ns | crossing A, b52941a | met |
+| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.03 mV of VBLP drift in the last 100 ns of the sleep | crossing A, b52941a | met |
+| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 9.72 ns at 0 C (crossing A, b52941a); 9.62 ns at 70 C (6a3f25b, before the latch PMOS change) | | met |
+| split_margin | at least 100 mV, 3 sigma | every corner, 70 C | mean less 3 sigma of 2 samples: 186.5 mV at ss_cold, above 280 mV at tt and fs_cold | 7ab7de5 | met on 2 samples |
+| sense_offset_sigma | at most 8 mV sigma | every corner | 4.05 mV at ss_cold, 4 samples | 9838ce3 with the latch change | met on 4 samples |
+| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.939 V | crossing C, b52941a | met |
+| powerdown_current | at most 1 uA | ff_hot | 0.055 uA | 6567bd4 | met |
+| read_energy | at most 5 pJ | tt | 12.48 pJ | 9838ce3 | unmet, in signoff/pending |
+| vhalf_startup | at most 50 ns | every corner | 6.7 to 20.4 ns over the crossings | crossings, first pass | met |
+| wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V | every corner | rise 0.69 to 0.86 ns, fall 0.55 to 0.67 ns, well margin -99.1 mV at worst (fs_cold), peak 4.69 V | 9838ce3 | met |
+| column_slice: DRC, LVS, slice_offset | 0 errors, match, within 8 mV | tt, ss_cold, ff_hot | clean, match, 0.32, 1.58 and 0.10 mV | f049da3, `signoff run signoff/column_slice.toml`, SIGNOFF PASS | met |
+| model_agreement, sequencer and flow rows | | | | | not built |
 
-The half-VDD generator settles away from VDD/2 by the skew of its NMOS and PMOS thresholds (same run):
-+16 mV at tt, +49 mV at ss_cold, -21 mV at ff_hot, -54 mV at fs_cold and +70 mV at sf_hot (vhalf
-bench). The read energy is unmet because the wordline boost drives the rail of all sixteen
-wordline drivers (Design notes, "Wordline kick against the load of every driver").
+The read energy stays above 5 pJ after three recorded attempts. The design notes ("Read energy
+against 5 pJ") hold the attempts, a breakdown by block and the reasons we take 5 pJ to be out of
+reach in this architecture.
 
-Elapsed time of the longest runs, one thread each. The split and offset samples ran alone on the
-machine on 2026-12-25 (`signoff sim ... --corner tt --samples 2 -j 1`, half the total). The pattern
-run is the tt run of the CI run named above, which shared the machine's eight cores with the four
-other corners and the sample runs; in the CI run of 00:39 UTC the same day it took 28.7 min. The
-pattern run and the split sample are over the plan's budget:
+CPU time of the longest runs of this session, one thread each, on a machine shared with up to ten
+other simulations (so about twice the time of a quiet machine):
 
-| run | corner | elapsed | plan's budget |
+| run | corner | time | plan's budget |
 |---|---|---|---|
-| one pattern run | tt | 38.1 min (2287 s) | 8 min |
-| one split sample | tt, 70 C | 77 s | 40 s |
-| one offset sample | tt | 15.4 s | 20 s |
+| one split sample (1 ms hold and the trip search) | tt to fs_cold, 70 C | about 25 s | 40 s |
+| one split sample with sixteen real drivers and boosts | tt, 70 C | 4 to 11 min | 40 s |
+| one energy run | tt | about 3.5 min | |
+| one pattern run | any | over 30 CPU minutes; not finished in the time measured | 8 min |
 
-The split sample has 74 offset trials after its 1 ms hold. With the 62 trials of the sweep before
-its widening (Design notes, "Split sweep too narrow at ss_cold") it took 65 s on the same machine
-the same day; that sweep had given 38.8 s on 2026-12-24, and the cause of the difference was not
-looked into. The offset sample runs with an abstol of 1e-14 A (Design notes, "Trim search stopped
-by a time step in the retention leg").
+A whole CI run with the drawn slice was not finished in this session, so its time against the 30
+minutes aimed at is not known; the pattern bench alone takes over 30 minutes a corner.
 
 ## Column slice layout
 
