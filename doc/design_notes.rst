@@ -260,8 +260,8 @@ slice with the sixteen real wordline drivers and boosts a sample still took 4 to
 first whole CI run, which could not have held 100 samples. Fix: thick-oxide bench drivers from VPP
 drive the sixteen lines of the split bench. They restore a stored 1 to VDD at every corner of the
 row without the boost, and hold the lines at 0 V through the hold. A sample now takes about 25 s,
-and the margins of two samples at tt, ss_cold and fs_cold (186.5 to 321 mV) stayed within the
-spread of the same samples with the real drivers (162 to 325 mV). The wordline bench judges the
+and the margins of the same two samples were 312 and 315 mV at tt and 197 and 204 mV at ss_cold,
+against 315 and 319 mV and 200 and 223 mV with the real drivers. The wordline bench judges the
 real driver and its boost at every corner.
 
 The trim search's hang guard of 600 s on each ngspice step was replaced by a limit of 20000 lines
