@@ -140,8 +140,10 @@ table says so.
      - A whole CI run took about 49 minutes on eight cores against the 30 minutes aimed at: the
        pattern bench ran 30 to 38 minutes a corner.
      - serious
-     - See the CPU table in the README.
-     - README, CPU time per bench from the last whole run
+     - The split sweep became a trip search and its wordlines bench drivers (25 s a sample); the
+       pattern deck prints every 2 ns with trtol 10. With the drawn slice extracted the pattern
+       bench still takes over 30 CPU minutes a corner, so 30 minutes is not shown to be met.
+     - README, CPU time table; the whole CI run of the final circuits
 
 Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
 1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.
