@@ -63,10 +63,11 @@ other simulations (so about twice the time of a quiet machine):
 | one split sample (1 ms hold and the trip search) | tt to fs_cold, 70 C | about 25 s | 40 s |
 | one split sample with sixteen real drivers and boosts | tt, 70 C | 4 to 11 min | 40 s |
 | one energy run | tt | about 3.5 min | |
-| one pattern run | any | over 30 CPU minutes; not finished in the time measured | 8 min |
+| one pattern run | tt | 20.4 min on a lightly loaded machine, on the circuits before this session's changes and the schematic slice (222,061 Newton iterations, 13% fewer than before the deck options) | 8 min |
 
 A whole CI run with the drawn slice was not finished in this session, so its time against the 30
-minutes aimed at is not known; the pattern bench alone takes over 30 minutes a corner.
+minutes aimed at is not known. The pattern bench alone takes about 20 minutes a corner on a quiet
+machine, so 30 minutes on eight cores is not expected to be met.
 
 ## Column slice layout
 
