@@ -367,7 +367,9 @@ four mismatch samples of the offset bench found no trip point (offset bench, ss_
 PMOS pair is 2 um2 a device and both tails are doubled. Four samples at ss_cold then gave a sigma of
 4.05 mV, and the slice's own row gives 0.32, 1.58 and 0.10 mV at tt, ss_cold and ff_hot
 (``signoff run signoff/column_slice.toml``). The layout took the new widths from the variables at
-the top of its script and passed DRC and LVS again.
+the top of its script and passed DRC and LVS again. Over 30 samples a corner the whole CI run of
+7ab7de5 gave a sigma of 5.1 to 6.5 mV, under the 8 mV of the specification but above the 5.5 mV the
+plan aimed the 1.5 um2 NMOS pair at; the pair was not enlarged.
 
 Crossings of the specification's ranges
 ---------------------------------------
