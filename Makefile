@@ -4,7 +4,7 @@ CONFIG := signoff/mobdram.toml
 BREAKDOWN := benches/breakdown.toml
 ENERGY_CORNER := tt
 
-STIMULI := pattern access wake restore powerdown energy split
+STIMULI := access wake restore powerdown energy split
 SLICE_LEAVES := cell_1t1c bl_equalize sense_amp column_switch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -43,7 +43,7 @@ $(STIMULI:%=build/stimulus/%.spice) &: mobdram/stimulus.py
 netlist/mobdram.spice: netlist/gen_mobdram.py
 	python3 netlist/gen_mobdram.py
 
-pattern: netlist stimuli
+pattern: netlist layout
 	signoff sim $(CONFIG) pattern --corner tt
 
 # ENERGY BREAKDOWN

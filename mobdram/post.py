@@ -29,10 +29,11 @@ def bits(waves):
 
 
 def pattern(waves, stimulus):
+    """Bit errors of one half of the pattern bench, whose 32 words are each read twice."""
     vdd = supply(waves)
     reads = stimulus["reads"]
-    if len(reads) != 128:
-        raise WaveformError(f"{len(reads)} reads in the stimulus, expected 128")
+    if len(reads) != 64:
+        raise WaveformError(f"{len(reads)} reads in the stimulus, expected 64")
     strobe = 19.5 * NS
     return {"bit_errors": measure.bit_errors(waves["time"], bits(waves), reads, strobe, vdd)}
 
@@ -128,18 +129,26 @@ def split(reads, trips):
     each_row_once(reads)
     if sorted(trips) != [0, 1]:
         raise WaveformError(f"trip points of lines {sorted(trips)}, expected BL (0) and BLB (1)")
-    margins, splits = [], []
+    margins, splits = {0: [], 1: []}, {0: [], 1: []}
     for row, expect, difference in reads:
         if expect not in (0, 1):
             raise WaveformError(f"row {row} holds {expect!r}, not a bit")
         # an even row sits on BL, so a stored 1 pushes BL up; an odd row pushes BLB up
         sign = 1 if (row % 2 == 0) == bool(expect) else -1
-        margins.append(sign * (difference - trips[row % 2]))
-        splits.append(sign * difference)
+        margins[expect].append(sign * (difference - trips[row % 2]))
+        splits[expect].append(sign * difference)
+    for value in (0, 1):
+        if not margins[value]:
+            raise WaveformError(f"no row holds a {value}")
+    # a stored 1 and a stored 0 are printed apart, since a VBLP off half VDD takes from one what it gives the other
     return {
-        "margin_mv": min(margins),
-        "split_mv": min(splits),
+        "margin_mv": min(margins[0] + margins[1]),
+        "split_mv": min(splits[0] + splits[1]),
         "offset_mv": trips[0],
+        "margin_one_mv": min(margins[1]),
+        "margin_zero_mv": min(margins[0]),
+        "split_one_mv": min(splits[1]),
+        "split_zero_mv": min(splits[0]),
     }
 
 
@@ -161,7 +170,6 @@ def vhalf(waves, stimulus):
 OWN_TIMING = {"vhalf"}
 
 BENCHES = {
-    "pattern": pattern,
     "access": access,
     "wake": wake,
     "restore": restore,

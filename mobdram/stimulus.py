@@ -8,6 +8,7 @@ EDGE_NS = 0.1
 DATA_VALID_NS = 10.0
 ROW_READY_NS = 17.5
 WAKE_CYCLES_NS = 30.0
+HOLD_S = 1.0                           # last point of every source, past the longest bench
 
 ADDRESS_PINS = ["ra0", "ra1", "ra2", "ra3", "ca"]
 DATA_PINS = [f"din{bit}" for bit in range(BITS)]
@@ -63,18 +64,28 @@ class Timeline:
 
     def pwl(self, pin):
         level = self.initial[pin]
-        points = [f"0 {self._value(pin, level)}"]
+        points = [f"0, {self._value(pin, level)}"]
         for at, new in self.edges[pin]:
             # 12 significant digits: an edge 1 ms into a hold bench still lands on its 10 ps
-            points.append(f"{at:.12g}n {self._value(pin, level)}")
-            points.append(f"{at + EDGE_NS:.12g}n {self._value(pin, new)}")
+            points.append(f"{at:.12g}n, {self._value(pin, level)}")
+            points.append(f"{at + EDGE_NS:.12g}n, {self._value(pin, new)}")
             level = new
-        return " ".join(points)
+        # the pwl function of a B source runs on past its last point along the last slope
+        points.append(f"{HOLD_S:g}, {self._value(pin, level)}")
+        return ", ".join(points)
 
     def spice(self):
+        # B sources in place of PWL voltage sources, which put a breakpoint on both corners of every
+        # edge, and ngspice restarts its step at a tenth of the gap to the next one at each.
         lines = [f"* Typed out by mobdram/stimulus.py; every edge is {EDGE_NS * 1000:g} ps before the bench drivers."]
         for pin in self.pins:
-            lines.append(f"vstim_{pin} stim_{pin} 0 pwl({self.pwl(pin)})")
+            lines.append(f"bstim_{pin} stim_{pin} 0 v=pwl(time, {self.pwl(pin)})")
+
+        # One breakpoint at the start of every edge, from a source that drives nothing. Without it a
+        # step of a long hold runs over whole accesses, and in a run of accesses the longer steps put
+        # VBLP 30 to 45 mV off and every read of the pattern bench wrong.
+        starts = sorted({at for edges in self.edges.values() for at, _ in edges if at > 0})
+        lines.append("vpace stim_pace 0 pwl(0 0 " + " ".join(f"{at:.12g}n 0" for at in starts) + ")")
         return "\n".join(lines) + "\n"
 
     def wait(self, duration_ns):
@@ -232,14 +243,14 @@ class SliceSequence(Timeline):
 
 # BENCH SEQUENCES
 
-def pattern():
+def pattern(inverse=False):
+    """One half of the pattern bench: every word written, then read twice."""
     sequence = Sequence()
-    for inverse in (False, True):
+    for address in range(WORDS):
+        sequence.write(address, checkerboard(address, inverse))
+    for label in ("read", "read again"):
         for address in range(WORDS):
-            sequence.write(address, checkerboard(address, inverse))
-        for label in ("read", "read again"):
-            for address in range(WORDS):
-                sequence.read(address, label)
+            sequence.read(address, label)
     return sequence
 
 
@@ -302,9 +313,9 @@ def energy():
     return sequence
 
 
-def trim():
+def trim(rows=(0, 1)):
     sequence = SliceSequence(["wl0", "wl1"], row_high="vpp")
-    for row in (0, 1):
+    for row in rows:
         sequence.trial(row, f"trim{row}_mv")
     return sequence
 
@@ -328,7 +339,6 @@ def split_trim():
 
 
 BENCHES = {
-    "pattern": pattern,
     "access": access,
     "wake": wake,
     "restore": restore,

@@ -274,11 +274,10 @@ TITLES = {
 }
 
 # Near its balance at ss and 0 C the pair moves by less than ngspice's default tolerance between two
-# runs of the same trial, so the search would see a noisy trip point. An abstol of 1e-15 A stopped 1
-# to 2 samples in 150 with 'timestep too small', with trapezoidal and with Gear steps alike. At 1e-14 A
-# the three samples that had stopped ran, with trip points within 0.11 mV of those of steps held to at
-# most 20 ps.
-OFFSET_OPTIONS = ".option reltol=1e-5 vntol=1e-8 abstol=1e-14"
+# runs of the same trial, so the search would see a noisy trip point. At a relative tolerance of 1e-4
+# the trip points of four ss_cold samples stayed within 0.17 mV of those at 1e-5, inside the 0.5 mV
+# bracket, and a sample took about 30% less time.
+OFFSET_OPTIONS = ".option reltol=1e-4 vntol=1e-7 abstol=1e-13"
 
 
 # The split search keeps one deck for all its steps: the slot pin reaches the row under test through
@@ -297,9 +296,9 @@ def gated(text):
     lines, moved = [], set()
     for line in text.splitlines():
         for pin in GATES:
-            head = f"vstim_{pin} stim_{pin} 0 "
+            head = f"bstim_{pin} stim_{pin} 0 "
             if line.startswith(head):
-                line = f"vstim_{pin} base_{pin} 0 " + line[len(head):]
+                line = f"bstim_{pin} base_{pin} 0 " + line[len(head):]
                 moved.add(pin)
         lines.append(line)
     if missing := [pin for pin in GATES if pin not in moved]:
@@ -319,11 +318,11 @@ def fixture(kind, netlist):
     return files + [DRIVERS, bench]
 
 
-def deck_text(kind, header, netlist, root, sequence):
+def deck_text(kind, header, netlist, root, sequence, rows=ROWS):
     includes = [header, netlist, *(root / path for path in fixture(kind, netlist))]
     lines = [TITLES[kind], *(f'.include "{path}"' for path in includes)]
     if kind == "offset":
-        lines += [".param " + " ".join(f"trim{row}_mv=0" for row in ROWS), OFFSET_OPTIONS,
+        lines += [".param " + " ".join(f"trim{row}_mv=0" for row in rows), OFFSET_OPTIONS,
                   ".save v(san_en) v(bl) v(blb)", sequence.spice()]
     elif kind == "split":
         lines += [".option klu", ".save v(san_en) v(bl) v(blb)", gated(sequence.spice())]
@@ -401,9 +400,10 @@ def write_trials(path, searches):
 
 def trip_points(kind, arguments, root, searches):
     """Trip point of each line by a trim search, and the drawn device values that the search saw."""
-    sequence = stimulus.trim() if kind == "offset" else stimulus.split_trim()
+    rows = tuple(searches)
+    sequence = stimulus.trim(rows) if kind == "offset" else stimulus.split_trim()
     deck = arguments.folder / f"{kind}_trim.sp"
-    deck.write_text(deck_text(kind, arguments.header, arguments.netlist, root, sequence))
+    deck.write_text(deck_text(kind, arguments.header, arguments.netlist, root, sequence, rows))
     with Ngspice(deck, arguments.folder / f"{kind}_trim.log") as session:
         start(session)
         before = drawn(session)
@@ -430,13 +430,12 @@ def hold_reads(arguments, root):
 
 def offset(arguments, root, searches):
     points, _ = trip_points("offset", arguments, root, searches)
-    # a cell on BL tilts the trip one way and a cell on BLB the other, so half their difference is
-    # the term that the selected line's cell load puts on the latch
-    return {
-        "offset_mv": points[0],
-        "offset_blb_mv": points[1],
-        "systematic_mv": (points[0] - points[1]) / 2,
-    }
+    figures = {"offset_mv": points[0]}
+    if 1 in points:
+        # a cell on BL tilts the trip one way and a cell on BLB the other, so half their difference
+        # is the term that the selected line's cell load puts on the latch
+        figures.update(offset_blb_mv=points[1], systematic_mv=(points[0] - points[1]) / 2)
+    return figures
 
 
 def split(arguments, root, searches):
@@ -455,7 +454,13 @@ def main(argv=None):
     parser.add_argument("--header", type=pathlib.Path, default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", type=pathlib.Path, default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--rows", type=int, nargs="+", choices=ROWS, default=list(ROWS),
+                        help="rows whose trip an offset search finds; a split search takes both")
     arguments = parser.parse_args(argv)
+    if arguments.bench == "split" and sorted(arguments.rows) != list(ROWS):
+        parser.error("a split search finds the trip of both rows")
+    if 0 not in arguments.rows:
+        parser.error("the offset is the trip of row 0, so row 0 must be searched")
     for name, variable in (("folder", "DIR"), ("header", "HEADER"), ("netlist", "NETLIST"), ("vdd", "VDD")):
         if getattr(arguments, name) is None:
             parser.error(f"no {name}: give --{name} or set SIGNOFF_{variable}")
@@ -463,7 +468,7 @@ def main(argv=None):
         setattr(arguments, name, getattr(arguments, name).resolve())
 
     bracket = BRACKET_MV if arguments.bench == "offset" else SPLIT_BRACKET_MV
-    searches = {row: TripSearch(bracket_mv=bracket) for row in ROWS}
+    searches = {row: TripSearch(bracket_mv=bracket) for row in sorted(set(arguments.rows))}
     try:
         figures = {"offset": offset, "split": split}[arguments.bench](arguments, pathlib.Path.cwd(), searches)
     except (WaveformError, OSError) as error:

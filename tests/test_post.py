@@ -53,14 +53,14 @@ def test_main_fails_without_its_waves(tmp_path, capsys):
 
 def pattern_case(flip=None):
     reads = [{"start_ns": 20.0 * index, "address": index % 32, "expect": (0xFF if index % 2 else 0x00),
-              "label": "read"} for index in range(128)]
+              "label": "read"} for index in range(64)]
     changes = []
     for index, read in enumerate(reads):
         word = read["expect"]
         if index == flip:
             word ^= 0x10
         changes.append((read["start_ns"] + 9.0, word))
-    time = timebase(20.0 * 128 + 20)
+    time = timebase(20.0 * 64 + 20)
     waves = {"time": time, "v(vdd)": np.full_like(time, VDD), **douts(time, changes)}
     return waves, {"reads": reads}
 
@@ -71,7 +71,7 @@ def test_pattern_counts_no_error_on_the_right_data():
 
 
 def test_pattern_counts_one_flipped_bit():
-    waves, stimulus = pattern_case(flip=77)
+    waves, stimulus = pattern_case(flip=37)
     assert post.pattern(waves, stimulus) == {"bit_errors": 1}
 
 
@@ -263,6 +263,18 @@ def test_split_trips_swap_sign_with_the_stored_value():
     zero = post.split(split_rows(row2=100.0), {0: 10.0, 1: 0.0})
     assert one["margin_mv"] == pytest.approx(90.0)
     assert zero["margin_mv"] == pytest.approx(110.0)
+
+
+@pytest.mark.parametrize("rows, one, zero", [({"row0": 120.0, "row2": 160.0}, 110.0, 170.0),
+                                             ({"row0": 160.0, "row2": 120.0}, 150.0, 130.0)])
+def test_split_prints_a_stored_1_and_a_stored_0_apart(rows, one, zero):
+    # rows 0 and 2 sit on BL, row 0 with a 1 and row 2 with a 0, against a BL trip of +10 mV
+    figures = post.split(split_rows(**rows), {0: 10.0, 1: 0.0})
+    assert figures["margin_one_mv"] == pytest.approx(one)
+    assert figures["margin_zero_mv"] == pytest.approx(zero)
+    assert figures["split_one_mv"] == pytest.approx(one + 10.0)
+    assert figures["split_zero_mv"] == pytest.approx(zero - 10.0)
+    assert figures["margin_mv"] == pytest.approx(min(one, zero))
 
 
 def test_split_counts_a_misread_row_as_negative_margin():

@@ -8,14 +8,14 @@ from mobdram import stimulus, trim
 
 
 def edge_times(line):
-    return [float(t) for t in re.findall(r"(?<![\w.])(\d+(?:\.\d+)?(?:e[+-]?\d+)?)n ", line)]
+    return [float(t) for t in re.findall(r"(?<![\w.])(\d+(?:\.\d+)?(?:e[+-]?\d+)?)n[ ,)]", line)]
 
 
 def test_edges_after_a_long_hold_keep_their_place():
     sequence = stimulus.split()
     record = sequence.record()
     read = [r for r in record["reads"] if r["label"] == "split"][0]
-    line = [l for l in sequence.spice().splitlines() if l.startswith("vstim_san_en ")][0]
+    line = [l for l in sequence.spice().splitlines() if l.startswith("bstim_san_en ")][0]
     times = edge_times(line)
     # the first sense enable after the hold rises at the read's own phase, not at the read's start
     after = [t for t in times if t >= read["start_ns"]]
@@ -28,7 +28,7 @@ def test_edges_after_a_long_hold_keep_their_place():
 def test_edges_rise_in_order():
     for build in stimulus.BENCHES.values():
         for line in build().spice().splitlines():
-            if line.startswith("vstim_"):
+            if line.startswith(("bstim_", "vpace ")):
                 times = edge_times(line)
                 assert times == sorted(times), line[:40]
 
@@ -88,12 +88,25 @@ def test_a_slot_keeps_the_timing_of_a_row_trial():
     rowed.trial(0, 0.0)
     lines = {line.split()[0]: line.split(" ", 3)[3] for line in slotted.spice().splitlines()[1:]}
     others = {line.split()[0]: line.split(" ", 3)[3] for line in rowed.spice().splitlines()[1:]}
-    assert lines["vstim_slot"] == others["vstim_sel0"]
+    assert lines["bstim_slot"] == others["bstim_sel0"]
     for pin in ("eq", "san_en", "sap_en", "csl"):
-        assert lines[f"vstim_{pin}"] == others[f"vstim_{pin}"]
+        assert lines[f"bstim_{pin}"] == others[f"bstim_{pin}"]
     assert slotted.record()["trials"][0]["decide_ns"] == rowed.record()["trials"][0]["decide_ns"]
 
 
 def test_a_sequence_without_a_slot_pin_takes_no_slot():
     with pytest.raises(ValueError):
         stimulus.SliceSequence(stimulus.ROW_PINS).slot()
+
+
+def test_the_pace_source_has_a_corner_at_the_start_of_every_edge():
+    sequence = stimulus.Sequence()
+    sequence.write(0, 0xFF)
+    starts = {at for edges in sequence.edges.values() for at, _ in edges}
+    pace = [line for line in sequence.spice().splitlines() if line.startswith("vpace ")]
+    assert len(pace) == 1
+    corners = edge_times(pace[0])
+    assert corners == sorted(set(corners))
+    assert set(corners) == starts
+    # the source stays at 0 V and so drives nothing
+    assert set(re.findall(r"n (\S+?)[ )]", pace[0])) == {"0"}

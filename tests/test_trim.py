@@ -170,16 +170,16 @@ def test_different_draws_fail(first, second):
 
 def test_the_gates_take_over_the_rows_and_the_data_lines():
     text = trim.gated(stimulus.split_trim().spice())
-    assert "vstim_sel0 base_sel0 0 pwl(" in text
-    assert "vstim_dlb base_dlb 0 pwl(" in text
-    assert "vstim_sel2 stim_sel2 0 pwl(" in text
+    assert "bstim_sel0 base_sel0 0 v=pwl(time, " in text
+    assert "bstim_dlb base_dlb 0 v=pwl(time, " in text
+    assert "bstim_sel2 stim_sel2 0 v=pwl(time, " in text
     assert all(gate in text.splitlines() for gate in trim.GATES.values())
 
 
 def test_a_stimulus_without_a_gated_pin_fails():
     text = stimulus.split_trim().spice()
     with pytest.raises(trim.SearchError):
-        trim.gated("\n".join(line for line in text.splitlines() if not line.startswith("vstim_dlb ")))
+        trim.gated("\n".join(line for line in text.splitlines() if not line.startswith("bstim_dlb ")))
 
 
 @pytest.mark.parametrize("row, other", [(0, 1), (1, 0)])
@@ -220,6 +220,21 @@ def test_the_offset_command_prints_the_trip_points_and_their_mean(fake_ngspice, 
     assert printed["offset_mv"] == pytest.approx(7.3, abs=trim.BRACKET_MV / 2)
     assert printed["offset_blb_mv"] == pytest.approx(-4.1, abs=trim.BRACKET_MV / 2)
     assert printed["systematic_mv"] == pytest.approx(5.7, abs=trim.BRACKET_MV / 2)
+
+
+def test_an_offset_search_of_row_0_alone_prints_its_trip(fake_ngspice, capsys, tmp_path):
+    assert trim.main(["offset", "--rows", "0", *fake_ngspice]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert list(printed) == ["offset_mv"]
+    assert printed["offset_mv"] == pytest.approx(7.3, abs=trim.BRACKET_MV / 2)
+    deck = (tmp_path / "run" / "offset_trim.sp").read_text()
+    assert "trim0_mv" in deck and "trim1_mv" not in deck
+
+
+@pytest.mark.parametrize("bench, rows", [("offset", ["1"]), ("split", ["0"]), ("split", ["1"])])
+def test_a_search_without_the_rows_its_figures_need_is_refused(fake_ngspice, bench, rows):
+    with pytest.raises(SystemExit):
+        trim.main([bench, "--rows", *rows, *fake_ngspice])
 
 
 def test_the_split_command_takes_each_row_against_its_own_line(fake_ngspice, capsys):

@@ -1,0 +1,97 @@
+import os
+import pathlib
+import stat
+import sys
+
+import pytest
+
+from mobdram import pattern, stimulus
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# HELD CHECKERBOARD
+
+def test_the_inverse_half_starts_from_the_checkerboard():
+    levels = {line.split("=")[0]: line.split("=")[1] for line in pattern.held_checkerboard()}
+    assert len(levels) == 256
+    # word 0 of row 0 holds 0x00 and word 1 holds 0xFF; row 1 the other way round
+    assert levels[".ic v(xdut.xcol0.xc0_sn)"] == "0"
+    assert levels[".ic v(xdut.xcol1.xc0_sn)"] == "{vdd}"
+    assert levels[".ic v(xdut.xcol0.xc1_sn)"] == "{vdd}"
+    assert levels[".ic v(xdut.xcol15.xc15_sn)"] == "0"
+    assert sum(value == "{vdd}" for value in levels.values()) == 128
+
+
+# DECKS
+
+def decks(tmp_path):
+    return {half: pattern.deck_text(half, tmp_path / "header.spice", tmp_path / "cells.spice", pathlib.Path("/project"),
+                                    stimulus.pattern(inverse))
+            for half, inverse in pattern.HALVES.items()}
+
+
+def test_only_the_inverse_half_holds_the_cells(tmp_path):
+    texts = decks(tmp_path)
+    assert sum(line.startswith(".ic ") for line in texts["inverse"].splitlines()) == 256
+    assert not any(line.startswith(".ic ") for line in texts["checkerboard"].splitlines())
+
+
+def test_a_half_paces_its_steps_at_every_edge(tmp_path):
+    for text in decks(tmp_path).values():
+        lines = text.splitlines()
+        assert "tran 2n 1940n" in lines
+        assert sum(line.startswith("vpace ") for line in lines) == 1
+        assert '.include "/project/netlist/mobdram.spice"' in lines
+
+
+def test_the_halves_write_each_word_and_read_it_twice():
+    for inverse in (False, True):
+        record = stimulus.pattern(inverse).record()
+        assert sorted(read["address"] for read in record["reads"]) == sorted(list(range(32)) * 2)
+        assert {read["expect"] for read in record["reads"]} == {0x00, 0xFF}
+    first = stimulus.pattern(False).record()["reads"][0]
+    assert first["expect"] == stimulus.checkerboard(first["address"])
+    assert stimulus.pattern(True).record()["reads"][0]["expect"] == stimulus.checkerboard(first["address"], True)
+
+
+# WHOLE COMMAND ON A FAKE NGSPICE
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_pattern_ngspice.py'} \"$@\"\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    return ["--folder", str(run), "--header", str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice")]
+
+
+def figures(text):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+
+
+def test_right_data_in_both_halves_gives_no_error(fake_ngspice, capsys):
+    assert pattern.main(fake_ngspice) == 0
+    assert figures(capsys.readouterr().out) == {"checkerboard_errors": 0, "inverse_errors": 0, "bit_errors": 0}
+
+
+def test_a_flipped_bit_of_the_inverse_half_counts(fake_ngspice, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_MODE", "flip")
+    assert pattern.main(fake_ngspice) == 0
+    assert figures(capsys.readouterr().out) == {"checkerboard_errors": 0, "inverse_errors": 1, "bit_errors": 1}
+
+
+@pytest.mark.parametrize("mode", ["crash", "error", "nothing", "short"])
+def test_a_half_that_fails_or_stops_early_fails_the_bench(fake_ngspice, mode, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_MODE", mode)
+    assert pattern.main(fake_ngspice) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_the_command_needs_its_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        pattern.main(["--header", "h", "--netlist", "n"])
