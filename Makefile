@@ -8,7 +8,7 @@ STIMULI := access wake restore powerdown energy split
 SLICE_LEAVES := cell_1t1c bl_equalize sense_amp column_switch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist stimuli layout picture pattern test signoff clean energy-breakdown breakdown-sim breakdown-reference crossings crossing-runs
+.PHONY: all netlist stimuli layout picture pattern readamp test signoff clean energy-breakdown breakdown-sim breakdown-reference crossings crossing-runs
 
 all: netlist stimuli layout
 
@@ -62,6 +62,11 @@ breakdown-reference: netlist stimuli
 
 signoff: netlist stimuli
 	signoff run $(CONFIG)
+
+# READ AMPLIFIER OFFSET
+# 30 mismatch samples of one bit's read amplifier at each corner, outside CI
+readamp: netlist
+	signoff sim benches/readamp.toml readamp
 
 # CORNER CROSSINGS
 # One nominal run of each block bench at the crossings of the specification's ranges, outside CI.

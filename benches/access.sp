@@ -6,10 +6,10 @@ mobdram access: start edge to the last dout bit settled and correct, after a rea
 .include build/stimulus/access.spice
 
 .control
-save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.dl0) v(xdut.dlb0) v(xdut.sense_b)
 tran 0.5n 370n
 set wr_singlescale
 set wr_vecnames
-wrdata access.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+wrdata access.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.dl0) v(xdut.dlb0) v(xdut.sense_b)
 .endc
 .end

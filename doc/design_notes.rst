@@ -268,6 +268,102 @@ The trim search's hang guard of 600 s on each ngspice step was replaced by a lim
 of ngspice output in one step, which a step of one transient never reaches, and signoff's own bench
 time-out stays the outer guard.
 
+CI run of 54 minutes
+--------------------
+
+The landing CI run of the commit that put the extracted slice into every bench took 3228 s on eight
+cores, against the 30 minutes aimed at. We profiled the first 420 ns of the pattern deck at tt
+(plain ngspice on the deck that signoff wrote, extracted slice, ngspice's rusage, five runs sharing
+the machine). It took 267 s for 5663 time points, 890 of them rejected, and 26,480 Newton
+iterations. Loading the devices took 76% of the time, since every SKY130 MOSFET adds five internal
+nodes and the macro solves 13,119 equations. Most of the time points came from the stimulus.
+ngspice puts a breakpoint on both corners of every 100 ps PWL edge and restarts its step at a tenth
+of the gap to the next breakpoint, so each edge cost about a dozen points.
+
+Runs of the same 420 ns that did not go in:
+
+- Gear integration: 7751 points, 359 s.
+- A relative tolerance of 2e-3: 211 s. We keep ngspice's default for a bench that judges the latch.
+- ``bypass``: no change.
+- B sources with no breakpoints: 1883 points, 157 s. A check of eight accesses showed what the
+  longer steps cost. Bitline equalize levels (VBLP) were 945 to 964 mV against 914 to 918 mV with the
+  PWL sources, and every read of the pattern bench at tt came out wrong. With trtol 7 they were 917 to
+  934 mV and the reads right, at 245 s for the 420 ns.
+
+Fixes:
+
+- Each bench pin is driven by a B source with a pwl of time, and one source with a corner at the
+  start of every edge sets a single breakpoint per edge. Over the eight accesses this agreed with
+  the PWL deck within 0.5 mV on the bitlines and took 136 s against 151 s.
+- The pattern bench runs its checkerboard half and its inverse half side by side, as two ngspice
+  processes of one command bench. The inverse half starts with every cell held at its checkerboard
+  level. That is the state which the checkerboard half leaves, with cells at full VDD in place of
+  their restored level, so the inverse writes flip full-level cells. The longest run of CI is halved,
+  but the CPU time stays.
+- The macro's offset samples search row 0 alone. The trip with the cell on BLB differs from it by
+  the systematic term only, and the slice's own configuration prints that term at three corners.
+  Row 1's trials replay row 0's trial before their own, so they took two thirds of the sample.
+  The search also runs at a relative tolerance of 1e-4 in place of 1e-5. One sample at tt took
+  36.8 s, 18.2 s on row 0 alone and 11.5 s at 1e-4, with its trip moved by 0.007 mV. Four ss_cold
+  samples moved by 0.07 to 0.17 mV, inside the 0.5 mV bracket of the search.
+- A split sample at tt took 21.9 s against 26.5 s with the paced B sources, with a margin of
+  318.1 mV against 318.4 mV.
+
+The pattern bench still costs about 40 CPU minutes a corner under load, so the whole CI run cannot
+fit in 30 minutes on eight cores. Its device count is the cost: 2290 MOSFETs, of which the eight
+write drivers hold 680 and the sixteen row drivers and boosts 576.
+
+Read amplifier slow at the VBLP common mode
+--------------------------------------------
+
+The first offset run of one bit's read amplifier (``make readamp``, write_driver schematic, data
+lines driven about VBLP) found every one of 30 samples at ss_cold undecided 3 ns after the fire
+edge, and with 8 ns the undecided window still ran from -139 to +137 mV. At VBLP (0.81 V) the PMOS
+input pair has almost no overdrive at ss and 0 C. In the macro the amplifier never sees that
+common mode. The access bench at ss_cold, 0 C shows the data lines at 0.72 and 0.47 V when sense_b
+falls, since the resolved pair has pulled the low line down through the column switch. Fix: the
+offset bench drives the lines about VBLP less 0.2 V, as in a read, and decides 8 ns after the fire
+edge. The sigma over 30 samples is then 9.2 to 11.0 mV at the five corners, so 6 sigma is 66 mV
+against the 234 mV of data-line split at the fire edge (dl_split_mv of the access bench). The
+amplifier is not changed.
+
+Stored 1 weaker than stored 0 after the hold
+--------------------------------------------
+
+The split bench prints the margin of a stored 1 and of a stored 0 apart (margin_one_mv and
+margin_zero_mv). In the whole CI run of 9fe615d (20 samples a corner, 70 C, extracted slice) the
+mean less 3 sigma of each was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stored 1 (mV)
+     - stored 0 (mV)
+   * - tt
+     - 293.5
+     - 361.0
+   * - ss_cold
+     - 161.2
+     - 288.7
+   * - ff_hot
+     - 347.2
+     - 341.6
+   * - fs_cold
+     - 266.6
+     - 299.6
+   * - sf_hot
+     - 180.8
+     - 282.7
+
+The stored 1 is the weaker side at every corner but ff_hot, tt included, where VBLP sits at VDD/2.
+Its restore level and its leakage through the 1 ms hold at 70 C set that. VBLP settles 70 mV above
+VDD/2 at sf_hot and 54 mV below it at fs_cold (vhalf bench), and it moves the balance by about half
+its offset, the charge-sharing ratio. The gap of mean split between the two sides is 61 mV at tt,
+70 mV at sf_hot and 30 mV at fs_cold. We did not change the generator. The weaker side still holds
+80 mV above the 100 mV of the specification at sf_hot, and a VBLP set below VDD/2 to favour the 1
+would be a change of the architecture, not a repair of the generator.
+
 Read energy against 5 pJ
 ------------------------
 

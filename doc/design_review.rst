@@ -113,8 +113,9 @@ table says so.
      - The data lines rest at VBLP, a shared column decoder opens the switches of a read for a
        self-timed pulse, and a clocked PMOS-input amplifier per bit decides. The swing is set by
        charge sharing with the resolved pair (several hundred mV), not 0.3 V.
-     - read_access at every corner (access bench); energy bench. The amplifier's offset over
-       mismatch samples has not been run; its input split is hundreds of mV.
+     - read_access at ss_cold, 0 and 70 C, with the data-line split at the fire edge printed
+       (access bench, dl_split_mv: 234 and 254 mV); energy bench; ``make readamp``, the
+       amplifier's offset over 30 mismatch samples at each corner (sigma 9.2 to 11.0 mV, run outside CI)
    * - R15
      - A boost released after the wordline closed pulled the driver node below VPP.
      - serious
@@ -135,7 +136,8 @@ table says so.
      - The smaller latch raises the tilt from the cell on the selected line.
      - minor
      - The wordline stays closed while the latch decides, as before.
-     - offset bench (systematic term printed)
+     - offset bench of the slice's own configuration, both rows, no mismatch, at tt, ss_cold and ff_hot
+       (systematic term printed)
    * - C1
      - A whole CI run took about 49 minutes on eight cores against the 30 minutes aimed at: the
        pattern bench ran 30 to 38 minutes a corner.

@@ -43,12 +43,25 @@ def access(waves, stimulus):
     timed = [read for read in stimulus["reads"] if read["label"] == "timed"]
     if not timed:
         raise WaveformError("no timed read in the stimulus")
-    times = []
+    times, splits = [], []
     for read in timed:
         start = read["start_ns"] * NS
         times.append(measure.word_settled(waves["time"], bits(waves), start, start + 19.5 * NS, read["expect"], vdd))
+        splits.append(data_line_split(waves, read, vdd))
     worst = max(times)
-    return {"read_ns": worst / NS, "valid_margin_ns": 10.0 - worst / NS}
+    return {"read_ns": worst / NS, "valid_margin_ns": 10.0 - worst / NS, "dl_split_mv": min(splits) * 1e3}
+
+
+def data_line_split(waves, read, vdd):
+    """Differential of bit 0's data lines toward its expected value when the read amplifiers fire."""
+    time, start = waves["time"], read["start_ns"] * NS
+    fired = crossing(time, waves["v(xdut.sense_b)"], vdd / 2, rising=False, after=start)
+    if fired > start + 19.5 * NS:
+        raise WaveformError(f"the read amplifiers did not fire in the read at {read['start_ns']:g} ns")
+    # an even row drives its value onto dl through BL, an odd row onto dlb through BLB
+    row = read["address"] // 2
+    toward = 1 if (row % 2 == 0) == bool(read["expect"] & 1) else -1
+    return toward * (value_at(time, waves["v(xdut.dl0)"], fired) - value_at(time, waves["v(xdut.dlb0)"], fired))
 
 
 def wake(waves, stimulus):

@@ -338,6 +338,28 @@ def split_trim():
     return sequence
 
 
+# The lines are released from VBLP to a common mode 0.2 V below it with the trim on them, as the access
+# bench at ss_cold shows them when the amplifiers fire (0.72 and 0.47 V at 0 C). At VBLP itself the
+# amplifier at ss_cold left inputs of up to 140 mV undecided 8 ns after it fired. The decision is read
+# on the amplifier's own outputs, since the dout latch keeps its old value when the pair does not decide.
+READ_AMPLIFIER_RELEASE_NS = 2.0
+READ_AMPLIFIER_FIRE_NS = 4.0
+READ_AMPLIFIER_DECIDE_NS = 12.0
+READ_AMPLIFIER_COMMON_MODE = "vdd/2-0.2"
+
+
+def read_amplifier():
+    """One trial of the read amplifier of one bit, with the injection left to a deck parameter."""
+    sequence = Timeline(["idle", "busy", "sense_b", "dl", "dlb"], 0.0,
+                        initial={"idle": 1, "sense_b": 1, "dl": "vdd/2", "dlb": "vdd/2"})
+    sequence._set("idle", 0, READ_AMPLIFIER_RELEASE_NS)
+    sequence._set("busy", 1, READ_AMPLIFIER_RELEASE_NS)
+    sequence._set("dl", f"{READ_AMPLIFIER_COMMON_MODE}+(trim_mv/2000)", READ_AMPLIFIER_RELEASE_NS)
+    sequence._set("dlb", f"{READ_AMPLIFIER_COMMON_MODE}-(trim_mv/2000)", READ_AMPLIFIER_RELEASE_NS)
+    sequence._set("sense_b", 0, READ_AMPLIFIER_FIRE_NS)
+    return sequence
+
+
 BENCHES = {
     "access": access,
     "wake": wake,

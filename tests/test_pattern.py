@@ -1,13 +1,8 @@
-import os
 import pathlib
-import stat
-import sys
 
 import pytest
 
 from mobdram import pattern, stimulus
-
-CASES = pathlib.Path(__file__).parent / "cases"
 
 
 # HELD CHECKERBOARD
@@ -58,14 +53,8 @@ def test_the_halves_write_each_word_and_read_it_twice():
 # WHOLE COMMAND ON A FAKE NGSPICE
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_pattern_ngspice.py'} \"$@\"\n")
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
-    run = tmp_path / "run"
-    run.mkdir()
+def fake_ngspice(tmp_path, monkeypatch, fake_program):
+    run = fake_program("fake_pattern_ngspice.py")
     return ["--folder", str(run), "--header", str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice")]
 
 

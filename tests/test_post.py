@@ -77,13 +77,21 @@ def test_pattern_counts_one_flipped_bit():
 
 # ACCESS
 
-def access_case(edges):
+def access_case(edges, lines=(-0.4, 0.3), address=1):
+    """Two timed reads of row 0; the data lines stand at each read's differential from 6 to 10 ns."""
     reads = [{"start_ns": 20.0, "address": 1, "expect": 0xFF, "label": None},
              {"start_ns": 40.0, "address": 0, "expect": 0x00, "label": "timed"},
-             {"start_ns": 60.0, "address": 1, "expect": 0xFF, "label": "timed"}]
+             {"start_ns": 60.0, "address": address, "expect": 0xFF, "label": "timed"}]
     time = timebase(90)
     changes = [(20.0 + 8.0, 0xFF), (40.0 + edges[0], 0x00), (60.0 + edges[1], 0xFF)]
     waves = {"time": time, "v(vdd)": np.full_like(time, VDD), **douts(time, changes)}
+    sense_b = np.full_like(time, VDD)
+    dl = np.full_like(time, VDD / 2)
+    for start, differential in zip((20.0, 40.0, 60.0), (0.0, *lines)):
+        inside = (time >= (start + 6.0) * NS) & (time < (start + 10.0) * NS)
+        dl = np.where(inside, VDD / 2 + differential / 2, dl)
+        sense_b = np.where((time >= (start + 6.5) * NS) & (time < (start + 12.0) * NS), 0.0, sense_b)
+    waves.update({"v(xdut.dl0)": dl, "v(xdut.dlb0)": VDD - dl, "v(xdut.sense_b)": sense_b})
     return waves, {"reads": reads}
 
 
@@ -97,6 +105,29 @@ def test_access_follows_a_shifted_edge():
     early = post.access(*access_case((5.0, 5.0)))["read_ns"]
     late = post.access(*access_case((10.0, 10.0)))["read_ns"]
     assert late - early == pytest.approx(5.0, abs=0.02)
+
+
+@pytest.mark.parametrize("lines, expected", [((-0.4, 0.3), 300.0), ((-0.3, 0.4), 300.0)])
+def test_the_data_line_split_is_the_smaller_in_either_order(lines, expected):
+    # address 0 reads a 0 on BL, so dl below dlb is its split; address 1 reads a 1 on BL
+    assert post.access(*access_case((9.0, 9.0), lines))["dl_split_mv"] == pytest.approx(expected, abs=1.0)
+
+
+def test_a_data_line_split_against_the_bit_is_negative():
+    assert post.access(*access_case((9.0, 9.0), (0.4, 0.3)))["dl_split_mv"] == pytest.approx(-400.0, abs=1.0)
+
+
+def test_an_odd_row_takes_its_split_from_dlb():
+    # address 3 is word 1 of row 1, on BLB, so a 1 there drives dlb above dl
+    stimulus_waves = access_case((9.0, 9.0), (-0.4, -0.25), address=3)
+    assert post.access(*stimulus_waves)["dl_split_mv"] == pytest.approx(250.0, abs=1.0)
+
+
+def test_a_read_whose_amplifiers_never_fire_fails():
+    waves, stimulus = access_case((9.0, 9.0))
+    waves["v(xdut.sense_b)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(WaveformError):
+        post.access(waves, stimulus)
 
 
 def test_access_fails_on_a_wrong_word():

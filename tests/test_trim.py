@@ -1,8 +1,5 @@
 import math
-import os
 import pathlib
-import stat
-import sys
 
 import pytest
 
@@ -196,16 +193,10 @@ def test_a_step_gates_its_own_row_and_splits_the_injection(row, other):
 # WHOLE COMMAND ON A FAKE NGSPICE
 
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice.py'} \"$@\"\n")
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+def fake_ngspice(tmp_path, monkeypatch, fake_program):
+    run = fake_program("fake_ngspice.py")
     monkeypatch.setenv("FAKE_TRIPS", "7.3,-4.1")
     (tmp_path / "cells.spice").write_text(".subckt sense_amp bl blb ntail ptail san sapb vdd vss\n.ends\n")
-    run = tmp_path / "run"
-    run.mkdir()
     return ["--folder", str(run), "--header", str(tmp_path / "header.spice"),
             "--netlist", str(tmp_path / "cells.spice"), "--vdd", "1.8"]
 

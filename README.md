@@ -145,11 +145,12 @@ and `signoff`, the sign-off command of this machine. Only the last line of `sign
 
 | command | what it does |
 |---|---|
-| `make pattern` | the main job: the pattern bench on the whole macro at tt |
+| `make pattern` | the main job: the pattern bench on the whole macro at tt, its checkerboard and inverse halves side by side |
 | `make test` | the tests of the measurement and stimulus code |
 | `make layout` | draws the column slice into build/layout and joins its LVS netlist in build/netlist |
 | `make signoff` | every bench at every corner of the specification, as CI runs it |
 | `make -j2 energy-breakdown` | the read energy at tt block by block, from a copy of the macro with a meter on every supply pin, held against the energy bench |
+| `make readamp` | the offset of one bit's read amplifier over 30 mismatch samples at each of the five corners (benches/readamp.toml), outside CI |
 | `make crossings` | one nominal run of each block bench at the crossings of the specification's ranges (benches/crossings.toml), two at a time and outside CI, with the table of bench by crossing in build/crossings/table.md |
 
 `make` netlists the xschem cells into build/xschem and types out the bench stimuli into
@@ -163,7 +164,7 @@ netlist/column_slice.spice is hand-written.
 | cells/ | xschem schematics and symbols of the leaf cells; cells/gen_row_decoder.py types out the decoder |
 | netlist/ | the column slice and the macro above the leaves, with estimated wire loads |
 | benches/ | ngspice decks, bench drivers and the macro harness |
-| mobdram/ | bench stimuli (stimulus.py), the waveform measurements (post.py, measure.py), the offset trim search (trim.py) and the energy breakdown (breakdown.py) |
+| mobdram/ | bench stimuli (stimulus.py), the waveform measurements (post.py, measure.py), the pattern bench's two halves (pattern.py), the offset trim search (trim.py), the read amplifier's offset search (readamp.py) and the energy breakdown (breakdown.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | Magic Tcl of the column slice, and the script that draws its picture |
 | tests/ | tests of the measurements; tests/cases holds their written inputs, tests/faults the planted faults |
