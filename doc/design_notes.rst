@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while building mobdram, with its cause and the fix that went in.
-Figures name the run that showed them. All of them are schematic simulations.
+Figures name the run that showed them. Entries written before the column slice was drawn come from
+schematic simulations; later ones say where the slice is extracted.
 
 Latch tilted by the cell on the selected line
 ---------------------------------------------
@@ -309,9 +310,11 @@ Fixes:
 - A split sample at tt took 21.9 s against 26.5 s with the paced B sources, with a margin of
   318.1 mV against 318.4 mV.
 
-The pattern bench still costs about 40 CPU minutes a corner under load, so the whole CI run cannot
-fit in 30 minutes on eight cores. Its device count is the cost: 2290 MOSFETs, of which the eight
-write drivers hold 680 and the sixteen row drivers and boosts 576.
+The whole CI run of 9fe615d then took 38 minutes, and that of d36a9e9 36 minutes, still over the
+30 minutes aimed at. Each pattern half ran about 33 minutes beside up to twelve other ngspice
+processes on the eight cores, and the pattern bench held about three quarters of the ngspice time.
+Its cost is the device count of the whole macro: 2290 MOSFETs, of which the eight write drivers
+hold 680 and the sixteen row drivers and boosts 576.
 
 Read amplifier slow at the VBLP common mode
 --------------------------------------------

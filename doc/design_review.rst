@@ -142,10 +142,11 @@ table says so.
      - A whole CI run took about 49 minutes on eight cores against the 30 minutes aimed at: the
        pattern bench ran 30 to 38 minutes a corner.
      - serious
-     - The split sweep became a trip search and its wordlines bench drivers (25 s a sample); the
-       pattern deck prints every 2 ns with trtol 10. With the drawn slice extracted the pattern
-       bench still takes over 30 CPU minutes a corner, so 30 minutes is not shown to be met.
-     - README, CPU time table; the whole CI run of the final circuits
+     - The split sweep became a trip search and its wordlines bench drivers; the stimulus became
+       B sources with one breakpoint an edge; the pattern bench runs its two halves side by side;
+       the macro's offset samples search row 0 alone at a relative tolerance of 1e-4. The whole CI
+       run went from 54 to 36 minutes. Not met: the pattern bench's device count keeps it over 30.
+     - README, CPU time table, from the whole CI run of d36a9e9
 
 Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
 1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.

@@ -28,46 +28,62 @@ data of odd rows on both the write and the read side.
 
 ## Results
 
-The drawn column slice is extracted (capacitance only) in every macro and slice bench; every other
-block is simulated from its xschem schematic with the wire loads estimated in the level above it.
-The whole CI run of the final circuits had not finished when this table was written, so each figure
-names the single-bench run of this session that made it (`signoff sim signoff/mobdram.toml BENCH`,
-2026-12-25, on the commit named). Runs marked "crossing" come from `make crossings` at the corner's
-own process, temperature and supplies.
+Every figure below comes from the whole CI run of d36a9e9 on a clean clone (`HOME` empty,
+`CI=true bash .ci/run`, 2026-12-25 from 14:11 to 14:47 UTC, eight cores), unless its row names a
+make target. The drawn column slice is extracted (capacitance only) in every macro and slice bench.
+Every other block is simulated from its xschem schematic with the wire loads estimated in the level
+above it, which is why signoff's table says "on the schematic" for every row of
+signoff/mobdram.toml.
 
-| row | limit | corner | figure | run | status |
+| row | limit | corner | figure | netlist | status |
 |---|---|---|---|---|---|
-| function_typical, function_corners | 0 bit errors | every corner | not run on the final circuits in this session | | open until the CI run |
-| wake_up | at most 150 ns | ss_cold | 39.7 ns | crossing A, b52941a | met |
-| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.03 mV of VBLP drift in the last 100 ns of the sleep | crossing A, b52941a | met |
-| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 9.72 ns at 0 C (crossing A, b52941a); 9.62 ns at 70 C (6a3f25b, before the latch PMOS change) | | met |
-| split_margin | at least 100 mV, 3 sigma, 20 samples | every corner, 70 C | mean less 3 sigma: 294.6 (tt), 162.8 (ss_cold), 342.0 (ff_hot), 267.6 (fs_cold), 181.2 mV (sf_hot) | the whole CI run of 7ab7de5, read from its sample folders before it ended | met |
-| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 6.44 (tt, 27 samples read), 5.28 (ss_cold), 6.45 (ff_hot), 5.11 (fs_cold), 6.17 mV (sf_hot) | the whole CI run of 7ab7de5, read from its sample folders before it ended | met |
-| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.939 V | crossing C, b52941a | met |
-| powerdown_current | at most 1 uA | ff_hot | 0.055 uA | 6567bd4 | met |
-| read_energy | at most 5 pJ | tt | 12.48 pJ | 9838ce3 | unmet, in signoff/pending |
-| vhalf_startup | at most 50 ns | every corner | 6.7 to 20.4 ns over the crossings | crossings, first pass | met |
-| wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V | every corner | rise 0.69 to 0.86 ns, fall 0.55 to 0.67 ns, well margin -99.1 mV at worst (fs_cold), peak 4.69 V | 9838ce3 | met |
-| column_slice: DRC, LVS, slice_offset | 0 errors, match, within 8 mV | tt, ss_cold, ff_hot | clean, match, 0.32, 1.58 and 0.10 mV | f049da3, `signoff run signoff/column_slice.toml`, SIGNOFF PASS | met |
+| function_typical, function_corners | 0 bit errors | every corner | 0 at each corner, in both halves | slice extracted | met |
+| wake_up | at most 150 ns | ss_cold | 39.7 ns | slice extracted | met |
+| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.034 mV of VBLP drift in the last 100 ns of the sleep | slice extracted | met |
+| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 9.75 ns at 0 C, 9.62 ns at 70 C | slice extracted | met |
+| split_margin | at least 100 mV, mean less 3 sigma, 20 samples | every corner, 70 C | 293.5 (tt), 161.2 (ss_cold), 341.6 (ff_hot), 266.6 (fs_cold), 180.8 mV (sf_hot) | slice extracted | met |
+| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 6.28 (tt), 5.27 (ss_cold), 6.44 (ff_hot), 5.10 (fs_cold), 6.18 mV (sf_hot) | slice extracted | met |
+| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.939 V | slice extracted | met |
+| powerdown_current | at most 1 uA | ff_hot | 0.057 uA | slice extracted | met |
+| read_energy | at most 5 pJ | tt | 12.50 pJ | slice extracted | unmet, in signoff/pending |
+| vhalf_startup | at most 50 ns | every corner | 8.6 to 22.9 ns | schematic | met |
+| wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV | every corner | rise 0.69 to 0.86 ns, fall 0.55 to 0.67 ns, well margin -99.1 mV at worst (fs_cold), peak 4.69 V, idle row 0.05 mV | schematic | met |
+| column_slice: DRC, LVS, slice_offset | 0 errors, match, within 8 mV | tt, ss_cold, ff_hot | clean, 49 devices and 28 ports match, 0.32, 1.62 and 0.02 mV | extracted | met, SIGNOFF PASS |
+| read_amplifier_offset (own, `make readamp` on d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27 (ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met |
 | model_agreement, sequencer and flow rows | | | | | not built |
+
+The split bench prints a stored 1 and a stored 0 apart. The stored 1 is the weaker side at every
+corner but ff_hot, from 161.2 mV (ss_cold) to 347.2 mV, against 282.7 to 361.0 mV for the stored 0
+(design notes, "Stored 1 weaker than stored 0 after the hold"). At the fire edge of the read
+amplifiers the access bench sees 234 mV (0 C) and 254 mV (70 C) of data-line split at ss_cold,
+against 6 sigma of 66 mV of amplifier offset.
 
 The read energy stays above 5 pJ after three recorded attempts. The design notes ("Read energy
 against 5 pJ") hold the attempts, a breakdown by block and the reasons we take 5 pJ to be out of
 reach in this architecture.
 
-CPU time of the longest runs of this session, one thread each, on a machine shared with up to ten
-other simulations (so about twice the time of a quiet machine):
+The whole CI run took 36 minutes, against the 30 minutes aimed at, so that aim is not met. Its
+sign-off of the macro took 2133 s, and everything before it 31 s. The table gives the wall time of
+each bench's runs in that run. Up to 13 ngspice processes shared the eight cores, so a run's wall
+time is up to 1.6 times its CPU time. A pattern run holds two ngspice processes, one for each half.
 
-| run | corner | time | plan's budget |
+| bench | runs | wall time of all runs | longest run |
 |---|---|---|---|
-| one split sample (1 ms hold and the trip search) | tt to fs_cold, 70 C | about 25 s | 40 s |
-| one split sample with sixteen real drivers and boosts | tt, 70 C | 4 to 11 min | 40 s |
-| one energy run | tt | about 3.5 min | |
-| one pattern run | tt | 20.4 min on a lightly loaded machine, on the circuits before this session's changes and the schematic slice (222,061 Newton iterations, 13% fewer than before the deck options) | 8 min |
+| pattern | 5, of two ngspice processes each | 159.8 min | 32.9 min |
+| split | 100 | 55.7 min | 0.8 min |
+| offset | 150 | 28.5 min | 0.3 min |
+| access | 2 | 11.7 min | 6.2 min |
+| vhalf | 5 | 7.3 min | 1.6 min |
+| wake | 1 | 4.6 min | 4.6 min |
+| energy | 1 | 3.0 min | 3.0 min |
+| powerdown | 1 | 2.7 min | 2.7 min |
+| restore | 1 | 1.1 min | 1.1 min |
+| wordline | 5 | 0.2 min | 0.0 min |
+| column_slice (DRC, LVS, extraction, slice_offset, fault) | 1 | 0.3 min | |
 
-A whole CI run with the drawn slice was not finished in this session, so its time against the 30
-minutes aimed at is not known. The pattern bench alone takes about 20 minutes a corner on a quiet
-machine, so 30 minutes on eight cores is not expected to be met.
+The pattern bench holds about three quarters of the ngspice time. Its cost is the device count of the whole macro (2290
+MOSFETs, each with five internal nodes), and the design notes ("CI run of 54 minutes") list what
+was tried against it.
 
 ## Column slice layout
 
