@@ -284,7 +284,9 @@ of the gap to the next breakpoint, so each edge cost about a dozen points.
 Runs of the same 420 ns that did not go in:
 
 - Gear integration: 7751 points, 359 s.
-- A relative tolerance of 2e-3: 211 s. We keep ngspice's default for a bench that judges the latch.
+- A relative tolerance of 2e-3: 211 s. With the paced B sources of the fix below it read 3 bits of
+  bit 0 wrong in 24 accesses (8 words written, read and read again, tt) and moved VBLP by up to 41
+  mV against the same run at ngspice's default, which read them all right.
 - ``bypass``: no change.
 - B sources with no breakpoints: 1883 points, 157 s. A check of eight accesses showed what the
   longer steps cost. Bitline equalize levels (VBLP) were 945 to 964 mV against 914 to 918 mV with the
