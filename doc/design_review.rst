@@ -63,7 +63,8 @@ table says so.
      - minor in the plan, serious as found
      - Found at -105 mV on the first slice (design notes). The wordline now closes while the latch
        decides and opens again for the restore, and the offset bench prints the systematic term.
-     - offset bench (systematic_mv), pattern bench at every corner
+     - offset bench of the slice's own configuration (systematic_mv at tt, ss_cold and ff_hot),
+       pattern bench at every corner
    * - R9
      - The energy budget was low on the bitlines.
      - minor
