@@ -81,9 +81,9 @@ time is up to 1.6 times its CPU time. A pattern run holds two ngspice processes,
 | wordline | 5 | 0.2 min | 0.0 min |
 | column_slice (DRC, LVS, extraction, slice_offset, fault) | 1 | 0.3 min | |
 
-The pattern bench holds about three quarters of the ngspice time. Its cost is the device count of the whole macro (2290
-MOSFETs, each with five internal nodes), and the design notes ("CI run of 54 minutes") list what
-was tried against it.
+The pattern bench holds about three quarters of the ngspice time. Its cost is the device count of
+the whole macro (2290 MOSFETs, each with five internal nodes), and the design notes ("CI run of 54
+minutes") list what was tried against it.
 
 ## Column slice layout
 
