@@ -62,7 +62,8 @@ The read energy stays above 5 pJ after three recorded attempts. The design notes
 against 5 pJ") hold the attempts, a breakdown by block and the reasons we take 5 pJ to be out of
 reach in this architecture.
 
-The whole CI run took 36 minutes, against the 30 minutes aimed at, so that aim is not met. Its
+The whole CI run took 36 minutes, against the 30 minutes aimed at, so that aim is not met. A second
+whole run, of b64ad32 (only documents changed after d36a9e9), printed the same figures in 37 minutes. Its
 sign-off of the macro took 2133 s, and everything before it 31 s. The table gives the wall time of
 each bench's runs in that run. Up to 13 ngspice processes shared the eight cores, so a run's wall
 time is up to 1.6 times its CPU time. A pattern run holds two ngspice processes, one for each half.
