@@ -1,12 +1,11 @@
 import argparse
 import json
-import os
 import pathlib
 import subprocess
 import sys
 
 from mobdram import post, stimulus
-from mobdram.trim import failures
+from mobdram.trim import bench_arguments, failures
 from mobdram.waves import WaveformError, load
 
 HALVES = {"checkerboard": False, "inverse": True}
@@ -87,16 +86,9 @@ def judged(folder, half, status, record):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Pattern bench of the whole macro, in two halves run side by side.")
-    parser.add_argument("--folder", type=pathlib.Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", type=pathlib.Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", type=pathlib.Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    arguments = parser.parse_args(argv)
-    for name, variable in (("folder", "DIR"), ("header", "HEADER"), ("netlist", "NETLIST")):
-        if getattr(arguments, name) is None:
-            parser.error(f"no {name}: give --{name} or set SIGNOFF_{variable}")
+    arguments = bench_arguments(parser, argv, vdd=False)
     try:
-        errors = run(*(getattr(arguments, name).resolve() for name in ("folder", "header", "netlist")),
-                     pathlib.Path.cwd())
+        errors = run(arguments.folder, arguments.header, arguments.netlist, pathlib.Path.cwd())
     except (WaveformError, OSError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1

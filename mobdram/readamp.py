@@ -1,10 +1,9 @@
 import argparse
-import os
 import pathlib
 import sys
 
 from mobdram import measure, stimulus
-from mobdram.trim import Ngspice, SearchError, TripSearch, failures, read_values, search, start, write_trials
+from mobdram.trim import Ngspice, TripSearch, bench_arguments, read_values, search, start, write_trials
 from mobdram.waves import WaveformError
 
 FIXTURE = ["benches/drivers.spice", "benches/readamp.spice"]
@@ -13,7 +12,7 @@ BRACKET_MV = 0.5
 SPAN_MV = 16.0
 STEP_NS = 0.05
 
-# the search's pair differential is in mV, like the offset search of the slice
+# the tolerances of the slice's offset search, whose bracket is also 0.5 mV
 OPTIONS = ".option reltol=1e-4 vntol=1e-7 abstol=1e-13"
 
 
@@ -43,24 +42,15 @@ def runner(session, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Offset of the read amplifier of one bit, one corner and sample.")
-    parser.add_argument("--folder", type=pathlib.Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", type=pathlib.Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", type=pathlib.Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    arguments = parser.parse_args(argv)
-    for name, variable in (("folder", "DIR"), ("header", "HEADER"), ("netlist", "NETLIST"), ("vdd", "VDD")):
-        if getattr(arguments, name) is None:
-            parser.error(f"no {name}: give --{name} or set SIGNOFF_{variable}")
-    folder, header, netlist = (getattr(arguments, name).resolve() for name in ("folder", "header", "netlist"))
+    arguments = bench_arguments(parser, argv)
+    folder = arguments.folder
 
     searches = {0: TripSearch(span_mv=SPAN_MV, bracket_mv=BRACKET_MV)}
     try:
         deck = folder / "readamp.sp"
-        deck.write_text(deck_text(header, netlist, pathlib.Path.cwd()))
+        deck.write_text(deck_text(arguments.header, arguments.netlist, pathlib.Path.cwd()))
         with Ngspice(deck, folder / "readamp.log") as session:
             start(session)
-            if bad := failures(session.run(["echo loaded"])):
-                raise SearchError(f"ngspice: {bad[0]}")
             trip = search(runner(session, arguments.vdd), searches)[0]
     except (WaveformError, OSError) as error:
         print(f"readamp: {error}", file=sys.stderr)

@@ -248,8 +248,13 @@ def pattern(inverse=False):
     sequence = Sequence()
     for address in range(WORDS):
         sequence.write(address, checkerboard(address, inverse))
+
+    # dout holds the last word until a read drives it, and a write leaves it at the written word. In
+    # this order every read expects the complement of the word before it, so a read that never drives
+    # dout counts as eight bit errors.
+    order = [base + step for base in range(0, WORDS, 4) for step in (1, 0, 2, 3)]
     for label in ("read", "read again"):
-        for address in range(WORDS):
+        for address in order:
             sequence.read(address, label)
     return sequence
 

@@ -219,6 +219,21 @@ class Ngspice:
         self.close(abandon=kind is not None)
 
 
+def bench_arguments(parser, argv, vdd=True):
+    """Arguments of a command bench, each falling back on the variable that signoff sets for it."""
+    names = [("folder", "DIR", pathlib.Path), ("header", "HEADER", pathlib.Path), ("netlist", "NETLIST", pathlib.Path)]
+    names += [("vdd", "VDD", float)] if vdd else []
+    for name, variable, kind in names:
+        parser.add_argument(f"--{name}", type=kind, default=os.environ.get(f"SIGNOFF_{variable}"))
+    arguments = parser.parse_args(argv)
+    for name, variable, kind in names:
+        if getattr(arguments, name) is None:
+            parser.error(f"no {name}: give --{name} or set SIGNOFF_{variable}")
+        if kind is pathlib.Path:
+            setattr(arguments, name, getattr(arguments, name).resolve())
+    return arguments
+
+
 # MISMATCH
 
 MISMATCH = [("m", "delvto"), ("c", "capacitance"), ("r", "resistance")]
@@ -450,22 +465,13 @@ def split(arguments, root, searches):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim searches on the column slice, one corner and sample.")
     parser.add_argument("bench", choices=["offset", "split"])
-    parser.add_argument("--folder", type=pathlib.Path, default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", type=pathlib.Path, default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", type=pathlib.Path, default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--rows", type=int, nargs="+", choices=ROWS, default=list(ROWS),
                         help="rows whose trip an offset search finds; a split search takes both")
-    arguments = parser.parse_args(argv)
+    arguments = bench_arguments(parser, argv)
     if arguments.bench == "split" and sorted(arguments.rows) != list(ROWS):
         parser.error("a split search finds the trip of both rows")
     if 0 not in arguments.rows:
         parser.error("the offset is the trip of row 0, so row 0 must be searched")
-    for name, variable in (("folder", "DIR"), ("header", "HEADER"), ("netlist", "NETLIST"), ("vdd", "VDD")):
-        if getattr(arguments, name) is None:
-            parser.error(f"no {name}: give --{name} or set SIGNOFF_{variable}")
-    for name in ("folder", "header", "netlist"):
-        setattr(arguments, name, getattr(arguments, name).resolve())
 
     bracket = BRACKET_MV if arguments.bench == "offset" else SPLIT_BRACKET_MV
     searches = {row: TripSearch(bracket_mv=bracket) for row in sorted(set(arguments.rows))}

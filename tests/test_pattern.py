@@ -40,6 +40,13 @@ def test_a_half_paces_its_steps_at_every_edge(tmp_path):
         assert '.include "/project/netlist/mobdram.spice"' in lines
 
 
+def test_every_read_of_a_half_expects_the_complement_of_the_word_before_it():
+    for inverse in (False, True):
+        sequence = stimulus.pattern(inverse)
+        words = [sequence.contents[stimulus.WORDS - 1]] + [read["expect"] for read in sequence.record()["reads"]]
+        assert all(later == earlier ^ 0xFF for earlier, later in zip(words, words[1:]))
+
+
 def test_the_halves_write_each_word_and_read_it_twice():
     for inverse in (False, True):
         record = stimulus.pattern(inverse).record()
