@@ -369,6 +369,17 @@ its offset, the charge-sharing ratio. The gap of mean split between the two side
 80 mV above the 100 mV of the specification at sf_hot, and a VBLP set below VDD/2 to favour the 1
 would be a change of the architecture, not a repair of the generator.
 
+Pattern reads that dout already held
+------------------------------------
+
+Reading the dout waveforms of the pattern halves at tt (whole CI run of b64ad32) showed that 31 of
+the 64 reads of each half expected the word that dout already held. dout keeps its word until a
+read drives it, and a write leaves it at the written word. Read in address order, the checkerboard
+gives 0x00, 0xFF, 0xFF, 0x00 and so on, so a read that never drove dout would still have passed half
+the time. Fix: each half reads its words in the order 1, 0, 2, 3, 5, 4, 6, 7 and so on, in which
+every read expects the complement of the word before it, the first one included. A read that
+leaves dout alone now counts eight bit errors.
+
 Read energy against 5 pJ
 ------------------------
 
