@@ -28,16 +28,16 @@ data of odd rows on both the write and the read side.
 
 ## Results
 
-Every figure below comes from the whole CI run of d36a9e9 on a clean clone (`HOME` empty,
-`CI=true bash .ci/run`, 2026-12-25 from 14:11 to 14:47 UTC, eight cores), unless its row names a
-make target. The drawn column slice is extracted (capacitance only) in every macro and slice bench.
-Every other block is simulated from its xschem schematic with the wire loads estimated in the level
-above it, which is why signoff's table says "on the schematic" for every row of
-signoff/mobdram.toml.
+Every figure below comes from the whole CI run of 4dd3856 on a clean clone (`HOME` empty,
+`CI=true bash .ci/run`, 2026-12-25 from 15:40 to 16:17 UTC, eight cores), unless its row names a
+make target. The runs of d36a9e9 and b64ad32 printed the same figures. The drawn column slice is
+extracted (capacitance only) in every macro and slice bench. Every other block is simulated from its
+xschem schematic with the wire loads estimated in the level above it, which is why signoff's table
+says "on the schematic" for every row of signoff/mobdram.toml.
 
 | row | limit | corner | figure | netlist | status |
 |---|---|---|---|---|---|
-| function_typical, function_corners | 0 bit errors | every corner | 0 at each corner, in both halves | slice extracted | met |
+| function_typical, function_corners | 0 bit errors | every corner | 0 at each corner, in both halves, with dout moving at every read | slice extracted | met |
 | wake_up | at most 150 ns | ss_cold | 39.7 ns | slice extracted | met |
 | wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.034 mV of VBLP drift in the last 100 ns of the sleep | slice extracted | met |
 | read_access | at most 12 ns | ss_cold, 0 C and 70 C | 9.75 ns at 0 C, 9.62 ns at 70 C | slice extracted | met |
@@ -49,7 +49,7 @@ signoff/mobdram.toml.
 | vhalf_startup | at most 50 ns | every corner | 8.6 to 22.9 ns | schematic | met |
 | wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV | every corner | rise 0.69 to 0.86 ns, fall 0.55 to 0.67 ns, well margin -99.1 mV at worst (fs_cold), peak 4.69 V, idle row 0.05 mV | schematic | met |
 | column_slice: DRC, LVS, slice_offset | 0 errors, match, within 8 mV | tt, ss_cold, ff_hot | clean, 49 devices and 28 ports match, 0.32, 1.62 and 0.02 mV | extracted | met, SIGNOFF PASS |
-| read_amplifier_offset (own, `make readamp` on d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27 (ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met |
+| read_amplifier_offset (own, `make readamp` on the code of d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27 (ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met |
 | model_agreement, sequencer and flow rows | | | | | not built |
 
 The split bench prints a stored 1 and a stored 0 apart. The stored 1 is the weaker side at every
@@ -62,24 +62,24 @@ The read energy stays above 5 pJ after three recorded attempts. The design notes
 against 5 pJ") hold the attempts, a breakdown by block and the reasons we take 5 pJ to be out of
 reach in this architecture.
 
-The whole CI run took 36 minutes, against the 30 minutes aimed at, so that aim is not met. A second
-whole run, of b64ad32 (only documents changed after d36a9e9), printed the same figures in 37 minutes. Its
-sign-off of the macro took 2133 s, and everything before it 31 s. The table gives the wall time of
-each bench's runs in that run. Up to 13 ngspice processes shared the eight cores, so a run's wall
-time is up to 1.6 times its CPU time. A pattern run holds two ngspice processes, one for each half.
+The whole CI run took 37 minutes, against the 30 minutes aimed at, so that aim is not met (36 and
+37 minutes for d36a9e9 and b64ad32). Its sign-off of the macro took 2216 s. The table gives the wall
+time of each bench's runs in that run. Up to 13 ngspice processes shared the eight cores, so a run's
+wall time is up to 1.6 times its CPU time. A pattern run holds two ngspice processes, one for each
+half.
 
 | bench | runs | wall time of all runs | longest run |
 |---|---|---|---|
-| pattern | 5, of two ngspice processes each | 159.8 min | 32.9 min |
-| split | 100 | 55.7 min | 0.8 min |
-| offset | 150 | 28.5 min | 0.3 min |
-| access | 2 | 11.7 min | 6.2 min |
-| vhalf | 5 | 7.3 min | 1.6 min |
-| wake | 1 | 4.6 min | 4.6 min |
-| energy | 1 | 3.0 min | 3.0 min |
-| powerdown | 1 | 2.7 min | 2.7 min |
-| restore | 1 | 1.1 min | 1.1 min |
-| wordline | 5 | 0.2 min | 0.0 min |
+| pattern | 5, of two ngspice processes each | 165.4 min | 35.3 min |
+| split | 100 | 57.0 min | 1.0 min |
+| offset | 150 | 29.3 min | 0.4 min |
+| access | 2 | 12.6 min | 6.3 min |
+| vhalf | 5 | 9.9 min | 2.1 min |
+| wake | 1 | 5.1 min | 5.1 min |
+| energy | 1 | 3.4 min | 3.4 min |
+| powerdown | 1 | 3.4 min | 3.4 min |
+| restore | 1 | 1.4 min | 1.4 min |
+| wordline | 5 | 0.1 min | 0.0 min |
 | column_slice (DRC, LVS, extraction, slice_offset, fault) | 1 | 0.3 min | |
 
 The pattern bench holds about three quarters of the ngspice time. Its cost is the device count of
