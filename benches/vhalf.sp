@@ -56,7 +56,7 @@ rdlb dlb vdd 10k
 
 .control
 save v(vdd) v(pd) v(vblp)
-tran 20p 300n
+tran 0.1n 300n
 set wr_singlescale
 set wr_vecnames
 wrdata vhalf.txt v(vdd) v(pd) v(vblp)

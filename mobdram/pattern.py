@@ -15,7 +15,9 @@ PRINT_NS = 2.0
 
 # A truncation tolerance of 10 in place of 7 saved 13% of the Newton iterations; on the access bench it
 # moved read_ns by -0.55% at ss_cold, 0 C and by +0.63% at 70 C, and the bit errors stayed at zero.
-OPTIONS = ".option trtol=10"
+# A charge tolerance of 3e-14 C in place of 1e-14 C saves another 23%. Over the checkerboard half at tt
+# it kept VBLP within 3.3 mV and dout within 190 ps of a run at trtol 7. At 5e-14 C VBLP moved by 41 mV.
+OPTIONS = ".option trtol=10 chgtol=3e-14"
 
 
 class PatternError(WaveformError):
