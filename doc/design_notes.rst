@@ -287,7 +287,8 @@ Runs of the same 420 ns that did not go in:
 - A relative tolerance of 2e-3: 211 s. With the paced B sources of the fix below it read 3 bits of
   bit 0 wrong in 24 accesses (8 words written, read and read again, tt) and moved VBLP by up to 41
   mV against the same run at ngspice's default, which read them all right.
-- ``bypass``: no change.
+- ``bypass``: no change. How that run set the option was not recorded. ``bypass=1`` later cut the
+  time of a whole pattern half by 35% ("CI run of 37 minutes").
 - B sources with no breakpoints: 1883 points, 157 s. A check of eight accesses showed what the
   longer steps cost. Bitline equalize levels (VBLP) were 945 to 964 mV against 914 to 918 mV with the
   PWL sources, and every read of the pattern bench at tt came out wrong. With trtol 7 they were 917 to
@@ -317,6 +318,40 @@ The whole CI run of 9fe615d then took 38 minutes, and that of d36a9e9 36 minutes
 processes on the eight cores, and the pattern bench held about three quarters of the ngspice time.
 Its cost is the device count of the whole macro: 2290 MOSFETs, of which the eight write drivers
 hold 680 and the sixteen row drivers and boosts 576.
+
+CI run of 37 minutes
+--------------------
+
+The whole CI run of 4dd3856 took 37 minutes on eight cores. Its pattern halves ran 31 to 35 minutes
+each and the other benches ended at about the same time, so the run was bound by CPU time rather
+than by its longest bench. We profiled a whole checkerboard half at tt (plain ngspice on the deck
+that signoff wrote, trtol 10, extracted slice, ngspice's rusage, four runs sharing the machine). It
+took 1062 s for 22,421 time points, 5026 of them rejected, and 114,335 Newton iterations. The same
+half at trtol 7 took 27,302 points and 1070 s.
+
+Runs that did not go in:
+
+- A charge tolerance (chgtol) of 3e-14 C in place of 1e-14 C: 88,445 iterations and 814 s, with VBLP
+  within 3.3 mV and dout within 190 ps of the run at trtol 7. At 5e-14 C VBLP moved by 41 mV, and at
+  1e-13 C by 53 mV with dout up to 5 ns late. The whole CI run of 2e7e569 at 3e-14 C took 26
+  minutes, but its pattern bench read 80 bits wrong at sf_hot (8 in the checkerboard half, 72 in the
+  inverse half), each failed read leaving the previous word on dout. We reran the first failed read
+  with the column decoder's nodes saved. The nodes of its delay chain hold less charge than chgtol,
+  so their steps went unchecked. The chain from busy to busy_d7 took 0.18 ns against 0.42 ns, the
+  read pulse never reached csl_odd, and the read amplifiers fired on data lines still at VBLP. At
+  the default chgtol the same read opened csl_odd for 0.6 ns with a peak of 1.58 V.
+- vntol of 10 uV with abstol of 100 pA, itl4 of 40, and newtrunc changed the iteration count of the
+  first 200 ns by less than 3%.
+
+Fixes:
+
+- The pattern decks set ``bypass=1``, with which ngspice reuses a MOSFET's last evaluation while its
+  terminal voltages stay within tolerance. The half at tt took 691 s for about the same time points
+  and iterations. Against the run without bypass it moved dout0 by at most 63 ps and VBLP by at most
+  1.45 mV. At sf_hot it moved every dout crossing of both halves by at most 46 ps and read every bit
+  right.
+- The half-VDD bench ran with steps of at most 20 ps. At 0.1 ns it takes 18 s in place of 70 s at
+  tt, and the settle time moved by at most 16 ps at the five corners.
 
 Read amplifier slow at the VBLP common mode
 --------------------------------------------

@@ -15,10 +15,8 @@ PRINT_NS = 2.0
 
 # A truncation tolerance of 10 in place of 7 saved 13% of the Newton iterations; on the access bench it
 # moved read_ns by -0.55% at ss_cold, 0 C and by +0.63% at 70 C, and the bit errors stayed at zero.
-# Device bypass reuses a MOSFET's last evaluation while its terminal voltages stay within tolerance.
-# It cut a half at tt from 1062 s to 691 s with the same time points, and moved dout by at most 63 ps
-# (tt) and 46 ps (sf_hot). Loosening chgtol instead mistimed the column decoder's delay chain.
-OPTIONS = ".option trtol=10 bypass=1"
+# A looser chgtol mistimed the column decoder's delay chain at sf_hot.
+OPTIONS = ".option trtol=10"
 
 
 class PatternError(WaveformError):
