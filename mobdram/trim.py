@@ -291,8 +291,9 @@ TITLES = {
 # Near its balance at ss and 0 C the pair moves by less than ngspice's default tolerance between two
 # runs of the same trial, so the search would see a noisy trip point. At a relative tolerance of 1e-4
 # the trip points of four ss_cold samples stayed within 0.17 mV of those at 1e-5, inside the 0.5 mV
-# bracket, and a sample took about 30% less time.
-OFFSET_OPTIONS = ".option reltol=1e-4 vntol=1e-7 abstol=1e-13"
+# bracket, and a sample took about 30% less time. Device bypass then moved the trips of four samples
+# (tt, ss_cold, sf_hot) by at most 0.06 mV and took 10 to 25% off each.
+OFFSET_OPTIONS = ".option reltol=1e-4 vntol=1e-7 abstol=1e-13 bypass=1"
 
 
 # The split search keeps one deck for all its steps: the slot pin reaches the row under test through
