@@ -352,6 +352,19 @@ Fixes:
   right.
 - The half-VDD bench ran with steps of at most 20 ps. At 0.1 ns it takes 18 s in place of 70 s at
   tt, and the settle time moved by at most 16 ps at the five corners.
+- The harness of every whole-macro bench sets ``bypass=1`` too. Between the CI runs of 42c397a
+  (bypass in the pattern bench alone) and 68d65d2 it moved wake_ns by +0.05%, read_ns by +0.25%
+  (0 C) and +0.32% (70 C), the stored high level by +0.2 mV, the power-down current by -0.8%, the
+  read energy by -0.03% and the VBLP drift at the end of the sleep from 0.034 to 0.067 mV.
+- The offset search sets ``bypass=1``. It moved the trips of four samples by at most 0.06 mV and
+  took 10 to 25% off each. In the CI run of dbfd929 it moved each corner's offset sigma by at most
+  0.02 mV and the slice's own offset at tt from 0.32 to 0.46 mV, inside the 0.5 mV bracket. The split bench keeps full evaluation, because in the hold bypass can
+  keep a cell's leakage current while its node droops by up to a thousandth of its level (about
+  1.6 mV for a stored 1). Bypass moved the margins of four split samples by up to 2.3 mV.
+- CI runs the sign-off of the column slice beside that of the macro.
+
+The whole CI run of 42c397a took 28.6 minutes and that of 68d65d2 28.8 minutes. With the offset
+bypass and the two configurations side by side, the run of dbfd929 took 28.1 minutes.
 
 Read amplifier slow at the VBLP common mode
 --------------------------------------------

@@ -28,9 +28,12 @@ data of odd rows on both the write and the read side.
 
 ## Results
 
-Every figure below comes from the whole CI run of 4dd3856 on a clean clone (`HOME` empty,
-`CI=true bash .ci/run`, 2026-12-25 from 15:40 to 16:17 UTC, eight cores), unless its row names a
-make target. The runs of d36a9e9 and b64ad32 printed the same figures. The drawn column slice is
+Every figure below comes from the whole CI run of dbfd929 on a clean clone (`HOME` empty,
+`CI=true bash .ci/run`, 2026-12-25 from 20:00 to 20:28 UTC, eight cores), unless its row names a
+make target. Its whole-macro benches and its offset search run with ngspice's device bypass.
+Against the run of 4dd3856 without it, bypass moved the timing, level, current and energy figures by
+at most 0.9% and the offset figures by at most 0.14 mV, and the VBLP drift at the end of the sleep
+went from 0.034 to 0.067 mV (design notes, "CI run of 37 minutes"). The drawn column slice is
 extracted (capacitance only) in every macro and slice bench. Every other block is simulated from its
 xschem schematic with the wire loads estimated in the level above it, which is why signoff's table
 says "on the schematic" for every row of signoff/mobdram.toml.
@@ -38,17 +41,17 @@ says "on the schematic" for every row of signoff/mobdram.toml.
 | row | limit | corner | figure | netlist | status |
 |---|---|---|---|---|---|
 | function_typical, function_corners | 0 bit errors | every corner | 0 at each corner, in both halves, with dout moving at every read | slice extracted | met |
-| wake_up | at most 150 ns | ss_cold | 39.7 ns | slice extracted | met |
-| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.034 mV of VBLP drift in the last 100 ns of the sleep | slice extracted | met |
-| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 9.75 ns at 0 C, 9.62 ns at 70 C | slice extracted | met |
+| wake_up | at most 150 ns | ss_cold | 39.8 ns | slice extracted | met |
+| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.067 mV of VBLP drift in the last 100 ns of the sleep | slice extracted | met |
+| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 9.78 ns at 0 C, 9.65 ns at 70 C | slice extracted | met |
 | split_margin | at least 100 mV, mean less 3 sigma, 20 samples | every corner, 70 C | 293.5 (tt), 161.2 (ss_cold), 341.6 (ff_hot), 266.6 (fs_cold), 180.8 mV (sf_hot) | slice extracted | met |
-| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 6.28 (tt), 5.27 (ss_cold), 6.44 (ff_hot), 5.10 (fs_cold), 6.18 mV (sf_hot) | slice extracted | met |
+| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 6.27 (tt), 5.27 (ss_cold), 6.43 (ff_hot), 5.11 (fs_cold), 6.16 mV (sf_hot) | slice extracted | met |
 | stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.939 V | slice extracted | met |
 | powerdown_current | at most 1 uA | ff_hot | 0.057 uA | slice extracted | met |
 | read_energy | at most 5 pJ | tt | 12.50 pJ | slice extracted | unmet, in signoff/pending |
 | vhalf_startup | at most 50 ns | every corner | 8.6 to 22.9 ns | schematic | met |
 | wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV | every corner | rise 0.69 to 0.86 ns, fall 0.55 to 0.67 ns, well margin -99.1 mV at worst (fs_cold), peak 4.69 V, idle row 0.05 mV | schematic | met |
-| column_slice: DRC, LVS, slice_offset | 0 errors, match, within 8 mV | tt, ss_cold, ff_hot | clean, 49 devices and 28 ports match, 0.32, 1.62 and 0.02 mV | extracted | met, SIGNOFF PASS |
+| column_slice: DRC, LVS, slice_offset | 0 errors, match, within 8 mV | tt, ss_cold, ff_hot | clean, 49 devices and 28 ports match, 0.46, 1.63 and 0.03 mV | extracted | met, SIGNOFF PASS |
 | read_amplifier_offset (own, `make readamp` on the code of d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27 (ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met |
 | model_agreement, sequencer and flow rows | | | | | not built |
 
@@ -62,29 +65,33 @@ The read energy stays above 5 pJ after three recorded attempts. The design notes
 against 5 pJ") hold the attempts, a breakdown by block and the reasons we take 5 pJ to be out of
 reach in this architecture.
 
-The whole CI run took 37 minutes, against the 30 minutes aimed at, so that aim is not met (36 and
-37 minutes for d36a9e9 and b64ad32). Its sign-off of the macro took 2216 s. The table gives the wall
-time of each bench's runs in that run. Up to 13 ngspice processes shared the eight cores, so a run's
-wall time is up to 1.6 times its CPU time. A pattern run holds two ngspice processes, one for each
-half.
+The whole CI run took 28.1 minutes (28:09 by `/usr/bin/time` around `.ci/run`), within the 30
+minutes aimed at, and used 12,747 s of user CPU time. The runs of 42c397a and 68d65d2 took 28.6 and
+28.8 minutes. Its sign-off of the macro took 1679 s. The table gives the wall time of each bench's
+ngspice processes in that run, summed over its runs. Up to 13 ngspice processes shared the eight
+cores, so a process's wall time is up to about twice its CPU time. A pattern run holds two ngspice
+processes, one for each half, and both are counted.
 
-| bench | runs | wall time of all runs | longest run |
+| bench | runs | wall time of its processes | longest run |
 |---|---|---|---|
-| pattern | 5, of two ngspice processes each | 165.4 min | 35.3 min |
-| split | 100 | 57.0 min | 1.0 min |
-| offset | 150 | 29.3 min | 0.4 min |
-| access | 2 | 12.6 min | 6.3 min |
-| vhalf | 5 | 9.9 min | 2.1 min |
-| wake | 1 | 5.1 min | 5.1 min |
-| energy | 1 | 3.4 min | 3.4 min |
-| powerdown | 1 | 3.4 min | 3.4 min |
-| restore | 1 | 1.4 min | 1.4 min |
+| pattern | 5, of two ngspice processes each | 246.6 min | 26.2 min |
+| split | 100 | 50.5 min | 0.7 min |
+| offset | 150 | 20.2 min | 0.2 min |
+| access | 2 | 9.5 min | 4.9 min |
+| wake | 1 | 3.6 min | 3.6 min |
+| powerdown | 1 | 2.1 min | 2.1 min |
+| energy | 1 | 2.0 min | 2.0 min |
+| vhalf | 5 | 1.8 min | 0.4 min |
+| restore | 1 | 0.8 min | 0.8 min |
 | wordline | 5 | 0.1 min | 0.0 min |
-| column_slice (DRC, LVS, extraction, slice_offset, fault) | 1 | 0.3 min | |
+| column_slice (DRC, LVS, extraction, slice_offset, fault), beside the macro's sign-off | 1 | 0.5 min | |
 
 The pattern bench holds about three quarters of the ngspice time. Its cost is the device count of
-the whole macro (2290 MOSFETs, each with five internal nodes), and the design notes ("CI run of 54
-minutes") list what was tried against it.
+the whole macro (2290 MOSFETs, each with five internal nodes). With eight copies of one deck running
+at once, a Newton iteration took 13 to 44% longer than with four. The design notes ("CI run of 54
+minutes" and "CI run of 37 minutes") list what was tried against it. The run ends about two minutes
+after the pattern bench, with the energy and power-down benches, which signoff starts after the
+offset samples.
 
 ## Column slice layout
 
@@ -141,7 +148,7 @@ benches time the pins themselves, and their own strobes stand for data-valid (10
 | 2.5 to 3.0 ns | charge sharing | shared |
 | 3.0 ns | wl_en falls, the wordline is below 10% of VPP within 0.75 ns, so the latch decides on two equal line loads | |
 | 3.75 ns | san_en rises, then sap_en at 5 ns | sensed |
-| 6.25 ns | wl_en rises again and csl_en rises; a read opens the selected word's switches for a self-timed pulse and the read amplifiers fire after it; on a write the switches stay open and the drivers overwrite the selected latches | |
+| 6.25 ns | wl_en rises again and csl_en rises; a read opens the selected word's switches for a self-timed pulse of seven inverter delays, and the read amplifiers fire one stage after the pulse leaves its generator, before the switches have closed; on a write the switches stay open and the drivers overwrite the selected latches | |
 | 7.5 ns | wlb_en rises and the selected row's boost lifts its wordline about 0.8 V above VPP | restored |
 | 10 ns | dout correct and settled | |
 | 13.75 ns | csl_en and wlb_en fall, the wordline returns to VPP, still open | |
