@@ -28,9 +28,9 @@ data of odd rows on both the write and the read side.
 
 ## Results
 
-Every figure below comes from the whole CI run of dbfd929 on a clean clone (`HOME` empty,
-`CI=true bash .ci/run`, 2026-12-25 from 20:00 to 20:28 UTC, eight cores), unless its row names a
-make target. Its whole-macro benches and its offset search run with ngspice's device bypass.
+Every figure below comes from the whole CI run of 48bc10a on a clean clone (`HOME` empty,
+`CI=true bash .ci/run`, 2026-12-25 from 20:36 to 21:05 UTC, eight cores), unless its row names a
+make target. The run of dbfd929, whose code is the same, printed the same figures. Its whole-macro benches and its offset search run with ngspice's device bypass.
 Against the run of 4dd3856 without it, bypass moved the timing, level, current and energy figures by
 at most 0.9% and the offset figures by at most 0.14 mV, and the VBLP drift at the end of the sleep
 went from 0.034 to 0.067 mV (design notes, "CI run of 37 minutes"). The drawn column slice is
@@ -65,33 +65,35 @@ The read energy stays above 5 pJ after three recorded attempts. The design notes
 against 5 pJ") hold the attempts, a breakdown by block and the reasons we take 5 pJ to be out of
 reach in this architecture.
 
-The whole CI run took 28.1 minutes (28:09 by `/usr/bin/time` around `.ci/run`), within the 30
-minutes aimed at, and used 12,747 s of user CPU time. The runs of 42c397a and 68d65d2 took 28.6 and
-28.8 minutes. Its sign-off of the macro took 1679 s. The table gives the wall time of each bench's
-ngspice processes in that run, summed over its runs. Up to 13 ngspice processes shared the eight
-cores, so a process's wall time is up to about twice its CPU time. A pattern run holds two ngspice
-processes, one for each half, and both are counted.
+The whole CI run took 28.9 minutes (28:57 by `/usr/bin/time` around `.ci/run`), within the 30
+minutes aimed at by about a minute, and its sign-off of the macro took 1725 s. The runs of 42c397a,
+68d65d2 and dbfd929 took 28.6, 28.8 and 28.1 minutes. The table gives the CPU time (user and
+system) of each bench's processes in the run of 48bc10a, read from /proc every 0.2 s while it ran.
+Up to 13 ngspice processes shared the eight cores, so the longest run's wall time is longer than its
+CPU time. A pattern run holds two ngspice processes, one for each half, and a split run two, the hold
+and the search.
 
-| bench | runs | wall time of its processes | longest run |
-|---|---|---|---|
-| pattern | 5, of two ngspice processes each | 246.6 min | 26.2 min |
-| split | 100 | 50.5 min | 0.7 min |
-| offset | 150 | 20.2 min | 0.2 min |
-| access | 2 | 9.5 min | 4.9 min |
-| wake | 1 | 3.6 min | 3.6 min |
-| powerdown | 1 | 2.1 min | 2.1 min |
-| energy | 1 | 2.0 min | 2.0 min |
-| vhalf | 5 | 1.8 min | 0.4 min |
-| restore | 1 | 0.8 min | 0.8 min |
-| wordline | 5 | 0.1 min | 0.0 min |
-| column_slice (DRC, LVS, extraction, slice_offset, fault), beside the macro's sign-off | 1 | 0.5 min | |
+| bench | runs | ngspice processes | CPU time | longest run, wall |
+|---|---|---|---|---|
+| pattern | 5 | 10 | 149.6 min | 26.2 min |
+| split | 100 | 200 | 32.8 min | 0.8 min |
+| offset | 150 | 150 | 15.5 min | 0.2 min |
+| access | 2 | 2 | 5.8 min | 5.3 min |
+| powerdown | 1 | 1 | 2.5 min | 2.5 min |
+| energy | 1 | 1 | 2.4 min | 2.4 min |
+| wake | 1 | 1 | 2.3 min | 4.0 min |
+| vhalf | 5 | 5 | 1.7 min | 0.4 min |
+| restore | 1 | 1 | 0.9 min | 0.9 min |
+| wordline | 5 | 5 | 0.1 min | 0.0 min |
+| column_slice slice_offset (its DRC, LVS, extraction and fault took 14 s of wall time), beside the macro's sign-off | 3 | 3 | 0.5 min | 0.2 min |
+| Python: signoff itself, the command benches and the tests | | | 2.2 min | |
 
-The pattern bench holds about three quarters of the ngspice time. Its cost is the device count of
-the whole macro (2290 MOSFETs, each with five internal nodes). With eight copies of one deck running
-at once, a Newton iteration took 13 to 44% longer than with four. The design notes ("CI run of 54
-minutes" and "CI run of 37 minutes") list what was tried against it. The run ends about two minutes
-after the pattern bench, with the energy and power-down benches, which signoff starts after the
-offset samples.
+The pattern bench holds about 70% of the CPU time. Its cost is the device count of the whole macro
+(2290 MOSFETs, each with five internal nodes). With eight copies of one deck running at once, a
+Newton iteration took 13 to 44% longer than with four. The design notes ("CI run of 54 minutes" and
+"CI run of 37 minutes") list what was tried against it. The run ends about two minutes after the
+pattern bench, with the energy and power-down benches, which signoff starts after the offset
+samples.
 
 ## Column slice layout
 
