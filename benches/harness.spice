@@ -1,9 +1,7 @@
 * mobdram under test, its supplies, the bench drivers on every input and a receiver on every output
 
-* KLU runs the 2400-device macro about a third faster than the default sparse solver. Device bypass
-* reuses a MOSFET's last evaluation while its terminal voltages stay within tolerance. It cut a
-* pattern half at tt from 1062 s to 691 s and moved dout by at most 63 ps (tt) and 46 ps (sf_hot).
-.option klu bypass=1
+* KLU runs the 2400-device macro about a third faster than the default sparse solver.
+.option klu
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -352,10 +352,13 @@ Fixes:
   right.
 - The half-VDD bench ran with steps of at most 20 ps. At 0.1 ns it takes 18 s in place of 70 s at
   tt, and the settle time moved by at most 16 ps at the five corners.
-- The harness of every whole-macro bench sets ``bypass=1`` too. Between the CI runs of 42c397a
-  (bypass in the pattern bench alone) and 68d65d2 it moved wake_ns by +0.05%, read_ns by +0.25%
-  (0 C) and +0.32% (70 C), the stored high level by +0.2 mV, the power-down current by -0.8%, the
-  read energy by -0.03% and the VBLP drift at the end of the sleep from 0.034 to 0.067 mV.
+- The harness of every whole-macro bench set ``bypass=1`` for one commit and was then taken back.
+  Between the CI runs of 42c397a (bypass in the pattern bench alone) and 68d65d2 it moved wake_ns by
+  +0.05%, read_ns by +0.25% (0 C) and +0.32% (70 C), the stored high level by +0.2 mV, the
+  power-down current by -0.8%, the read energy by -0.03% and the VBLP drift at the end of the sleep
+  from 0.034 to 0.067 mV. The wake and power-down benches measure slow drift and leakage, where
+  bypass can keep a stale current, and the run got no shorter (28.8 against 28.6 minutes). Only the
+  pattern bench and the offset search keep bypass.
 - The offset search sets ``bypass=1``. It moved the trips of four samples by at most 0.06 mV and
   took 10 to 25% off each. In the CI run of dbfd929 it moved each corner's offset sigma by at most
   0.02 mV and the slice's own offset at tt from 0.32 to 0.46 mV, inside the 0.5 mV bracket. The split bench keeps full evaluation, because in the hold bypass can

@@ -15,8 +15,11 @@ PRINT_NS = 2.0
 
 # A truncation tolerance of 10 in place of 7 saved 13% of the Newton iterations; on the access bench it
 # moved read_ns by -0.55% at ss_cold, 0 C and by +0.63% at 70 C, and the bit errors stayed at zero.
-# A looser chgtol mistimed the column decoder's delay chain at sf_hot.
-OPTIONS = ".option trtol=10"
+# Device bypass reuses a MOSFET's last evaluation while its terminal voltages stay within tolerance.
+# It cut a half at tt from 1062 s to 691 s and moved dout by at most 63 ps (tt) and 46 ps (sf_hot).
+# The benches that time, weigh or wait on leakage run without it. A looser chgtol mistimed the column
+# decoder's delay chain at sf_hot.
+OPTIONS = ".option trtol=10 bypass=1"
 
 
 class PatternError(WaveformError):
