@@ -368,8 +368,9 @@ Fixes:
 
 The whole CI run of 42c397a took 28.6 minutes and that of 68d65d2 28.8 minutes. With the offset
 bypass and the two configurations side by side, the run of dbfd929 took 28.1 minutes and that of
-48bc10a, with the same code, 28.9 minutes. The aim of 30 minutes is met by one to two minutes on
-this machine, and the pattern bench still holds about 70% of the CPU time.
+48bc10a, with the same code, 28.9 minutes. With bypass back out of the harness the run of 5f970f8
+took 29.1 minutes. The aim of 30 minutes is met by one to two minutes on this machine, and the
+pattern bench still holds about 70% of the CPU time.
 
 Read amplifier slow at the VBLP common mode
 --------------------------------------------

@@ -146,11 +146,11 @@ table says so.
      - The split sweep became a trip search and its wordlines bench drivers; the stimulus became
        B sources with one breakpoint an edge; the pattern bench runs its two halves side by side;
        the macro's offset samples search row 0 alone at a relative tolerance of 1e-4. The whole CI
-       run went from 54 to 37 minutes. Device bypass in every whole-macro bench and in the offset
-       search, 0.1 ns steps in the half-VDD bench and the two sign-off configurations side by side
-       then took it to 28.1 to 28.9 minutes in four runs, within the 30 aimed at by one to two
-       minutes.
-     - README, CPU time table, from the whole CI run of 48bc10a
+       run went from 54 to 37 minutes. Device bypass in the pattern bench and in the offset search,
+       0.1 ns steps in the half-VDD bench and the two sign-off configurations side by side then took
+       it to 28.1 to 29.1 minutes in five runs, within the 30 aimed at by one to two minutes. A
+       landing machine 4% slower than this one would not hold it.
+     - README, CPU time table, from the whole CI run of 5f970f8
 
 Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
 1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.
