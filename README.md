@@ -36,53 +36,64 @@ ps with their coarser step, and every other figure is unchanged (design notes, "
 minutes"). The drawn column slice is extracted (capacitance only) in every macro and slice bench.
 Every other block is simulated from its xschem schematic with the wire loads estimated in the level
 above it, which is why signoff's table says "on the schematic" for every row of
-signoff/mobdram.toml. | row | limit | corner | figure | netlist | status | |---|---|---|---|---|---|
-| function_typical, function_corners | 0 bit errors | every corner | 0 at each corner, in both
-halves, with dout moving at every read | slice extracted | met | | wake_up | at most 150 ns |
-ss_cold | 39.7 ns | slice extracted | met | | wake_from_settled_sleep (own row) | at most 2 mV |
-ss_cold | 0.034 mV of VBLP drift in the last 100 ns of the sleep | slice extracted | met | |
-read_access | at most 12 ns | ss_cold, 0 C and 70 C | 9.75 ns at 0 C, 9.62 ns at 70 C | slice
-extracted | met | | split_margin | at least 100 mV, mean less 3 sigma, 20 samples | every corner, 70
-C | 293.5 (tt), 161.2 (ss_cold), 341.6 (ff_hot), 266.6 (fs_cold), 180.8 mV (sf_hot) | slice
-extracted | met | | sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 6.27 (tt),
-5.27 (ss_cold), 6.43 (ff_hot), 5.11 (fs_cold), 6.16 mV (sf_hot) | slice extracted | met | |
-stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.939 V | slice extracted | met | |
-powerdown_current | at most 1 uA | ff_hot | 0.057 uA | slice extracted | met | | read_energy | at
-most 5 pJ | tt | 12.50 pJ | slice extracted | unmet, in signoff/pending | | vhalf_startup | at most
-50 ns | every corner | 8.6 to 22.9 ns | schematic | met | | wordline rows (own) | rise at most 1.25
-ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV
-| every corner | rise 0.69 to 0.86 ns, fall 0.55 to 0.67 ns, well margin -99.1 mV at worst
-(fs_cold), peak 4.69 V, idle row 0.05 mV | schematic | met | | column_slice: DRC, LVS, slice_offset
-| 0 errors, match, within 8 mV | tt, ss_cold, ff_hot | clean, 49 devices and 28 ports match, 0.46,
-1.63 and 0.03 mV | extracted | met, SIGNOFF PASS | | read_amplifier_offset (own, `make readamp` on
-the code of d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27
-(ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met | |
-model_agreement, sequencer and flow rows | | | | | not built | The split bench prints a stored 1 and
-a stored 0 apart. The stored 1 is the weaker side at every corner but ff_hot, from 161.2 mV
-(ss_cold) to 347.2 mV, against 282.7 to 361.0 mV for the stored 0 (design notes, "Stored 1 weaker
-than stored 0 after the hold"). At the fire edge of the read amplifiers the access bench sees 234 mV
-(0 C) and 254 mV (70 C) of data-line split at ss_cold, against 6 sigma of 66 mV of amplifier offset.
+signoff/mobdram.toml.
+
+| row | limit | corner | figure | netlist | status |
+|---|---|---|---|---|---|
+| function_typical, function_corners | 0 bit errors | every corner | 0 at each corner, in both halves, with dout moving at every read | slice extracted | met |
+| wake_up | at most 150 ns | ss_cold | 39.7 ns | slice extracted | met |
+| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.034 mV of VBLP drift in the last 100 ns of the sleep | slice extracted | met |
+| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 9.75 ns at 0 C, 9.62 ns at 70 C | slice extracted | met |
+| split_margin | at least 100 mV, mean less 3 sigma, 20 samples | every corner, 70 C | 293.5 (tt), 161.2 (ss_cold), 341.6 (ff_hot), 266.6 (fs_cold), 180.8 mV (sf_hot) | slice extracted | met |
+| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 6.27 (tt), 5.27 (ss_cold), 6.43 (ff_hot), 5.11 (fs_cold), 6.16 mV (sf_hot) | slice extracted | met |
+| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.939 V | slice extracted | met |
+| powerdown_current | at most 1 uA | ff_hot | 0.057 uA | slice extracted | met |
+| read_energy | at most 5 pJ | tt | 12.50 pJ | slice extracted | unmet, in signoff/pending |
+| vhalf_startup | at most 50 ns | every corner | 8.6 to 22.9 ns | schematic | met |
+| wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV | every corner | rise 0.69 to 0.86 ns, fall 0.55 to 0.67 ns, well margin -99.1 mV at worst (fs_cold), peak 4.69 V, idle row 0.05 mV | schematic | met |
+| column_slice: DRC, LVS, slice_offset | 0 errors, match, within 8 mV | tt, ss_cold, ff_hot | clean, 49 devices and 28 ports match, 0.46, 1.63 and 0.03 mV | extracted | met, SIGNOFF PASS |
+| read_amplifier_offset (own, `make readamp` on the code of d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27 (ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met |
+| model_agreement, sequencer and flow rows | | | | | not built |
+
+The split bench prints a stored 1 and a stored 0 apart. The stored 1 is the weaker side at every
+corner but ff_hot, from 161.2 mV (ss_cold) to 347.2 mV, against 282.7 to 361.0 mV for the stored 0
+(design notes, "Stored 1 weaker than stored 0 after the hold"). At the fire edge of the read
+amplifiers the access bench sees 234 mV (0 C) and 254 mV (70 C) of data-line split at ss_cold,
+against 6 sigma of 66 mV of amplifier offset.
+
 The read energy stays above 5 pJ after three recorded attempts. The design notes ("Read energy
 against 5 pJ") hold the attempts, a breakdown by block and the reasons we take 5 pJ to be out of
-reach in this architecture. The whole CI run took 29.1 minutes (29:06 by `/usr/bin/time` around
-`.ci/run`), within the 30 minutes aimed at by less than a minute, and its sign-off of the macro took
-1734 s. The runs of 42c397a, 68d65d2, dbfd929 and 48bc10a took 28.6, 28.8, 28.1 and 28.9 minutes.
-The table gives the CPU time (user and system) of each bench's processes in the run of 5f970f8, read
-from /proc every 0.2 s while it ran. Up to 13 ngspice processes shared the eight cores, so the
-longest run's wall time is longer than its CPU time. A pattern run holds two ngspice processes, one
-for each half, and a split run two, the hold and the search. | bench | runs | ngspice processes |
-CPU time | longest run, wall | |---|---|---|---|---| | pattern | 5 | 10 | 147.8 min | 25.6 min | |
-split | 100 | 200 | 33.1 min | 0.6 min | | offset | 150 | 150 | 14.8 min | 0.2 min | | access | 2 |
-2 | 7.5 min | 6.5 min | | wake | 1 | 1 | 2.8 min | 4.5 min | | energy | 1 | 1 | 2.6 min | 2.6 min |
-| powerdown | 1 | 1 | 2.6 min | 2.6 min | | vhalf | 5 | 5 | 1.6 min | 0.4 min | | restore | 1 | 1 |
-1.0 min | 1.0 min | | wordline | 5 | 5 | 0.1 min | 0.0 min | | column_slice slice_offset (its DRC,
-LVS, extraction and fault took about 14 s of wall time), beside the macro's sign-off | 3 | 3 | 0.5
-min | 0.2 min | | Python: signoff itself, the command benches and the tests | | | 2.2 min | | The
-pattern bench holds about 70% of the CPU time. Its cost is the device count of the whole macro (2290
-MOSFETs, each with five internal nodes). With eight copies of one deck running at once, a Newton
-iteration took 13 to 44% longer than with four. The design notes ("CI run of 54 minutes" and "CI run
-of 37 minutes") list what was tried against it. The run ends about two minutes after the pattern
-bench, with the energy and power-down benches, which signoff starts after the offset samples.
+reach in this architecture.
+
+The whole CI run took 29.1 minutes (29:06 by `/usr/bin/time` around `.ci/run`), within the 30
+minutes aimed at by less than a minute, and its sign-off of the macro took 1734 s. The runs of
+42c397a, 68d65d2, dbfd929 and 48bc10a took 28.6, 28.8, 28.1 and 28.9 minutes. The table gives the
+CPU time (user and system) of each bench's processes in the run of 5f970f8, read from /proc every
+0.2 s while it ran. Up to 13 ngspice processes shared the eight cores, so the longest run's wall
+time is longer than its CPU time. A pattern run holds two ngspice processes, one for each half, and
+a split run two, the hold and the search.
+
+| bench | runs | ngspice processes | CPU time | longest run, wall |
+|---|---|---|---|---|
+| pattern | 5 | 10 | 147.8 min | 25.6 min |
+| split | 100 | 200 | 33.1 min | 0.6 min |
+| offset | 150 | 150 | 14.8 min | 0.2 min |
+| access | 2 | 2 | 7.5 min | 6.5 min |
+| wake | 1 | 1 | 2.8 min | 4.5 min |
+| energy | 1 | 1 | 2.6 min | 2.6 min |
+| powerdown | 1 | 1 | 2.6 min | 2.6 min |
+| vhalf | 5 | 5 | 1.6 min | 0.4 min |
+| restore | 1 | 1 | 1.0 min | 1.0 min |
+| wordline | 5 | 5 | 0.1 min | 0.0 min |
+| column_slice slice_offset (its DRC, LVS, extraction and fault took about 14 s of wall time), beside the macro's sign-off | 3 | 3 | 0.5 min | 0.2 min |
+| Python: signoff itself, the command benches and the tests | | | 2.2 min | |
+
+The pattern bench holds about 70% of the CPU time. Its cost is the device count of the whole macro
+(2290 MOSFETs, each with five internal nodes). With eight copies of one deck running at once, a
+Newton iteration took 13 to 44% longer than with four. The design notes ("CI run of 54 minutes" and
+"CI run of 37 minutes") list what was tried against it. The run ends about two minutes after the
+pattern bench, with the energy and power-down benches, which signoff starts after the offset
+samples.
 
 ## Column slice layout
 
