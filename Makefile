@@ -8,9 +8,9 @@ STIMULI := access wake restore powerdown energy split
 SLICE_LEAVES := cell_1t1c bl_equalize sense_amp column_switch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist stimuli layout picture pattern readamp test signoff clean energy-breakdown breakdown-sim breakdown-reference crossings crossing-runs
+.PHONY: all cosim netlist stimuli layout picture pattern readamp test signoff clean energy-breakdown breakdown-sim breakdown-reference crossings crossing-runs
 
-all: netlist stimuli layout
+all: netlist stimuli layout cosim
 
 netlist: $(CELLS:%=build/xschem/%.spice)
 
@@ -36,6 +36,22 @@ picture: build/layout/column_slice.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/column_slice.png
 
 stimuli: $(STIMULI:%=build/stimulus/%.spice)
+
+# CO-SIMULATION
+# One compiled sequencer and host a bench, each with its own request stream; d_cosim takes the .vvp
+# and the host the stream by absolute path, since every run has a folder of its own.
+COSIM_BENCHES := access wake restore powerdown energy pattern_checkerboard pattern_inverse
+SEQUENCER := rtl/mobdram_seq.sv tb/mobdram_host.sv tb/mobdram_cosim.sv
+cosim: $(COSIM_BENCHES:%=build/cosim/%.vvp) build/cosim/clock.spice
+
+$(COSIM_BENCHES:%=build/cosim/%.hex) build/cosim/clock.spice &: mobdram/requests.py mobdram/stimulus.py
+	python3 -m mobdram.requests build/cosim
+
+build/cosim/%.vvp: build/cosim/%.hex $(SEQUENCER) rtl/mobdram_timing.svh
+	iverilog -g2012 -I rtl -P 'mobdram_cosim.STREAM="$(abspath build/cosim/$*.hex)"' -o $@ $(SEQUENCER)
+
+rtl/mobdram_timing.svh: mobdram/timing.py
+	python3 -m mobdram.timing $@
 
 $(STIMULI:%=build/stimulus/%.spice) &: mobdram/stimulus.py
 	python3 -m mobdram.stimulus build/stimulus
@@ -94,6 +110,45 @@ build/crossings/%.log:
 		--samples 0 -j 1 --out build/crossings/$* >build/crossings/$*.part 2>&1; \
 	echo "signoff exited $$?" >>build/crossings/$*.part
 	mv build/crossings/$*.part $@
+
+# RETENTION FROM THE MODEL
+# The model bench at tt, then its bit failures of 256 cells against hold time at 27 and 70 C, outside
+# CI. failures-csv also writes the splits and failures, with the slice's transistor points, for the
+# datasheet.
+MODEL_RUN := build/model/run
+MODEL_FOLDER := $(MODEL_RUN)/spec/model/tt
+.PHONY: failures failures-csv model-run
+
+failures: model-run
+	python3 -m mobdram.model $(MODEL_FOLDER)/model.json
+
+failures-csv: model-run
+	python3 -m mobdram.model $(MODEL_FOLDER)/model.json --compare $(MODEL_FOLDER)/compare.json \
+		--csv build/model/failures.csv
+
+model-run: netlist layout
+	signoff sim $(CONFIG) model --corner tt -j 2 --out $(MODEL_RUN)
+
+# SEQUENCER
+# rtl types the timing table out into rtl/mobdram_timing.svh, compiles the sequencer and its benches,
+# and synthesises it in Yosys with no latch; seq runs its self-checking bench and its reset test;
+# flow runs its OpenROAD flow in build/flow and prints its figures.
+.PHONY: rtl seq flow
+SEQ_BENCH := tb/tb_seq.sv tb/mobdram_model.sv rtl/mobdram_seq.sv
+SEQ_SYNTH := read_slang -I rtl rtl/mobdram_seq.sv --top mobdram_seq; synth -flatten -top mobdram_seq; check -assert; select -assert-none t:$$_DLATCH*; stat
+rtl:
+	python3 -m mobdram.timing rtl/mobdram_timing.svh
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -I rtl -s tb_seq -o build/seq/tb_seq.vvp $(SEQ_BENCH)
+	iverilog -g2012 -Wall -I rtl -s tb_reset -o build/seq/tb_reset.vvp tb/tb_reset.sv rtl/mobdram_seq.sv
+	yosys -q -l build/seq/yosys.log -p '$(SEQ_SYNTH)'
+
+seq:
+	python3 -m mobdram.logic seq --check --out build/seq
+	python3 -m mobdram.logic reset --check --out build/seq
+
+flow:
+	sh flow/run.sh
 
 test: netlist
 	python3 -m pytest -q tests

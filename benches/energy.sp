@@ -3,13 +3,14 @@ mobdram energy: VDD and VPP energy per read over a run of reads
 .include netlist/mobdram.spice
 .include benches/drivers.spice
 .include benches/harness.spice
-.include build/stimulus/energy.spice
+.include benches/cosim.spice
+.model sequencer d_cosim simulation="ivlng" delay={clock_to_output} sim_args=["$ROOT/build/cosim/energy.vvp"]
 
 .control
-save v(vdd) v(vpp) i(vdd) i(vpp)
-tran 0.5n 290n
+save v(vdd) v(vpp) v(clk) v(eq_pin) v(data_valid) i(vdd) i(vpp)
+tran 0.5n 320n
 set wr_singlescale
 set wr_vecnames
-wrdata energy.txt v(vdd) v(vpp) i(vdd) i(vpp)
+wrdata energy.txt v(vdd) v(vpp) v(clk) v(eq_pin) v(data_valid) i(vdd) i(vpp)
 .endc
 .end

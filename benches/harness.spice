@@ -10,7 +10,7 @@ vbench vbench 0 {vdd}
 
 * INPUT DRIVERS
 xdrv_pd stim_pd pd vbench 0 bench_driver
-xdrv_eq stim_eq eq vbench 0 bench_driver
+xdrv_eq stim_eq eq_pin vbench 0 bench_driver
 xdrv_ra0 stim_ra0 ra0 vbench 0 bench_driver
 xdrv_ra1 stim_ra1 ra1 vbench 0 bench_driver
 xdrv_ra2 stim_ra2 ra2 vbench 0 bench_driver
@@ -32,7 +32,7 @@ xdrv_din6 stim_din6 din6 vbench 0 bench_driver
 xdrv_din7 stim_din7 din7 vbench 0 bench_driver
 
 * MACRO
-xdut vdd vpp 0 pd eq ra0 ra1 ra2 ra3 wl_en san_en sap_en wlb_en csl_en ca we
+xdut vdd vpp 0 pd eq_pin ra0 ra1 ra2 ra3 wl_en san_en sap_en wlb_en csl_en ca we
 + din0 din1 din2 din3 din4 din5 din6 din7
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 mobdram
 

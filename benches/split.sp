@@ -66,6 +66,11 @@ cdlb dlb 0 40f
 * SLICE AND ITS REFERENCE
 xvhalf pd vblp vdd 0 vhalf_gen
 cvblp vblp 0 100f
+* The other fifteen pairs of the macro hang on VBLP through their equalize switches, which pd holds
+* on through the hold: two lines of about 45 fF and the latch tails a pair, through about 3 kOhm of
+* switch a pair. The generator starts from its retention level against this load at the wake.
+rvblp_pairs vblp vblp_pairs 200
+cvblp_pairs vblp_pairs 0 1.5p
 xctl pd eq san_en sap_en 0 wlb_en 0 0 0 0 pdi eqi eqb san sapb wli wlbi csli wei cai ra0i vdd 0 ctrl_buffer
 xs wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl blb eqi eqb san sapb csl dl dlb vblp vdd 0 column_slice
 

@@ -1,15 +1,16 @@
-mobdram wake: power-down release to the first read's dout settled and correct
+mobdram wake: release of sleep to the first data_valid with correct dout
 .include netlist/column_slice.spice
 .include netlist/mobdram.spice
 .include benches/drivers.spice
 .include benches/harness.spice
-.include build/stimulus/wake.spice
+.include benches/cosim.spice
+.model sequencer d_cosim simulation="ivlng" delay={clock_to_output} sim_args=["$ROOT/build/cosim/wake.vvp"]
 
 .control
-save v(vdd) v(xdut.vblp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-tran 0.5n 1.13u
+save v(vdd) v(clk) v(eq_pin) v(data_valid) v(sleep) v(pd) v(xdut.vblp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+tran 0.5n 1.19u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(vdd) v(xdut.vblp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+wrdata wake.txt v(vdd) v(clk) v(eq_pin) v(data_valid) v(sleep) v(pd) v(xdut.vblp) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .endc
 .end

@@ -161,16 +161,27 @@ C {devices/lab_pin.sym} 2020 370 0 1 {name=l118 lab=sapb}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l120 lab=vss}
 T {PIN BUFFERS} 0 490 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MP14 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MP14A W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l121 lab=wl_en}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l122 lab=vdd}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l123 lab=wl_en_b}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 550 0 0 {name=MN14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 550 0 0 {name=l125 lab=wl_en}
-C {devices/lab_pin.sym} 220 520 0 1 {name=l126 lab=wl_en_b}
-C {devices/lab_pin.sym} 220 580 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 220 550 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 550 0 0 {name=MP14B W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 180 550 0 0 {name=l125 lab=eqb}
+C {devices/lab_pin.sym} 220 520 0 1 {name=l126 lab=vdd}
+C {devices/lab_pin.sym} 220 580 0 1 {name=l127 lab=wl_en_b}
+C {devices/lab_pin.sym} 220 550 0 1 {name=l128 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=MN14A W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 550 0 0 {name=l217 lab=wl_en}
+C {devices/lab_pin.sym} 420 520 0 1 {name=l218 lab=wl_en_b}
+C {devices/lab_pin.sym} 420 580 0 1 {name=l219 lab=wl_en_stack}
+C {devices/lab_pin.sym} 420 550 0 1 {name=l220 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=MN14B W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 550 0 0 {name=l221 lab=eqb}
+C {devices/lab_pin.sym} 620 520 0 1 {name=l222 lab=wl_en_stack}
+C {devices/lab_pin.sym} 620 580 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 620 550 0 1 {name=l224 lab=vss}
+T {wl_en passes only once eqb is up, so a wordline never opens on an equalized pair} 1800 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 550 0 0 {name=MP15 W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 550 0 0 {name=l129 lab=wl_en_b}
 C {devices/lab_pin.sym} 920 520 0 1 {name=l130 lab=vdd}

@@ -663,3 +663,62 @@ What the crossings found, and what was done:
   the specification judges it, so these are not misses of the rule.
 - The wake runs printed the reference drift before the release as 0.03 mV, which signoff took for a
   figure without its unit prefix; the wake bench now names it in as_printed.
+
+Latch fired on an open wordline
+-------------------------------
+
+The access bench of 282af2e at ss_cold, with the tail and line nodes saved, showed the selected
+wordline still at VPP when san crossed half VDD: wl_en fell at 3.0 ns, but the row path (ctrl_buffer,
+decoder, level shifter and output stage) held the line for another 1.6 ns, so it was below 10% of VPP
+only at 4.84 to 4.91 ns against san at 4.48 to 4.56 ns. Only ff_hot shut it in time. The offset and
+split benches drove their wordlines from bench drivers and shut them 0.75 ns before san_en, so they
+measured a timing the macro did not have.
+
+Fix, in three parts:
+
+- wl_en's first pulse now ends at 2.5 ns, one half cycle earlier, on the sequencer's grid. The
+  bench-timed access bench of this change (slice extracted) put the selected line at 0.000 to
+  0.032 V when san crosses half VDD at each locked corner and its temperature (0.157 V at ss_cold and
+  70 C, where the line is below 10% of VPP 0.04 ns before san).
+- To win back the share that the earlier close costs, wl_en rises at the start edge with eq's fall,
+  and ctrl_buffer passes it to the decoder only once eqb is up (a NAND of wl_en and eqb in place of
+  the first inverter). The wordline never opens on an equalized pair, and at ss_cold it crosses
+  VPP/2 at 2.33 ns instead of 2.97 ns. The restore opening at 6.25 ns does not wait.
+- The slice benches delay each row pin by the macro's row path less their own bench driver's delay,
+  at the corner they run (mobdram/timing.py, ROW_PATH_NS and BENCH_WORDLINE_NS), so the split and
+  offset benches open and shut the line as the macro does. The pattern bench prints the row path
+  against that table at every corner (row_path_table) and the line's level at the fire
+  (wordline_shut_at_fire).
+
+The split margin of a stored 1 at ss_cold and 70 C (split bench, nominal sample) went from 55 mV
+with the close at 2.5 ns alone to 126 mV with the interlocked opening, and to 132 mV once the
+restore opening took its own, shorter, row path delay. We kept the close at 2.5 ns rather than at
+3.75 ns, which would move sensing and dout 1.25 ns later and data_valid past 12 ns.
+
+data_valid at 11.25 ns read past 12 ns
+--------------------------------------
+
+With data_valid at the half cycle after 10 ns, the co-simulated access bench at ss_cold read
+read_ns = 12.15 ns at 0 C and 12.14 ns at 70 C: 11.25 ns of grid, 0.6 ns of clock to output in the
+bridge, and the bridge ramp and bench driver. dout had settled 1.82 and 1.89 ns ahead of data_valid.
+Fix: data_valid rises at 10.0 ns (timing table, DATA_VALID = 8), which keeps about 0.57 ns of the
+0.5 ns that the project's data_valid_setup row asks at ss_cold.
+
+wrdata refused the node eq
+--------------------------
+
+The first co-simulated access run ended without its waveform file: ngspice parses ``v(eq)`` in a
+wrdata line as the operator eq and stops with a syntax error. Fix: the macro's eq pin is the net
+eq_pin in the harness.
+
+Co-simulation at twice the analysis time
+----------------------------------------
+
+The first co-simulated access run took 7.3 CPU-minutes at ss_cold against 3.75 bench-timed. A profile
+of the first 120 ns at ss_cold, 0 C (ngspice rusage) gave 30.6 s of analysis and 1300 timepoints
+bench-timed, 59.5 s and 3372 timepoints co-simulated with a pulse-source clock. A pulse source puts a
+breakpoint at both corners of each edge, four in every 2.5 ns, and the bridges add one at each end
+of every pin ramp. Fix: the bench clock is a B source with one breakpoint at the start of each edge
+(build/cosim/clock.spice, typed out by mobdram/requests.py), 51.3 s and 2894 timepoints. The rest of
+the cost stays: the clock and the bridged pins still give about three times as many breakpoints as
+the bench-timed stimulus.

@@ -1,6 +1,6 @@
 import numpy as np
 
-from mobdram.waves import WaveformError, value_at
+from mobdram.waves import WaveformError, crossing, value_at
 
 
 class WrongData(WaveformError):
@@ -123,3 +123,18 @@ def trip_point(decisions):
     if top_low - bottom_high > 2 * step:
         raise WaveformError(f"decisions overlap from {bottom_high:g} to {top_low:g}")
     return (top_low + bottom_high) / 2
+
+
+
+def wordline_timing(time, wordline, sense, start, opening, vdd, vpp):
+    """Row path of one access: from the opening pulse of wl_en (absolute rise and fall times of its
+    reference edges, in s) to the line's 50% crossings, and the line's level when the NMOS enable
+    crosses half VDD. Returns (rise delay, fall delay, line level at the fire) in s, s and V.
+    """
+    rise, fall = opening
+    line_rise = crossing(time, wordline, vpp / 2, rising=True, after=start)
+    line_fall = crossing(time, wordline, vpp / 2, rising=False, after=line_rise)
+    fired = crossing(time, sense, vdd / 2, rising=True, after=start)
+    if line_rise < rise or line_fall < fall:
+        raise WaveformError(f"the wordline moved before its enable in the access at {start:g} s")
+    return line_rise - rise, line_fall - fall, value_at(time, wordline, fired)

@@ -1,17 +1,21 @@
 import argparse
 import json
+import os
 import pathlib
 import subprocess
 import sys
 
-from mobdram import post, stimulus
+from mobdram import cosim, post, requests, stimulus
 from mobdram.trim import bench_arguments, failures
 from mobdram.waves import WaveformError, load
 
 HALVES = {"checkerboard": False, "inverse": True}
-FIXTURE = ["netlist/mobdram.spice", "benches/drivers.spice", "benches/harness.spice"]
+FIXTURE = ["netlist/mobdram.spice", "benches/drivers.spice", "benches/harness.spice", "benches/cosim.spice"]
+COSIM = pathlib.Path("build/cosim")
 COLUMNS = 16
 PRINT_NS = 2.0
+SAVED = ["v(vdd)", "v(vpp)", "v(clk)", "v(eq_pin)", "v(data_valid)", "v(stim_wl_en)", "v(xdut.san)", "v(xdut.dl0)", "v(xdut.dlb0)", "v(xdut.sense_b)", *post.DOUT,
+         *(f"v(xdut.wl{row})" for row in range(stimulus.ROWS))]
 
 # A truncation tolerance of 10 in place of 7 saved 13% of the Newton iterations; on the access bench it
 # moved read_ns by -0.55% at ss_cold, 0 C and by +0.63% at 70 C, and the bit errors stayed at zero.
@@ -37,36 +41,36 @@ def held_checkerboard():
     return lines
 
 
-def deck_text(half, header, netlist, root, sequence):
-    saved = " ".join(["v(vdd)", *post.DOUT])
+def deck_text(half, header, netlist, root, stop_ns):
+    saved = " ".join(SAVED)
+    compiled = root / COSIM / f"pattern_{half}.vvp"
     lines = [f"mobdram pattern, {half} half: every word written, read, and read again",
              *(f'.include "{path}"' for path in [header, netlist, *(root / name for name in FIXTURE)]),
-             OPTIONS, sequence.spice()]
+             OPTIONS, f'.model sequencer d_cosim simulation="ivlng" delay={{clock_to_output}} sim_args=["{compiled}"]']
     if HALVES[half]:
         lines += held_checkerboard()
-    stop = sequence.record()["stop_ns"]
     lines += [".control", "set num_threads=1", f"save {saved}",
-              f"tran {PRINT_NS:g}n {stop:g}n",
+              f"tran {PRINT_NS:g}n {stop_ns:g}n",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {half}.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(folder, header, netlist, root):
-    """Both halves side by side, one ngspice process each; the bit errors of each half."""
-    decks = {}
-    for half, inverse in HALVES.items():
-        sequence = stimulus.pattern(inverse)
-        (folder / f"{half}.json").write_text(json.dumps(sequence.record(), indent=1) + "\n")
-        (folder / f"{half}.sp").write_text(deck_text(half, header, netlist, root, sequence))
-        decks[half] = sequence.record()
+def run(folder, header, netlist, root, corner):
+    """Both halves side by side, one ngspice process each; the figures of each half."""
+    records = {}
+    for half in HALVES:
+        record = requests.pattern(HALVES[half]).record()
+        (folder / f"{half}.json").write_text(json.dumps(record, indent=1) + "\n")
+        (folder / f"{half}.sp").write_text(deck_text(half, header, netlist, root, record["stop_ns"]))
+        records[half] = record
 
     started = {}
     try:
-        for half in decks:
+        for half in records:
             with open(folder / f"{half}.log", "w") as log:
                 started[half] = subprocess.Popen(["ngspice", "-b", f"{half}.sp"], cwd=folder, stdout=log,
                                                  stderr=subprocess.STDOUT)
-        return {half: judged(folder, half, started[half].wait(), record) for half, record in decks.items()}
+        return {half: judged(folder, half, started[half].wait(), record, corner) for half, record in records.items()}
     finally:
         # a half that failed leaves no run of the other behind
         for process in started.values():
@@ -75,30 +79,42 @@ def run(folder, header, netlist, root):
                 process.wait()
 
 
-def judged(folder, half, status, record):
+def judged(folder, half, status, record, corner):
     text = (folder / f"{half}.log").read_text(errors="replace")
     if status != 0:
         raise PatternError(f"ngspice ended the {half} half with status {status}")
     if bad := failures(text):
         raise PatternError(f"{half} half: {bad[0]}")
-    waves = load(folder / f"{half}.txt", needed=["v(vdd)", *post.DOUT])
+    cosim.check_log(text)
+    waves = load(folder / f"{half}.txt", needed=SAVED)
     if waves["time"][-1] < record["stop_ns"] * post.NS * (1 - 1e-9):
         raise PatternError(f"the {half} half stopped at {waves['time'][-1] / post.NS:g} ns, "
-                           f"before its stimulus ends at {record['stop_ns']:g} ns")
-    return post.pattern(waves, record)["bit_errors"]
+                           f"before its stream's end at {record['stop_ns']:g} ns")
+    vdd = post.supply(waves)
+    reads = [access for access in cosim.accesses(waves, record, vdd) if not access["write"]]
+    splits = [cosim.data_line_split(waves, read, vdd) for read in reads]
+    return {"bit_errors": cosim.bit_errors(waves, record, vdd), **post.row_path(waves, reads, corner),
+            "dl_split_mv": min(splits) * 1e3}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Pattern bench of the whole macro, in two halves run side by side.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     arguments = bench_arguments(parser, argv, vdd=False)
     try:
-        errors = run(arguments.folder, arguments.header, arguments.netlist, pathlib.Path.cwd())
-    except (WaveformError, OSError) as error:
+        halves = run(arguments.folder, arguments.header, arguments.netlist, pathlib.Path.cwd(), arguments.corner)
+    except (WaveformError, OSError, KeyError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
-    for half, count in errors.items():
-        print(f"{half}_errors = {count}")
-    print(f"bit_errors = {sum(errors.values())}")
+    for half, figures in halves.items():
+        print(f"{half}_errors = {figures['bit_errors']}")
+    print(f"bit_errors = {sum(figures['bit_errors'] for figures in halves.values())}")
+    print(f"wl_fire_v = {max(figures['wl_fire_v'] for figures in halves.values()):.6g}")
+    print(f"wl_rise_ns = {max(figures['wl_rise_ns'] for figures in halves.values()):.6g}")
+    print(f"wl_fall_ns = {max(figures['wl_fall_ns'] for figures in halves.values()):.6g}")
+    print(f"dl_split_mv = {min(figures['dl_split_mv'] for figures in halves.values()):.6g}")
+    error = max((figures["row_path_error_ns"] for figures in halves.values()), key=abs)
+    print(f"row_path_error_ns = {error:.6g}")
     return 0
 
 

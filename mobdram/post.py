@@ -4,12 +4,14 @@ import os
 import pathlib
 import sys
 
-from mobdram import measure
+from mobdram import cosim, measure, timing
+from mobdram.stimulus import DATA_VALID_NS, ROW_READY_NS
 from mobdram.waves import WaveformError, crossing, load, value_at
 
 NS = 1e-9
 DOUT = [f"v(dout{bit})" for bit in range(8)]
 STIMULUS = pathlib.Path("build/stimulus")
+COSIM = pathlib.Path("build/cosim")
 
 
 def record(bench):
@@ -38,6 +40,34 @@ def pattern(waves, stimulus):
     return {"bit_errors": measure.bit_errors(waves["time"], bits(waves), reads, strobe, vdd)}
 
 
+def row_path(waves, reads, corner):
+    """Row path of the first wordline opening of each read against the timing table's figures for the
+    corner, and the selected line's level when the NMOS half fires. Each read gives its start edge in s
+    ("start") and its address; the path is timed from the 50% crossings of wl_en's source (stim_wl_en),
+    which is the same node whether a B source or the sequencer's bridge drives the pin."""
+    vdd, vpp = supply(waves), float(waves["v(vpp)"][0])
+    expected = timing.ROW_PATH_NS[timing.locked_corner(corner)]
+    time, enable = waves["time"], waves["v(stim_wl_en)"]
+    rises, falls, levels = [], [], []
+    for read in reads:
+        opened = crossing(time, enable, vdd / 2, rising=True, after=read["start"])
+        opening = (opened, crossing(time, enable, vdd / 2, rising=False, after=opened))
+        up, down, level = measure.wordline_timing(time, waves[f"v(xdut.wl{read['address'] // 2})"], waves["v(xdut.san)"],
+                                                  read["start"], opening, vdd, vpp)
+        rises.append(up / NS)
+        falls.append(down / NS)
+        levels.append(level)
+    if not reads:
+        raise WaveformError("no read to time the row path on")
+    errors = [delay - expected[0] for delay in rises] + [delay - expected[2] for delay in falls]
+    return {
+        "wl_fire_v": max(levels),
+        "wl_rise_ns": max(rises),
+        "wl_fall_ns": max(falls),
+        "row_path_error_ns": max(errors, key=abs),
+    }
+
+
 def access(waves, stimulus):
     vdd = supply(waves)
     timed = [read for read in stimulus["reads"] if read["label"] == "timed"]
@@ -49,7 +79,7 @@ def access(waves, stimulus):
         times.append(measure.word_settled(waves["time"], bits(waves), start, start + 19.5 * NS, read["expect"], vdd))
         splits.append(data_line_split(waves, read, vdd))
     worst = max(times)
-    return {"read_ns": worst / NS, "valid_margin_ns": 10.0 - worst / NS, "dl_split_mv": min(splits) * 1e3}
+    return {"read_ns": worst / NS, "valid_margin_ns": DATA_VALID_NS - worst / NS, "dl_split_mv": min(splits) * 1e3}
 
 
 def data_line_split(waves, read, vdd):
@@ -90,7 +120,7 @@ def restore(waves, stimulus):
     levels = []
     for read in (read for read in stimulus["reads"] if read["label"] == "restore"):
         start = read["start_ns"] * NS
-        ready = start + 17.5 * NS
+        ready = start + ROW_READY_NS * NS
         row = read["address"] // 2
         wordline = value_at(waves["time"], waves[f"v(xdut.wl{row})"], ready)
         if wordline > 0.1:
@@ -129,6 +159,15 @@ def split_reads(waves, stimulus):
         reads.append((read["row"], read["expect"], (value_at(time, bl, fired) - value_at(time, blb, fired)) * 1e3))
     each_row_once(reads)
     return reads
+
+
+def vblp_error(waves, stimulus):
+    """VBLP less half VDD at the start of the first read after the hold, in mV."""
+    first = min((read for read in stimulus["reads"] if read["label"] == "split"), key=lambda read: read["start_ns"],
+                default=None)
+    if first is None:
+        raise WaveformError("no split read in the stimulus")
+    return (value_at(waves["time"], waves["v(vblp)"], first["start_ns"] * NS) - supply(waves) / 2) * 1e3
 
 
 def each_row_once(reads):
@@ -194,21 +233,34 @@ BENCHES = {
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one bench run, from its waveforms.")
-    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("bench", choices=sorted({*BENCHES, *cosim.BENCHES}))
     parser.add_argument("--folder", type=pathlib.Path, default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--records", type=pathlib.Path, default=COSIM)
     arguments = parser.parse_args(argv)
     if arguments.folder is None:
         parser.error("no run folder: give --folder or set SIGNOFF_DIR")
     try:
         waves = load(arguments.folder / f"{arguments.bench}.txt")
-        stimulus = None if arguments.bench in OWN_TIMING else record(arguments.bench)
-        figures = BENCHES[arguments.bench](waves, stimulus)
-    except (WaveformError, KeyError) as error:
+        if arguments.bench in cosim.BENCHES:
+            cosim.check_log(read_text(arguments.folder / "run.log"))
+            record = json.loads(read_text(arguments.records / f"{arguments.bench}.json"))
+            figures = cosim.BENCHES[arguments.bench](waves, record)
+        else:
+            stimulus = None if arguments.bench in OWN_TIMING else record(arguments.bench)
+            figures = BENCHES[arguments.bench](waves, stimulus)
+    except (WaveformError, KeyError, ValueError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def read_text(path):
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise WaveformError(f"{path}: {error.strerror}") from error
 
 
 if __name__ == "__main__":

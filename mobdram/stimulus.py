@@ -1,12 +1,15 @@
 import json
+import os
+
+from mobdram import timing
 
 ROWS = 16
 WORDS = 32
 BITS = 8
-ACCESS_NS = 20.0
+ACCESS_NS = timing.ns(timing.ACCESS_HALVES)
 EDGE_NS = 0.1
-DATA_VALID_NS = 10.0
-ROW_READY_NS = 17.5
+DATA_VALID_NS = timing.ns(timing.DATA_VALID)
+ROW_READY_NS = timing.ns(timing.ROW_READY)
 WAKE_CYCLES_NS = 30.0
 HOLD_S = 1.0                           # last point of every source, past the longest bench
 
@@ -15,19 +18,8 @@ DATA_PINS = [f"din{bit}" for bit in range(BITS)]
 CONTROL_PINS = ["pd", "eq", "wl_en", "san_en", "sap_en", "wlb_en", "csl_en", "we"]
 PINS = CONTROL_PINS + ADDRESS_PINS + DATA_PINS
 
-# pulses of each strobe within one access, in ns from its start edge
-# The wordline closes while the latch decides and opens again for the restore, so the latch sees two
-# equal line loads. The boost follows one half cycle later, once the line is at VPP, and is released
-# one half cycle before the line closes.
-PHASES = [
-    ("wl_en", 1.25, 3.0),
-    ("san_en", 3.75, 16.25),
-    ("wl_en", 6.25, 15.0),
-    ("sap_en", 5.0, 16.25),
-    ("wlb_en", 7.5, 13.75),
-    ("csl_en", 6.25, 13.75),
-]
-EQ_RISE_NS = 17.5
+PHASES = timing.phases()
+EQ_RISE_NS = timing.ns(timing.EQ_RISE)
 
 
 def checkerboard(address, inverse=False):
@@ -172,13 +164,16 @@ def stored(row):
 class SliceSequence(Timeline):
     """Column-slice benches: row accesses without a column, and offset trials through the column switch."""
 
-    def __init__(self, row_pins, row_high="vdd", start_ns=10.0, slot=False):
+    def __init__(self, row_pins, row_high="vdd", start_ns=10.0, slot=False, corner=None):
         pins = ["eq", "pd", "san_en", "sap_en", "csl", "wlb_en", "dl", "dlb"] + list(row_pins)
         pins += [SLOT_PIN] if slot else []
         middle = "vdd/2"
         super().__init__(pins, start_ns, initial={"eq": 1, "dl": middle, "dlb": middle},
                          high={pin: row_high for pin in [*row_pins, SLOT_PIN] if pin in pins})
         self.row_pins = list(row_pins)
+        # signoff names the corner of each run, and a bench typed out by hand takes the typical one
+        self.corner = corner or os.environ.get("SIGNOFF_CORNER") or "tt"
+        self.row_delay = timing.row_pin_delay(self.corner)
         self.reads = []
         self.trials = []
 
@@ -186,8 +181,12 @@ class SliceSequence(Timeline):
         start = self.now
         self._set("eq", 0, start)
         pin = self.row_pins[row]
-        edges = [(rise, pin if name == "wl_en" else name, 1) for name, rise, _ in PHASES if name != "csl_en"]
-        edges += [(fall, pin if name == "wl_en" else name, 0) for name, _, fall in PHASES if name != "csl_en"]
+        first_rise, later_rise, late_fall = self.row_delay
+        opening = min(rise for name, rise, _ in PHASES if name == "wl_en")
+        edges = [(rise + (first_rise if rise == opening else later_rise), pin, 1) if name == "wl_en" else (rise, name, 1)
+                 for name, rise, _ in PHASES if name != "csl_en"]
+        edges += [(fall + late_fall, pin, 0) if name == "wl_en" else (fall, name, 0)
+                  for name, _, fall in PHASES if name != "csl_en"]
         for at, name, level in sorted(edges):
             self._set(name, level, start + at)
         self._set("eq", 1, start + EQ_RISE_NS)
@@ -230,7 +229,9 @@ class SliceSequence(Timeline):
         sense = start + SETTLE_NS
         # No restore: a cell driven to the decided level would tilt the next trial toward the same
         # decision, and at ss and 70 C the sweep then jumped by tens of mV at its trip point.
-        for at, name, level in [(4.0, "eq", 0), (4.2, "csl", 1), (6.0, "csl", 0), (6.5, pin, 0),
+        # The line shuts as in a read, one half cycle of wl_en ahead of san_en and late by the row path.
+        close = 7.25 - timing.HALF_NS + self.row_delay[2]
+        for at, name, level in [(4.0, "eq", 0), (4.2, "csl", 1), (6.0, "csl", 0), (close, pin, 0),
                                 (7.25, "san_en", 1), (8.5, "sap_en", 1),
                                 (13.0, "san_en", 0), (13.0, "sap_en", 0), (13.0, "eq", 1)]:
             self._set(name, level, sense + at)
@@ -318,15 +319,15 @@ def energy():
     return sequence
 
 
-def trim(rows=(0, 1)):
-    sequence = SliceSequence(["wl0", "wl1"], row_high="vpp")
+def trim(rows=(0, 1), corner=None):
+    sequence = SliceSequence(["wl0", "wl1"], row_high="vpp", corner=corner)
     for row in rows:
         sequence.trial(row, f"trim{row}_mv")
     return sequence
 
 
-def split(hold_ns=1e6):
-    sequence = SliceSequence(ROW_PINS, row_high="vpp")
+def split(hold_ns=1e6, corner=None):
+    sequence = SliceSequence(ROW_PINS, row_high="vpp", corner=corner)
     for row in range(ROWS):
         sequence.row_access(row, "restore")
     sequence.wait(10.0)
@@ -336,9 +337,9 @@ def split(hold_ns=1e6):
     return sequence
 
 
-def split_trim():
+def split_trim(corner=None):
     # one trial on the slot pin, which the search gates onto the row under test
-    sequence = SliceSequence(ROW_PINS, row_high="vpp", slot=True)
+    sequence = SliceSequence(ROW_PINS, row_high="vpp", slot=True, corner=corner)
     sequence.slot()
     return sequence
 

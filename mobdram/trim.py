@@ -343,7 +343,7 @@ def deck_text(kind, header, netlist, root, sequence, rows=ROWS):
     elif kind == "split":
         lines += [".option klu", ".save v(san_en) v(bl) v(blb)", gated(sequence.spice())]
     else:
-        lines += [".option klu", ".save v(vdd) v(san_en) v(bl) v(blb)", sequence.spice()]
+        lines += [".option klu", ".save v(vdd) v(san_en) v(bl) v(blb) v(vblp)", sequence.spice()]
     return "\n".join([*lines, ".end"]) + "\n"
 
 
@@ -372,7 +372,7 @@ def gate_commands(step, row, injected, slot, vdd):
 def hold_commands(record):
     # 10 us steps at most through the hold, where only leakage moves
     return [f"tran 1n {record['stop_ns'] + 1.0:.12g}n 0 10u", "set wr_singlescale", "set wr_vecnames",
-            "wrdata split.txt v(vdd) v(san_en) v(bl) v(blb)", "destroy all"]
+            "wrdata split.txt v(vdd) v(san_en) v(bl) v(blb) v(vblp)", "destroy all"]
 
 
 def start(session):
@@ -441,7 +441,8 @@ def hold_reads(arguments, root):
         values = drawn(session)
         if bad := failures(session.run(hold_commands(record))):
             raise SearchError(f"ngspice: {bad[0]}")
-    return post.split_reads(load(arguments.folder / "split.txt"), record), values
+    waves = load(arguments.folder / "split.txt")
+    return post.split_reads(waves, record), post.vblp_error(waves, record), values
 
 
 def offset(arguments, root, searches):
@@ -457,10 +458,10 @@ def offset(arguments, root, searches):
 def split(arguments, root, searches):
     # The hold and the search are two decks on one fixture, each in its own session. Each session
     # draws the sample from the same seed, and the drawn values are compared to prove it.
-    reads, held = hold_reads(arguments, root)
+    reads, reference, held = hold_reads(arguments, root)
     points, searched = trip_points("split", arguments, root, searches)
     same_mismatch(held, searched)
-    return post.split(reads, points)
+    return {**post.split(reads, points), "vblp_error_mv": reference}
 
 
 def main(argv=None):

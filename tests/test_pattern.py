@@ -22,8 +22,8 @@ def test_the_inverse_half_starts_from_the_checkerboard():
 
 def decks(tmp_path):
     return {half: pattern.deck_text(half, tmp_path / "header.spice", tmp_path / "cells.spice", pathlib.Path("/project"),
-                                    stimulus.pattern(inverse))
-            for half, inverse in pattern.HALVES.items()}
+                                    1980.0)
+            for half in pattern.HALVES}
 
 
 def test_only_the_inverse_half_holds_the_cells(tmp_path):
@@ -32,12 +32,13 @@ def test_only_the_inverse_half_holds_the_cells(tmp_path):
     assert not any(line.startswith(".ic ") for line in texts["checkerboard"].splitlines())
 
 
-def test_a_half_paces_its_steps_at_every_edge(tmp_path):
-    for text in decks(tmp_path).values():
+def test_a_half_runs_its_own_sequencer(tmp_path):
+    for half, text in decks(tmp_path).items():
         lines = text.splitlines()
-        assert "tran 2n 1940n" in lines
-        assert sum(line.startswith("vpace ") for line in lines) == 1
-        assert '.include "/project/netlist/mobdram.spice"' in lines
+        assert "tran 2n 1980n" in lines
+        assert '.include "/project/benches/cosim.spice"' in lines
+        assert any(line.startswith(".model sequencer d_cosim") and f"/project/build/cosim/pattern_{half}.vvp" in line
+                   for line in lines)
 
 
 def test_every_read_of_a_half_expects_the_complement_of_the_word_before_it():
@@ -70,17 +71,44 @@ def figures(text):
 
 
 def test_right_data_in_both_halves_gives_no_error(fake_ngspice, capsys):
-    assert pattern.main(fake_ngspice) == 0
-    assert figures(capsys.readouterr().out) == {"checkerboard_errors": 0, "inverse_errors": 0, "bit_errors": 0}
+    assert pattern.main([*fake_ngspice, "--corner", "tt"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert {name: found[name] for name in ("checkerboard_errors", "inverse_errors", "bit_errors")} == \
+        {"checkerboard_errors": 0, "inverse_errors": 0, "bit_errors": 0}
+    assert found["wl_fire_v"] == pytest.approx(0.0, abs=1e-6)
+    assert found["wl_rise_ns"] == pytest.approx(1.66, abs=0.01)
+    assert found["row_path_error_ns"] == pytest.approx(0.0, abs=0.01)
+    assert found["dl_split_mv"] == pytest.approx(200.0, abs=0.5)
+
+
+def test_the_thinnest_data_line_split_is_kept(fake_ngspice, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_MODE", "thin_split")
+    assert pattern.main([*fake_ngspice, "--corner", "tt"]) == 0
+    assert figures(capsys.readouterr().out)["dl_split_mv"] == pytest.approx(20.0, abs=0.5)
 
 
 def test_a_flipped_bit_of_the_inverse_half_counts(fake_ngspice, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_MODE", "flip")
-    assert pattern.main(fake_ngspice) == 0
-    assert figures(capsys.readouterr().out) == {"checkerboard_errors": 0, "inverse_errors": 1, "bit_errors": 1}
+    assert pattern.main([*fake_ngspice, "--corner", "tt"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert (found["checkerboard_errors"], found["inverse_errors"], found["bit_errors"]) == (0, 1, 1)
 
 
-@pytest.mark.parametrize("mode", ["crash", "error", "nothing", "short"])
+def test_a_line_shut_late_shows_at_the_fire(fake_ngspice, monkeypatch, capsys):
+    # the line falls through VPP/2 2 ns late, so it still sits at VPP when san fires
+    monkeypatch.setenv("FAKE_MODE", "late_close")
+    assert pattern.main([*fake_ngspice, "--corner", "tt"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["wl_fire_v"] == pytest.approx(3.3, abs=1e-3)
+    assert found["row_path_error_ns"] == pytest.approx(2.0, abs=0.01)
+    assert found["wl_fall_ns"] == pytest.approx(3.29, abs=0.01)
+
+
+def test_a_corner_with_no_row_path_fails(fake_ngspice, capsys):
+    assert pattern.main([*fake_ngspice, "--corner", "nokit"]) == 1
+
+
+@pytest.mark.parametrize("mode", ["crash", "error", "nothing", "short", "unloaded"])
 def test_a_half_that_fails_or_stops_early_fails_the_bench(fake_ngspice, mode, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_MODE", mode)
     assert pattern.main(fake_ngspice) == 1

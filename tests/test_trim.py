@@ -236,6 +236,8 @@ def test_the_split_command_takes_each_row_against_its_own_line(fake_ngspice, cap
     assert printed["margin_mv"] == pytest.approx(292.7, abs=trim.SPLIT_BRACKET_MV / 2)
     assert printed["split_mv"] == pytest.approx(300.0, abs=1e-3)
     assert printed["offset_mv"] == pytest.approx(7.3, abs=trim.SPLIT_BRACKET_MV / 2)
+    # the fake's VBLP sits 12 mV low, and a sign slip would print +12
+    assert printed["vblp_error_mv"] == pytest.approx(-12.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("bench", ["offset", "split"])

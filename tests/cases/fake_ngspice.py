@@ -18,7 +18,8 @@ SPLIT_MV = {row: 300.0 + 5.0 * row for row in range(16)}
 
 
 def write_hold(path):
-    lines = ["time v(vdd) v(san_en) v(bl) v(blb)", "0 1.8 0 0.9 0.9"]
+    # VBLP sits 12 mV below half VDD from the hold on
+    lines = ["time v(vdd) v(san_en) v(bl) v(blb) v(vblp)", "0 1.8 0 0.9 0.9 0.888"]
     for read in stimulus.split().record()["reads"]:
         if read["label"] != "split":
             continue
@@ -28,7 +29,7 @@ def write_hold(path):
         for at, sense, bl, blb in [(1.0, 0, 0.9, 0.9), (2.0, 0, 0.9 + half, 0.9 - half),
                                    (3.7, 0, 0.9 + half, 0.9 - half), (3.8, 1.8, 0.9 + half, 0.9 - half),
                                    (16.0, 1.8, 0.9 + half, 0.9 - half), (17.0, 0, 0.9, 0.9)]:
-            lines.append(f"{(start + at) * 1e-9:.15e} 1.8 {sense} {bl} {blb}")
+            lines.append(f"{(start + at) * 1e-9:.15e} 1.8 {sense} {bl} {blb} 0.888")
     if mode == "short_hold":
         lines = lines[:40]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")

@@ -1,0 +1,25 @@
+#!/bin/sh
+# The sequencer's OpenROAD flow (the kit's stock flow, sky130hd) from its source to a routed
+# database in build/flow, then its per-corner reports (flow/corners.tcl) and its figures
+# (mobdram/flow.py: violations, setup_slack_ns, hold_slack_ns). Exits non-zero when the flow, a
+# report or the measurement fails. Usage: sh flow/run.sh, from anywhere; it works from the project's
+# root and names build/flow by relative paths only.
+set -e
+cd "$(dirname "$0")/.."
+python3 -c 'from mobdram import logic; logic.check_timing()'
+rm -rf build/flow
+mkdir -p build/flow
+cd build/flow
+flow="make -f $FLOW_HOME/Makefile DESIGN_CONFIG=../../flow/config.mk"
+if ! $flow finish >flow.log 2>&1; then
+    tail -n 40 flow.log
+    echo "flow: the OpenROAD flow failed, see build/flow/flow.log" >&2
+    exit 1
+fi
+if ! $flow run RUN_SCRIPT=../../flow/corners.tcl >corners.log 2>&1; then
+    tail -n 40 corners.log
+    echo "flow: the per-corner reports failed, see build/flow/corners.log" >&2
+    exit 1
+fi
+cd ../..
+python3 -m mobdram.flow build/flow

@@ -178,6 +178,10 @@ and `signoff`, the sign-off command of this machine. Only the last line of `sign
 | `make -j2 energy-breakdown` | the read energy at tt block by block, from a copy of the macro with a meter on every supply pin, held against the energy bench |
 | `make readamp` | the offset of one bit's read amplifier over 30 mismatch samples at each of the five corners (benches/readamp.toml), outside CI |
 | `make crossings` | one nominal run of each block bench at the crossings of the specification's ranges (benches/crossings.toml), two at a time and outside CI, with the table of bench by crossing in build/crossings/table.md |
+| `make failures`, `make failures-csv` | the model bench at tt, then the model's bit failures of 256 cells against hold time at 27 and 70 C, outside CI; failures-csv also writes the splits and failures, with the slice's transistor points, to build/model/failures.csv |
+| `make rtl` | types the timing table (mobdram/timing.py) out into rtl/mobdram_timing.svh, compiles the sequencer with its benches in Icarus and synthesises it in Yosys with no latch |
+| `make seq` | the sequencer's self-checking bench against a model of the macro (failures) and its reset test (unknown outputs), in Icarus |
+| `make flow` | the sequencer's OpenROAD flow (sky130hd, slow and fast corners, routed) in build/flow, then its violations, slack at each corner, cells and output delays |
 
 `make` netlists the xschem cells into build/xschem and types out the bench stimuli into
 build/stimulus. netlist/mobdram.spice is typed out by netlist/gen_mobdram.py and committed with it;
