@@ -4,7 +4,7 @@ mobdram energy: VDD and VPP energy per read over a run of reads
 .include benches/drivers.spice
 .include benches/harness.spice
 .include benches/cosim.spice
-.model sequencer d_cosim simulation="ivlng" delay={clock_to_output} sim_args=["$ROOT/build/cosim/energy.vvp"]
+.model sequencer d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/energy.vvp"]
 
 .control
 save v(vdd) v(vpp) v(clk) v(eq_pin) v(data_valid) i(vdd) i(vpp)

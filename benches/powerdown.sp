@@ -4,7 +4,7 @@ mobdram powerdown: VDD and VPP current in power-down
 .include benches/drivers.spice
 .include benches/harness.spice
 .include benches/cosim.spice
-.model sequencer d_cosim simulation="ivlng" delay={clock_to_output} sim_args=["$ROOT/build/cosim/powerdown.vvp"]
+.model sequencer d_cosim simulation="ivlng" delay=1p sim_args=["$ROOT/build/cosim/powerdown.vvp"]
 
 .control
 save v(vdd) v(clk) v(eq_pin) v(data_valid) v(pd) v(sleep) i(vdd) i(vpp)

@@ -722,3 +722,32 @@ of every pin ramp. Fix: the bench clock is a B source with one breakpoint at the
 (build/cosim/clock.spice, typed out by mobdram/requests.py), 51.3 s and 2894 timepoints. The rest of
 the cost stays: the clock and the bridged pins still give about three times as many breakpoints as
 the bench-timed stimulus.
+
+Co-simulated pattern bench at three times the CPU
+-------------------------------------------------
+
+One co-simulated pattern corner was timed before the switch: tt, both halves side by side through
+d_cosim, on the timing table of that hour (the restore opening at 6.25 ns, data_valid at 11.25 ns, one
+0.6 ns clock-to-output delay for every pin). It read 0 bit errors with the line at 0.05 mV when the
+NMOS half fired, a row path 0.06 ns inside the table and 257.5 mV of data-line split at the fire,
+but each half took 37 CPU-minutes against 11.5 bench-timed, and 38 minutes of wall time. At five
+corners that is about 370 CPU-minutes, more than the 240 that eight cores hold in 30 minutes.
+
+Fix: the pattern bench replays the sequencer's outputs. make records every output change of the same
+compiled sequencer and host (tb/tb_record.sv, clocked at the benches' phase) in Icarus, and
+mobdram/requests.py types them out as B sources, each behind its own slow-corner clock-to-output
+delay, with one breakpoint at the start of each edge. The macro sees the edges the sequencer makes,
+but the sequencer does not run inside ngspice, and no analog node feeds back into it in this bench.
+The access, wake, restore, powerdown and energy benches run it through d_cosim.
+
+Sequencer pins at the flow's slow corner
+----------------------------------------
+
+The flow's per-output reports (ss, 1.60 V, 100 C) gave 1.61 to 1.71 ns from the clock edge to a pin
+driven by one flip-flop, and 1.95 to 2.07 ns to wl_en, sap_en and wlb_en, which changed on both edges
+and were each the XOR of two toggle flip-flops, and to eq and pd, whose flip-flops reset high. wl_en's
+close would then reach the macro 0.35 ns later than san_en's rise, and at ss_cold the line was shut
+only 0.04 to 0.2 ns ahead of the fire. Fix: wl_en changes on rising edges only (the restore opening
+moved from 6.25 to 7.5 ns and the boost from 7.5 to 8.75 ns), so it is one flip-flop, and every
+co-simulated pin waits its own delay from the flow (benches/sequencer_delays.spice) instead of one
+delay for all.

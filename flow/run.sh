@@ -6,6 +6,8 @@
 # root and names build/flow by relative paths only.
 set -e
 cd "$(dirname "$0")/.."
+FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+export FLOW_HOME
 python3 -c 'from mobdram import logic; logic.check_timing()'
 rm -rf build/flow
 mkdir -p build/flow

@@ -1,4 +1,5 @@
 """Measurements of the co-simulated macro benches, taken on the waveform against each bench's request record."""
+import math
 import re
 
 import numpy as np
@@ -45,10 +46,20 @@ def clock_edge(time, clock, at, vdd):
     return rises[-1]
 
 
-def accesses(waves, record, vdd):
+def bench_clock_edge(at, first=1.3e-9, period=2.5e-9):
+    """The bench clock's rising edge at or before `at`, from its phase, for a run that does not save it."""
+    if at < first:
+        raise WaveformError(f"no rising clock edge before {at:g} s")
+    return first + period * math.floor((at - first) / period + 1e-9)
+
+
+def accesses(waves, record, vdd, clock=None):
     """Each access of the record with its start edge (the clock edge that started it, in s) and, for a
-    read, its data_valid edge, in the order the record lists them."""
+    read, its data_valid edge, in the order the record lists them. clock(at) gives the rising edge at or
+    before a time; by default it is read off the saved clock."""
     time = waves["time"]
+    if clock is None:
+        clock = lambda at: clock_edge(time, waves["v(clk)"], at, vdd)  # noqa: E731
     starts = edges(time, waves["v(eq_pin)"], vdd / 2, False)
     listed = record["accesses"]
     if len(starts) != len(listed):
@@ -59,7 +70,7 @@ def accesses(waves, record, vdd):
         raise WaveformError(f"{len(valid)} data_valid pulses on the waveform, {len(reads)} reads in the stream")
     timed, pending = [], iter(valid)
     for index, (access, fall) in enumerate(zip(listed, starts)):
-        start = clock_edge(time, waves["v(clk)"], fall, vdd)
+        start = clock(fall)
         entry = {**access, "start": start}
         if not access["write"]:
             entry["valid"] = next(pending)
@@ -78,8 +89,8 @@ def word_at_valid(waves, read, vdd):
     return sum(1 for bit in range(8) if (wrong >> bit) & 1 or bit in unclear)
 
 
-def bit_errors(waves, record, vdd):
-    return sum(word_at_valid(waves, read, vdd) for read in accesses(waves, record, vdd) if not read["write"])
+def bit_errors(waves, record, vdd, clock=None):
+    return sum(word_at_valid(waves, read, vdd) for read in accesses(waves, record, vdd, clock) if not read["write"])
 
 
 def read_times(waves, record, vdd, label="timed"):

@@ -160,12 +160,41 @@ def measure(work):
     return figures, delays
 
 
+# the co-simulated benches' order of the sequencer's outputs, and the ports the flow names them by
+BRIDGED = [("pd", "pd"), ("eq", "eq"), ("ra3", "ra[3]"), ("ra2", "ra[2]"), ("ra1", "ra[1]"), ("ra0", "ra[0]"),
+           ("ca", "ca"), ("wl_en", "wl_en"), ("san_en", "san_en"), ("sap_en", "sap_en"), ("wlb_en", "wlb_en"),
+           ("csl_en", "csl_en"), ("we", "we"), *((f"din{bit}", f"din[{bit}]") for bit in range(7, -1, -1)),
+           ("data_valid", "data_valid"), ("row_ready", "row_ready"), ("awake", "awake")]
+
+
+def bridges(delays, run):
+    """SPICE lines that hold each sequencer output behind its slow-corner clock-to-output delay (the
+    latest arrival), from the flow's per-output delays {port: (early, late)}."""
+    lines = [f"* Typed out by mobdram/flow.py from the flow run of {run}: each output of mobdram_seq",
+             "* reaches its bridge after its own latest clock-to-output delay at the flow's slow corner."]
+    for name, port in BRIDGED:
+        if port not in delays:
+            raise FlowError(f"the flow reports no delay for the output {port}")
+        late = delays[port][1]
+        lines.append(f"adelay_{name} {name}_d {name}_q delay_{name}")
+        lines.append(f".model delay_{name} d_buffer(rise_delay={late:.3f}n fall_delay={late:.3f}n input_load=0)")
+    return "\n".join(lines) + "\n"
+
+
 def _format(value):
     return f"{value:.4f}" if isinstance(value, float) and not value.is_integer() else f"{value:g}"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 3 and argv[0] == "bridges":
+        try:
+            _, delays = measure(argv[1])
+            print(bridges(delays["slow"], argv[2]), end="")
+        except FlowError as error:
+            print(f"flow: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 1:
         print("usage: python3 -m mobdram.flow WORK_FOLDER", file=sys.stderr)
         return 2

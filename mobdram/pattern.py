@@ -10,11 +10,11 @@ from mobdram.trim import bench_arguments, failures
 from mobdram.waves import WaveformError, load
 
 HALVES = {"checkerboard": False, "inverse": True}
-FIXTURE = ["netlist/mobdram.spice", "benches/drivers.spice", "benches/harness.spice", "benches/cosim.spice"]
+FIXTURE = ["netlist/mobdram.spice", "benches/drivers.spice", "benches/harness.spice", "benches/host_pins.spice"]
 COSIM = pathlib.Path("build/cosim")
 COLUMNS = 16
 PRINT_NS = 2.0
-SAVED = ["v(vdd)", "v(vpp)", "v(clk)", "v(eq_pin)", "v(data_valid)", "v(stim_wl_en)", "v(xdut.san)", "v(xdut.dl0)", "v(xdut.dlb0)", "v(xdut.sense_b)", *post.DOUT,
+SAVED = ["v(vdd)", "v(vpp)", "v(eq_pin)", "v(data_valid)", "v(stim_wl_en)", "v(xdut.san)", "v(xdut.dl0)", "v(xdut.dlb0)", "v(xdut.sense_b)", *post.DOUT,
          *(f"v(xdut.wl{row})" for row in range(stimulus.ROWS))]
 
 # A truncation tolerance of 10 in place of 7 saved 13% of the Newton iterations; on the access bench it
@@ -43,10 +43,10 @@ def held_checkerboard():
 
 def deck_text(half, header, netlist, root, stop_ns):
     saved = " ".join(SAVED)
-    compiled = root / COSIM / f"pattern_{half}.vvp"
+    replayed = root / COSIM / f"pattern_{half}.replay.spice"
     lines = [f"mobdram pattern, {half} half: every word written, read, and read again",
-             *(f'.include "{path}"' for path in [header, netlist, *(root / name for name in FIXTURE)]),
-             OPTIONS, f'.model sequencer d_cosim simulation="ivlng" delay={{clock_to_output}} sim_args=["{compiled}"]']
+             *(f'.include "{path}"' for path in [header, netlist, *(root / name for name in FIXTURE), replayed]),
+             OPTIONS]
     if HALVES[half]:
         lines += held_checkerboard()
     lines += [".control", "set num_threads=1", f"save {saved}",
@@ -55,11 +55,19 @@ def deck_text(half, header, netlist, root, stop_ns):
     return "\n".join(lines) + "\n"
 
 
+def replay_stop(root, half):
+    path = root / COSIM / f"pattern_{half}.replay.stop"
+    try:
+        return float(path.read_text())
+    except (OSError, ValueError) as error:
+        raise PatternError(f"{path}: {error}") from error
+
+
 def run(folder, header, netlist, root, corner):
     """Both halves side by side, one ngspice process each; the figures of each half."""
     records = {}
     for half in HALVES:
-        record = requests.pattern(HALVES[half]).record()
+        record = {**requests.pattern(HALVES[half]).record(), "stop_ns": replay_stop(root, half)}
         (folder / f"{half}.json").write_text(json.dumps(record, indent=1) + "\n")
         (folder / f"{half}.sp").write_text(deck_text(half, header, netlist, root, record["stop_ns"]))
         records[half] = record
@@ -85,15 +93,14 @@ def judged(folder, half, status, record, corner):
         raise PatternError(f"ngspice ended the {half} half with status {status}")
     if bad := failures(text):
         raise PatternError(f"{half} half: {bad[0]}")
-    cosim.check_log(text)
     waves = load(folder / f"{half}.txt", needed=SAVED)
     if waves["time"][-1] < record["stop_ns"] * post.NS * (1 - 1e-9):
         raise PatternError(f"the {half} half stopped at {waves['time'][-1] / post.NS:g} ns, "
                            f"before its stream's end at {record['stop_ns']:g} ns")
     vdd = post.supply(waves)
-    reads = [access for access in cosim.accesses(waves, record, vdd) if not access["write"]]
+    reads = [access for access in cosim.accesses(waves, record, vdd, cosim.bench_clock_edge) if not access["write"]]
     splits = [cosim.data_line_split(waves, read, vdd) for read in reads]
-    return {"bit_errors": cosim.bit_errors(waves, record, vdd), **post.row_path(waves, reads, corner),
+    return {"bit_errors": cosim.bit_errors(waves, record, vdd, cosim.bench_clock_edge), **post.row_path(waves, reads, corner),
             "dl_split_mv": min(splits) * 1e3}
 
 

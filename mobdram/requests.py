@@ -166,10 +166,86 @@ def clock(stop_ns, half_ns=CLOCK_NS / 2, edge_ns=0.1):
     return "\n".join(lines) + "\n"
 
 
+# the recorded vector's bits, most significant first, as the d_cosim outputs are ordered
+RECORDED = ["pd", "eq", "ra3", "ra2", "ra1", "ra0", "ca", "wl_en", "san_en", "sap_en", "wlb_en", "csl_en", "we",
+            *(f"din{bit}" for bit in range(7, -1, -1)), "data_valid", "row_ready", "awake", "sleep"]
+RAMP_NS = 0.15                         # the bridges' ramp
+
+
+def output_delays(text):
+    """{output: ns} from the d_buffer models of the sequencer's delay file."""
+    import re
+    delays = {name: float(value) for name, value in re.findall(r"^\.model delay_(\w+) d_buffer\(rise_delay=([\d.]+)n", text, re.M)}
+    missing = [name for name in RECORDED if name != "sleep" and name not in delays]
+    if missing:
+        raise ValueError(f"no clock-to-output delay for {', '.join(missing)}")
+    return {**delays, "sleep": 0.0}
+
+
+def replay(record_text, delays):
+    """B sources that replay the sequencer's recorded outputs, each behind its own clock-to-output delay
+    with the bridges' ramp, and the stop time of the run in ns."""
+    changes, done = [], None
+    for line in record_text.splitlines():
+        words = line.split()
+        if words[:2] == ["record:", "done"]:
+            done = float(words[2])
+        elif words[:1] == ["record:"] and len(words) == 3:
+            if len(words[2]) != len(RECORDED) or set(words[2]) - {"0", "1", "x", "z"}:
+                raise ValueError(f"unreadable outputs {words[2]} at {words[1]} ns")
+            # the flip-flops are unknown until the first clock edge under reset; from then on every
+            # output must be known
+            if set(words[2]) - {"0", "1"}:
+                if changes:
+                    raise ValueError(f"the sequencer's outputs were {words[2]} at {words[1]} ns")
+                continue
+            changes.append((float(words[1]), words[2]))
+        elif "time-out" in line or "ERROR" in line:
+            raise ValueError(f"the recording run printed: {line.strip()}")
+    if done is None or not changes:
+        raise ValueError("the recording never finished its stream")
+    levels = {name: [] for name in RECORDED}
+    previous = None
+    for at, bits in changes:
+        for index, name in enumerate(RECORDED):
+            level = int(bits[index])
+            if previous is None or level != int(previous[index]):
+                levels[name].append((at + delays[name], level))
+        previous = bits
+    lines = ["* Typed out by mobdram/requests.py: the outputs of mobdram_seq recorded in Icarus, each behind",
+             "* its clock-to-output delay at the flow's slow corner, with the bridges' ramp."]
+    starts = set()
+    for name, edges in levels.items():
+        node = "sleep" if name == "sleep" else f"stim_{name}"
+        points = [f"0, {{vdd}}*{edges[0][1]}"]
+        level = edges[0][1]
+        for at, new in edges[1:]:
+            points.append(f"{at:.12g}n, {{vdd}}*{level}")
+            points.append(f"{at + RAMP_NS:.12g}n, {{vdd}}*{new}")
+            starts.add(at)
+            level = new
+        points.append(f"1, {{vdd}}*{level}")
+        lines.append(f"breplay_{name} {node} 0 v=pwl(time, {', '.join(points)})")
+    lines.append("vreplay_pace replay_pace 0 pwl(0 0 " + " ".join(f"{at:.12g}n 0" for at in sorted(starts)) + ")")
+    return "\n".join(lines) + "\n", math.ceil((done + TAIL_NS) / 10.0) * 10.0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Type out the request streams and their records.")
     parser.add_argument("folder", type=pathlib.Path)
+    parser.add_argument("--replay", nargs=3, metavar=("RECORD", "DELAYS", "OUTPUT"),
+                        help="type out the replay of one recorded run instead")
     arguments = parser.parse_args(argv)
+    if arguments.replay:
+        record, delays, output = map(pathlib.Path, arguments.replay)
+        try:
+            text, stop = replay(record.read_text(), output_delays(delays.read_text()))
+        except (OSError, ValueError) as error:
+            print(f"requests: {error}", file=sys.stderr)
+            return 1
+        output.write_text(text)
+        output.with_suffix(".stop").write_text(f"{stop:g}\n")
+        return 0
     arguments.folder.mkdir(parents=True, exist_ok=True)
     longest = 0.0
     for name, build in BENCHES.items():

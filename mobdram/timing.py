@@ -10,13 +10,17 @@ ACCESS_HALVES = 16                     # eight cycles, 20 ns
 # wl_en rises with eq's fall, and the macro holds the wordline off until its equalize has let go, so
 # the share starts as early as the pair allows. Its enable falls at rise 1 because the row path keeps
 # the line open for about 1.7 ns after that at ss_cold, which shuts it just before the NMOS half fires.
+# wl_en changes on rising edges only, so it is one flip-flop of the sequencer. A pin with edges on
+# both clock edges is the XOR of two toggle flip-flops, 0.3 to 0.4 ns later at the flow's slow corner
+# than a plain one, which moved wl_en's close 0.4 ns toward san_en's rise. The restore opening is on
+# a rising edge for that, and the boost follows it by one half cycle.
 PULSES = [
     ("wl_en", 0, 2),
     ("san_en", 3, 13),
     ("sap_en", 4, 13),
-    ("wl_en", 5, 12),
+    ("wl_en", 6, 12),
     ("csl_en", 5, 11),
-    ("wlb_en", 6, 11),
+    ("wlb_en", 7, 11),
 ]
 EQ_FALL = 0
 EQ_RISE = 14

@@ -90,7 +90,7 @@ module mobdram_seq #(
     logic          rd;              // the current or last access is a read
     logic          ran;             // an access has run since reset
     logic          pd_q;            // the pin; a flip-flop set by reset is slow (1.2 ns), so the logic
-    logic          asleep;          // reads this copy of it, which is cleared synchronously to 1
+    logic          asleep;          // reads this copy of it, which reset sets synchronously
     logic          awake_q;
     logic          waking;
     logic [WW-1:0] wcnt;            // thermometer of the cycles since pd fell: wcnt[k] after k + 1 (no adder)
@@ -116,6 +116,8 @@ module mobdram_seq #(
     // and sleep wins over a request
     logic          pd_n, awake_n, waking_n, wake_done_n, ready_n;
     logic [WW-1:0] wcnt_n;
+    logic          wake_last;       // the count completes at the next rising edge, if it goes on
+    assign wake_last = wcnt[WW-1];
     always_comb begin
         pd_n        = asleep;
         awake_n     = awake_q;
@@ -141,7 +143,7 @@ module mobdram_seq #(
                 waking_n = 1'b0;
             end else begin
                 wcnt_n      = (wcnt << 1) | WW'(1);
-                wake_done_n = wcnt[WW-1];
+                wake_done_n = wake_last;
                 ready_n     = wake_done_n;
             end
         end

@@ -209,3 +209,50 @@ def test_the_host_finishes_each_stream_before_the_transient_ends(bench, tmp_path
     # the bench clock's edges sit 0.05 ns later than the Icarus bench's, and the last access must end inside
     assert done[0] + 5.0 < stream.stop_ns()
     assert "model_failures = 0" in printed
+
+
+# REPLAY OF THE RECORDED OUTPUTS
+
+def recorded(*changes, done=60.0):
+    lines = ["mobdram_host: 3 ops from pattern.hex"]
+    lines += [f"record: {at:.3f} {bits}" for at, bits in changes]
+    if done is not None:
+        lines.append(f"record: done {done:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+IDLE = "1100000" + "0" * 6 + "0" * 8 + "0000"
+DELAYS = {name: 1.5 for name in requests.RECORDED if name != "sleep"}
+
+
+def test_replay_puts_each_edge_behind_its_own_delay():
+    starting = "0" + IDLE[1:]                   # pd falls
+    delays = {**DELAYS, "pd": 2.0, "sleep": 0.0}
+    text, stop = requests.replay(recorded((0.0, IDLE), (16.3, starting)), delays)
+    line = [line for line in text.splitlines() if line.startswith("breplay_pd ")][0]
+    # pd falls 2.0 ns after its edge and ramps over the bridges' 0.15 ns
+    assert "18.3n, {vdd}*1" in line and "18.45n, {vdd}*0" in line
+    assert "vreplay_pace replay_pace 0 pwl(0 0 18.3n 0)" in text
+    assert stop == 70.0
+
+
+def test_replay_fails_on_a_garbled_or_unfinished_record():
+    with pytest.raises(ValueError):
+        requests.replay(recorded((0.0, IDLE), (2.0, IDLE[:-1] + "x")), {**DELAYS, "sleep": 0.0})
+    with pytest.raises(ValueError):
+        requests.replay(recorded((0.0, IDLE[:-1] + "q")), {**DELAYS, "sleep": 0.0})
+    with pytest.raises(ValueError):
+        requests.replay(recorded((0.0, IDLE), done=None), {**DELAYS, "sleep": 0.0})
+
+
+def test_unknown_outputs_before_the_first_reset_edge_are_left_out():
+    text, _ = requests.replay(recorded((0.0, "x" * 25), (1.3, IDLE)), {**DELAYS, "sleep": 0.0})
+    assert "breplay_pd stim_pd 0 v=pwl(time, 0, {vdd}*1, 1, {vdd}*1)" in text
+
+
+def test_delays_are_read_from_the_flow_file_and_must_be_complete():
+    text = "\n".join(f".model delay_{name} d_buffer(rise_delay=1.610n fall_delay=1.610n input_load=0)"
+                     for name in DELAYS)
+    assert requests.output_delays(text)["wl_en"] == pytest.approx(1.61)
+    with pytest.raises(ValueError):
+        requests.output_delays(text.replace("delay_wl_en", "delay_other"))

@@ -54,7 +54,7 @@ def test_the_reset_test_finds_an_undriven_output(capsys):
 
 
 def test_the_bench_finds_awake_one_cycle_early(capsys):
-    folder, copy = broken_copy("early_wake", "wcnt == WW'(WAKE_CYCLES - 1)", "wcnt == WW'(WAKE_CYCLES - 2)")
+    folder, copy = broken_copy("early_wake", "assign wake_last = wcnt[WW-1];", "assign wake_last = wcnt[WW-2];")
     assert logic.main(["seq", "--out", str(folder), "--rtl", str(copy)]) == 0
     out = capsys.readouterr().out
     assert figure(out, "failures") > 0

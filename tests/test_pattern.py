@@ -32,13 +32,17 @@ def test_only_the_inverse_half_holds_the_cells(tmp_path):
     assert not any(line.startswith(".ic ") for line in texts["checkerboard"].splitlines())
 
 
-def test_a_half_runs_its_own_sequencer(tmp_path):
+def test_a_half_replays_its_own_recording(tmp_path):
     for half, text in decks(tmp_path).items():
         lines = text.splitlines()
         assert "tran 2n 1980n" in lines
-        assert '.include "/project/benches/cosim.spice"' in lines
-        assert any(line.startswith(".model sequencer d_cosim") and f"/project/build/cosim/pattern_{half}.vvp" in line
-                   for line in lines)
+        assert f'.include "/project/build/cosim/pattern_{half}.replay.spice"' in lines
+        assert '.include "/project/benches/host_pins.spice"' in lines
+
+
+def test_a_half_without_its_replay_fails(fake_ngspice, monkeypatch, capsys):
+    pathlib.Path("build/cosim/pattern_inverse.replay.stop").unlink()
+    assert pattern.main([*fake_ngspice, "--corner", "tt"]) == 1
 
 
 def test_every_read_of_a_half_expects_the_complement_of_the_word_before_it():
@@ -63,6 +67,12 @@ def test_the_halves_write_each_word_and_read_it_twice():
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch, fake_program):
     run = fake_program("fake_pattern_ngspice.py")
+    # the replayed stimulus's stop time, which make writes beside it
+    root = tmp_path / "root"
+    (root / "build/cosim").mkdir(parents=True)
+    for half in pattern.HALVES:
+        (root / f"build/cosim/pattern_{half}.replay.stop").write_text("1980\n")
+    monkeypatch.chdir(root)
     return ["--folder", str(run), "--header", str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice")]
 
 
@@ -108,7 +118,7 @@ def test_a_corner_with_no_row_path_fails(fake_ngspice, capsys):
     assert pattern.main([*fake_ngspice, "--corner", "nokit"]) == 1
 
 
-@pytest.mark.parametrize("mode", ["crash", "error", "nothing", "short", "unloaded"])
+@pytest.mark.parametrize("mode", ["crash", "error", "nothing", "short"])
 def test_a_half_that_fails_or_stops_early_fails_the_bench(fake_ngspice, mode, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_MODE", mode)
     assert pattern.main(fake_ngspice) == 1

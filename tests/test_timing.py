@@ -12,7 +12,7 @@ def test_committed_parameters_follow_the_table():
 
 
 def test_wordline_levels_by_half_cycle():
-    assert timing.levels("wl_en") == [1, 1, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0]
+    assert timing.levels("wl_en") == [1, 1, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0]
     assert timing.levels("eq") == [0] * 14 + [1, 1]
 
 
@@ -45,3 +45,9 @@ def test_pulse_outside_the_access_fails(monkeypatch):
 def test_unknown_pin_fails():
     with pytest.raises(KeyError):
         timing.levels("wl_boost")
+
+
+def test_the_wordline_enable_changes_on_rising_edges_only():
+    # as an XOR of two flip-flops it would reach the macro later than san_en and shut the line late
+    levels = timing.levels("wl_en")
+    assert {half % 2 for half in range(timing.ACCESS_HALVES) if levels[half] != levels[half - 1]} == {0}

@@ -4,10 +4,10 @@ import pathlib
 import re
 import sys
 
-# BATCH RUN OF ONE CO-SIMULATED PATTERN HALF
+# BATCH RUN OF ONE PATTERN HALF
 # Reads the half's record beside its deck and writes the waveforms that the sequencer and the macro
 # would give, unless FAKE_MODE asks for a flipped bit, an early stop, an error line, a crash, no table,
-# a sequencer that did not load, a wordline shut late or a thin data-line split.
+# a wordline shut late or a thin data-line split.
 mode = os.environ.get("FAKE_MODE", "right")
 deck = pathlib.Path(sys.argv[-1])
 text = deck.read_text()
@@ -21,10 +21,6 @@ if mode == "error" and half == "checkerboard":
     print("Error: no such vector v(dout9)")
 if mode == "nothing" and half == "inverse":
     sys.exit(0)
-if mode == "unloaded" and half == "inverse":
-    print("/work/build/cosim/pattern_inverse.vvp: Unable to open input file.")
-else:
-    print("mobdram_host: 97 ops from pattern.hex")
 
 # Access k starts at clock edge 20 + 8 k (50% at 1.3 + 2.5 n ns), and every pin moves 0.65 ns after
 # its edge. The selected wordline crosses VPP/2 at the typical corner's row path behind stim_wl_en

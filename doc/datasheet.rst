@@ -1,0 +1,211 @@
+mobdram datasheet
+=================
+
+mobdram is a 256-bit embedded DRAM hard macro on SKY130 for the sample buffer of a wearable ECG and
+motion chip. Each bit is one nfet_g5v0d10v5 access device (W 0.42 um, L 1 um) on a cap_mim_m3_1 of
+about 40 fF with its plate at ground. Sixteen rows and sixteen folded bitline pairs hold 32 words of
+8 bits. Every read is destructive and carried out in full: the pair is isolated from VBLP, the
+wordline connects the cell, the charge is shared, a cross-coupled latch senses it against the
+unselected line, and the latch restores the row through a wordline lifted above VPP.
+
+The macro is driven by mobdram_seq, a 400 MHz sequencer that uses both clock edges, so every pin
+edge falls on a 1.25 ns grid. In power-down VDD and VPP stay up, the periphery is gated off, every
+wordline is clamped to ground and a retention leg of the half-VDD generator holds the pairs.
+
+Features
+--------
+
+- 256 bits as 32 x 8, one access every 20 ns (eight clock cycles).
+- Wake from power-down to a valid read in 43 ns at ss_cold, against 150 ns.
+- data_valid and row_ready apart: row_ready rises only when the restore is complete.
+- Restore through a boosted wordline, so a stored 1 returns to within 150 mV of VDD at 1.98 V.
+- Power-down current of VDD and VPP together well under 1 uA at ff_hot.
+- Column slice drawn in Magic, DRC and LVS clean, and simulated extracted in every macro bench.
+
+Block diagram
+-------------
+
+::
+
+   clk, rst_n, sleep, req, write, addr, wdata          data_valid, row_ready, awake, ack
+            |                                                   ^
+   +--------v---------------------------------------------------+--+
+   | mobdram_seq (sky130_fd_sc_hd, 400 MHz, both edges)            |
+   +--------+------------------------------------------------------+
+            | pd eq ra ca wl_en san_en sap_en wlb_en csl_en we din
+   +--------v----+   +-------------+   +-----------+   +-----------------------+
+   | ctrl_buffer |-->| row_decoder |-->| wl_driver |-->| 16 column slices      |
+   +-------------+   +-------------+   |  wl_boost |   | (cells, equalize,     |
+   | vhalf_gen   |------ VBLP -------->| x16       |   |  latch, column switch)|
+   +-------------+                     +-----------+   +-----------+-----------+
+                     +----------------+   +--------------+         |
+                     | column_decoder |-->| write_driver |<--------+  dl, dlb
+                     +----------------+   | x8           |--> dout[7:0]
+                                          +--------------+
+
+Pins
+----
+
+Macro pins, with the load each input presents on the schematic at tt (the charge a 1.8 V ramp
+draws into the first gate). wl_en now enters a NAND with the internal eqb, like san_en, and was not
+measured again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Load
+     - Function
+   * - vdd, vpp, vss
+     - supply
+     -
+     - 1.8 V periphery and bitlines, 3.3 V wordlines, ground
+   * - pd
+     - in
+     - 5.3 fF
+     - power-down
+   * - eq
+     - in
+     - 3.5 fF
+     - equalize the pairs to VBLP; pd forces it inside
+   * - ra[3:0], ca
+     - in
+     - 1.8 to 7.5 fF
+     - row address, word select
+   * - wl_en
+     - in
+     - about 2.4 fF
+     - fires the decoded wordline once eq has let go inside the macro
+   * - san_en, sap_en
+     - in
+     - 2.4 fF
+     - NMOS and PMOS halves of the latches
+   * - wlb_en
+     - in
+     - 1.8 fF
+     - lifts the selected wordline above VPP for the restore
+   * - csl_en, we
+     - in
+     - 1.8 fF
+     - column select, write
+   * - din[7:0]
+     - in
+     - 5.3 fF
+     - write data
+   * - dout[7:0]
+     - out
+     -
+     - read data, held until the next access
+
+Sequencer pins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - 400 MHz clock, asynchronous reset released on a rising edge; reset leaves the macro in power-down
+   * - sleep
+     - in
+     - power-down request, taken between accesses
+   * - req, write, addr[4:0], wdata[7:0]
+     - in
+     - access request, held until ack
+   * - ack
+     - out
+     - request taken
+   * - data_valid
+     - out
+     - dout is correct from this edge until the next access starts
+   * - row_ready
+     - out
+     - the row is restored and the pairs are equalizing
+   * - awake
+     - out
+     - wake count complete, requests are taken
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDD
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - VPP
+     - 3.15 V
+     - 3.30 V
+     - 3.45 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Clock
+     -
+     - 400 MHz
+     - 400 MHz
+
+Absolute limits: VPP at most 3.45 V, and the boosted row node of the selected row at most 5.0 V
+(wordline bench, row_max_v at every corner). The thick-oxide devices of the wordline path carry the
+boosted node; every other device is a 1.8 V device.
+
+Timing
+------
+
+One access takes eight cycles from the rising edge at which the sequencer takes a request. The
+edges, in ns from that edge, come from one table (mobdram/timing.py), which the sequencer, the slice
+benches and the behavioural model of the macro all take.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ns
+     - Edge
+     - Event
+   * - 0
+     - rise 0
+     - eq falls, ra, ca, we and din change, wl_en rises; the wordline opens once eq has let go
+   * - 2.5
+     - rise 1
+     - wl_en falls; the line is shut before the NMOS half fires
+   * - 3.75
+     - fall 1
+     - san_en rises
+   * - 5.0
+     - rise 2
+     - sap_en rises
+   * - 6.25
+     - fall 2
+     - wl_en and csl_en rise; a read amplifier per bit fires from a self-timed pulse
+   * - 7.5
+     - rise 3
+     - wlb_en rises, the selected wordline is lifted above VPP
+   * - 10.0
+     - rise 4
+     - data_valid rises on a read
+   * - 13.75
+     - fall 5
+     - csl_en and wlb_en fall
+   * - 15.0
+     - rise 6
+     - wl_en falls
+   * - 16.25
+     - fall 6
+     - san_en and sap_en fall
+   * - 17.5
+     - rise 7
+     - eq rises, row_ready rises
+
+A write is the same cycle with we asserted. sleep is taken only between accesses, and an access
+that has opened a wordline always runs to row_ready. On release of sleep pd falls at the next rising
+edge and awake rises 12 cycles later. A reset during an access loses that row.

@@ -139,33 +139,37 @@ at tt (a transient of ctrl_buffer, row_decoder and write_driver), with Miller ch
 
 ## Access sequence
 
-One access is 20 ns, eight cycles of the 400 MHz sequencer clock. Until the sequencer lands, the
-benches time the pins themselves, and their own strobes stand for data-valid (10 ns) and row-ready
-(17.5 ns).
+mobdram_seq (rtl/mobdram_seq.sv) drives every pin from a flip-flop of a 400 MHz clock used on both
+edges, so every edge falls on a 1.25 ns grid. One access is 20 ns, eight cycles, and accesses run back
+to back. The edges come from one table, mobdram/timing.py, which the RTL takes through
+rtl/mobdram_timing.svh, and which the slice benches and the Icarus model of the macro take too.
 
-| time | event | stage |
-|---|---|---|
-| 0 | eq falls, ra and ca are stable | isolated |
-| 1.25 ns | wl_en rises, the wordline reaches 90% of VPP within 1.25 ns | connected |
-| 2.5 to 3.0 ns | charge sharing | shared |
-| 3.0 ns | wl_en falls, the wordline is below 10% of VPP within 0.75 ns, so the latch decides on two equal line loads | |
-| 3.75 ns | san_en rises, then sap_en at 5 ns | sensed |
-| 6.25 ns | wl_en rises again and csl_en rises; a read opens the selected word's switches for a self-timed pulse of seven inverter delays, and the read amplifiers fire one stage after the pulse leaves its generator, before the switches have closed; on a write the switches stay open and the drivers overwrite the selected latches | |
-| 7.5 ns | wlb_en rises and the selected row's boost lifts its wordline about 0.8 V above VPP | restored |
-| 10 ns | dout correct and settled | |
-| 13.75 ns | csl_en and wlb_en fall, the wordline returns to VPP, still open | |
-| 15 ns | wl_en falls | |
-| 16.25 ns | latches off | |
-| 17.5 ns | eq rises; row-ready | |
+| time | edge | event | stage |
+|---|---|---|---|
+| 0 | rise 0 | eq falls, ra, ca, we and din change, wl_en rises; ctrl_buffer lets the wordline open only once eqb is up | isolated, connected |
+| to about 4.2 ns | | charge sharing, until the line has fallen | shared |
+| 2.5 ns | rise 1 | wl_en falls; the row path keeps the line open about 1.7 ns more at ss_cold, so it is shut just before the NMOS half fires | |
+| 3.75 ns | fall 1 | san_en rises, then sap_en at 5.0 ns | sensed |
+| 6.25 ns | fall 2 | csl_en rises; a read opens the selected word's switches for a self-timed pulse and fires one read amplifier per bit; a write overwrites the selected latches | |
+| 7.5 ns | rise 3 | wl_en rises again with the latches on | |
+| 8.75 ns | fall 3 | wlb_en rises and the selected row's boost lifts its wordline about 0.8 V above VPP | restored |
+| 10.0 ns | rise 4 | data_valid rises on a read | |
+| 13.75 ns | fall 5 | csl_en and wlb_en fall, the wordline returns to VPP, still open | |
+| 15.0 ns | rise 6 | wl_en falls | |
+| 16.25 ns | fall 6 | latches off | |
+| 17.5 ns | rise 7 | eq rises; row_ready rises | |
 
-The wordline closing between sharing and sensing is a change from the first plan, made after the
-first slice showed a systematic offset of -105 mV with the cell on the selected line (Design notes,
-"Latch tilted by the cell on the selected line").
+The sequencer's outputs reach the macro 1.61 to 1.99 ns after their edge at the flow's slow corner,
+and the co-simulated benches hold each pin behind its own delay (benches/sequencer_delays.spice).
+The wordline closing between sharing and sensing follows from the first slice's systematic offset
+of -105 mV with the cell on the selected line (design notes, "Latch tilted by the cell on the
+selected line"), and its timing on the grid from "Latch fired on an open wordline".
 
 ## Using it
 
-The project needs these tools on the PATH: xschem, ngspice, GNU make, Python 3 with NumPy and pytest,
-and `signoff`, the sign-off command of this machine. Only the last line of `signoff run`,
+The project needs these tools on the PATH: xschem, ngspice, Magic, Icarus Verilog (iverilog and vvp),
+Yosys, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, GNU make, Python 3 with NumPy and
+pytest, and `signoff`, the sign-off command of this machine. Only the last line of `signoff run`,
 `SIGNOFF PASS`, is signed off; `SIGNOFF OPEN` means that every failure is on the pending list
 (signoff/pending), which CI prints.
 
@@ -181,6 +185,8 @@ and `signoff`, the sign-off command of this machine. Only the last line of `sign
 | `make failures`, `make failures-csv` | the model bench at tt, then the model's bit failures of 256 cells against hold time at 27 and 70 C, outside CI; failures-csv also writes the splits and failures, with the slice's transistor points, to build/model/failures.csv |
 | `make rtl` | types the timing table (mobdram/timing.py) out into rtl/mobdram_timing.svh, compiles the sequencer with its benches in Icarus and synthesises it in Yosys with no latch |
 | `make seq` | the sequencer's self-checking bench against a model of the macro (failures) and its reset test (unknown outputs), in Icarus |
+| `make cosim` | compiles the sequencer and its host for each co-simulated bench (build/cosim), with each bench's request stream, the bench clock, and the pattern bench's replay of the sequencer's recorded outputs |
+| `make plots RUN=...` | the datasheet's curves in doc/ from the runs of a named CI run (installs matplotlib) |
 | `make flow` | the sequencer's OpenROAD flow (sky130hd, slow and fast corners, routed) in build/flow, then its violations, slack at each corner, cells and output delays |
 
 `make` netlists the xschem cells into build/xschem and types out the bench stimuli into
