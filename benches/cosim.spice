@@ -1,6 +1,3 @@
-* bench clock and reset, mobdram_seq in Icarus through d_cosim, and its outputs as the stimulus pins of
-* the harness; each deck names its own compiled sequencer in the model "sequencer"
-
 * CLOCK AND RESET
 .include build/cosim/clock.spice
 vrst rst_n 0 pwl(0 0 10.3n 0 10.4n {vdd})
@@ -13,7 +10,7 @@ aclock [clk rst_n] [clk_d rst_n_d] clock_bridge
 asequencer [clk_d rst_n_d] [pd_d eq_d ra3_d ra2_d ra1_d ra0_d ca_d wl_en_d san_en_d sap_en_d wlb_en_d csl_en_d
 + we_d din7_d din6_d din5_d din4_d din3_d din2_d din1_d din0_d data_valid_d row_ready_d awake_d sleep_d] sequencer
 .include benches/sequencer_delays.spice
-asleep [sleep_d] [sleep_q] sleep_delay
+asleep sleep_d sleep_q sleep_delay
 .model sleep_delay d_buffer(rise_delay=1p fall_delay=1p input_load=0)
 apins [pd_q eq_q ra3_q ra2_q ra1_q ra0_q ca_q wl_en_q san_en_q sap_en_q wlb_en_q csl_en_q
 + we_q din7_q din6_q din5_q din4_q din3_q din2_q din1_q din0_q data_valid_q row_ready_q awake_q sleep_q]

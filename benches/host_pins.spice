@@ -1,5 +1,3 @@
-* the sequencer's own outputs, each through a bench driver into one receiver
-
 xdrv_data_valid stim_data_valid data_valid vbench 0 bench_driver
 xdrv_row_ready stim_row_ready row_ready vbench 0 bench_driver
 xdrv_awake stim_awake awake vbench 0 bench_driver

@@ -751,3 +751,63 @@ only 0.04 to 0.2 ns ahead of the fire. Fix: wl_en changes on rising edges only (
 moved from 6.25 to 7.5 ns and the boost from 7.5 to 8.75 ns), so it is one flip-flop, and every
 co-simulated pin waits its own delay from the flow (benches/sequencer_delays.spice) instead of one
 delay for all.
+
+Retention from the model
+------------------------
+
+``make failures-csv`` (model bench at tt on the extracted slice, sources of 2ac3630, run of
+2026-12-26 at 01:16 UTC) gives the split of a nominal stored 1 and stored 0 and of the worst of 256
+cells, and the expected count of bits whose split less offset and noise falls below 100 mV. The leakage spread of 256
+mismatch draws of the access device at 70 C was 1.65 times nominal at worst (3.23 pA against
+1.96 pA), not the 16 times of the plan's budget, and the stored 1, leaking through its junction
+(17.9 fA at 70 C), limits every hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - hold
+     - stored 1
+     - stored 0
+     - worst cell
+     - bits below 100 mV
+   * - 27 C
+     - 1 ms
+     - 378.9 mV
+     - 385.6 mV
+     - 378.9 mV
+     - 0
+   * - 27 C
+     - 5 s
+     - 296.8 mV
+     - 284.1 mV
+     - 274.0 mV
+     - 0
+   * - 70 C
+     - 1 ms
+     - 372.6 mV
+     - 361.6 mV
+     - 356.3 mV
+     - 0
+   * - 70 C
+     - 1 s
+     - 219.3 mV
+     - 247.7 mV
+     - 219.3 mV
+     - 0
+   * - 70 C
+     - 2 s
+     - 52.7 mV
+     - 235.0 mV
+     - 52.7 mV
+     - 128
+
+The model bench's own hold_ms at tt and 70 C was 1558 ms in the same run. Its agreement with the
+slice's transistors (split_error_pct) was 2.34% at 27 C and 1.98% after a 1 ms hold at 70 C. The
+model's equations are fed by its own block runs (mobdram/model_bench.py), and the transistor
+transient it is compared with is the extracted slice's.
+
+The planted fault of the model (tests/faults/cell_mim_quarter.patch) draws every MIM at a quarter of
+its area, and model_hold reads 0 ms with it. A first attempt drew the access device at L 0.5 um: hold_ms
+at sf_hot only fell from 995 to 187 ms, since the stored 1's junction leak, not the stored 0's
+subthreshold leak, limits the hold at L 1 um, so that slip is not caught by a row of the model.

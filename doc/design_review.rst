@@ -4,10 +4,10 @@ Design review
 The plan was reviewed by reading before any design work, from three sides: ordinary operation,
 limits and mode changes, and the budgets. A second reading of the plan against the specification
 added the case marked S1. After the first landing read at 18.1 pJ, a breakdown of the energy bench
-by block changed the plan, and a second review of the changed plan added R11 to R18. The cost of
-CI is the last row. The table keeps each finding, its severity, what was done and the test or
-run that covers it. Where a covering bench has not been run at the corner the finding names, the
-table says so.
+by block changed the plan, and a second review of the changed plan added R11 to R18. A third review,
+of the plan for the sequencer and the model, added R19 to R30. The cost of CI is the last row. The
+table keeps each finding, its severity, what was done and the test or run that covers it. Where a
+covering bench has not been run at the corner the finding names, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,90 @@ table says so.
      - The wordline stays closed while the latch decides, as before.
      - offset bench of the slice's own configuration, both rows, no mismatch, at tt, ss_cold and ff_hot
        (systematic term printed)
+   * - R19
+     - wl_en fell at 3.0 ns, off the sequencer's 1.25 ns grid.
+     - serious
+     - wl_en rises at the start edge and falls at 2.5 ns; ctrl_buffer opens the wordline only once
+       eqb is up, so the share starts as early as the pair allows. Closing at 3.75 ns was not taken:
+       it moves sensing and dout 1.25 ns later, past the 12 ns of read_access.
+     - split_margin at every corner, the offset bench's systematic term, read_access (design notes,
+       "Latch fired on an open wordline")
+   * - R20
+     - wl_en changed on both clock edges, which a single flip-flop cannot make.
+     - serious
+     - The sequencer makes such a pin the XOR of a rising-edge and a falling-edge toggle flip-flop.
+       The flow's slow corner then put those pins 0.35 ns behind a plain flip-flop, so wl_en now
+       changes on rising edges only and the XOR is left to sap_en and wlb_en, whose lateness costs
+       no margin.
+     - flow_setup_slack and flow_hold_slack; tests/test_timing.py
+       (test_the_wordline_enable_changes_on_rising_edges_only)
+   * - R21
+     - Zero-delay RTL would make read_ns a cycle count.
+     - serious
+     - read_ns runs on the waveform from the bench clock's 50% crossing to data_valid after its bench
+       driver, with dout settled before it, and each sequencer output waits its own slow-corner
+       clock-to-output delay from the flow. At data_valid 11.25 ns this read 12.15 ns at ss_cold, so
+       data_valid rises at 10.0 ns.
+     - read_access at ss_cold, 0 and 70 C (co-simulated access bench); tests/test_cosim_post.py
+   * - R22
+     - The split and offset benches were timed apart from the macro.
+     - serious
+     - One table, mobdram/timing.py, types out the RTL's parameters and times the slice benches and
+       the Icarus model of the macro; the slice benches shift their wordline edges by the macro's
+       row path at their corner.
+     - tests/test_timing.py (the committed .svh equals the table); row_path_table on the pattern
+       bench at every corner
+   * - R23
+     - CI could not absorb the co-simulation and the flow.
+     - serious
+     - The short macro benches run through d_cosim, at about twice their former CPU time. A
+       co-simulated pattern corner took 37 CPU-minutes a half against 11.5, so the pattern bench
+       replays the sequencer's recorded outputs. What this leaves over 30 minutes is in the README.
+     - README, CPU time per bench from the final whole run; design notes, "Co-simulated pattern
+       bench at three times the CPU"
+   * - R24
+     - A fixed request waveform could drop or double an access.
+     - minor
+     - A host module in the same Icarus run holds req until ack; each per-access figure counts the
+       data_valid pulses on the waveform, and every bench fails when the counts differ from its
+       stream.
+     - tests/test_cosim_post.py (a missing data_valid, a missing access); energy bench
+   * - R25
+     - The model left out the wordline coupling and VBLP terms.
+     - minor
+     - The model takes dVc from a slice simulation of a wordline pulse with the cell at VBLP.
+     - model_agreement at tt; model.hold_ms
+   * - R26
+     - A hold at 27 C cannot test the leakage term.
+     - minor
+     - The model bench prints the same comparison after a 1 ms hold at 70 C on the tt process
+       (split_error_hot_pct).
+     - model bench at tt
+   * - R27
+     - The split bench's generator drove one slice.
+     - minor
+     - The split bench hangs the other fifteen pairs on VBLP (1.5 pF through 200 Ohm) and prints
+       VBLP's error at the first read after the hold (vblp_error_mv). The fifteen other latches
+       do not fire in that bench, which the macro's do.
+     - split_margin at every corner, vblp_error_mv printed
+   * - R28
+     - data_valid had 0.25 ns of setup at ss_cold.
+     - minor
+     - data_valid at 10.0 ns keeps about 0.57 ns after dout settles at ss_cold.
+     - data_valid_setup (own row, at least 0.5 ns) at ss_cold, 0 and 70 C
+   * - R29
+     - The latch fired with the wordline open at every corner but ff_hot.
+     - serious
+     - As R19, with wl_en on one flip-flop (R20). The line is at 0 to 0.16 V when san crosses half
+       VDD at the locked corners.
+     - wordline_shut_at_fire (own row, at most 0.3 V) on the pattern bench at every corner
+   * - R30
+     - The data-line split at the read amplifiers was 46.7 mV at sf and 0 C.
+     - minor
+     - The cause was not found. sf at 0 C is not a locked corner; the bench-timed access bench of this
+       change gave 68.8 mV there, and the project's row holds 6 sigma of the amplifier's offset at the
+       locked corners.
+     - data_line_split_at_fire (own row, at least 66 mV) on the pattern bench at every corner
    * - C1
      - A whole CI run took about 49 minutes on eight cores against the 30 minutes aimed at: the
        pattern bench ran 30 to 38 minutes a corner.

@@ -1,5 +1,3 @@
-# The sequencer mobdram_seq in the kit's stock OpenROAD flow (ORFS, sky130hd), routed.
-# Run from build/flow by flow/run.sh: every path here counts from there.
 export DESIGN_NAME     = mobdram_seq
 export DESIGN_NICKNAME = mobdram_seq
 export PLATFORM        = sky130hd

@@ -1,4 +1,3 @@
-# mobdram_seq: the 400 MHz sequencer clock, used on both edges.
 current_design mobdram_seq
 
 set period 2.5

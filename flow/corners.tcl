@@ -1,8 +1,3 @@
-# Per-corner figures of the routed sequencer, from the flow's final database, SDC and extracted
-# parasitics, run by flow/run.sh through the stock flow's 'make run':
-#   7_corners.rpt                worst setup and hold slack at each library corner (CORNERS)
-#   7_outputs_CORNER_min|max.json  the earliest and latest path to each output, whose arrival less the
-#                                  launching clock edge at the clk port is that output's delay
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 6_final.odb 6_final.sdc
 read_spef $::env(RESULTS_DIR)/6_final.spef

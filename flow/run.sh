@@ -1,9 +1,4 @@
 #!/bin/sh
-# The sequencer's OpenROAD flow (the kit's stock flow, sky130hd) from its source to a routed
-# database in build/flow, then its per-corner reports (flow/corners.tcl) and its figures
-# (mobdram/flow.py: violations, setup_slack_ns, hold_slack_ns). Exits non-zero when the flow, a
-# report or the measurement fails. Usage: sh flow/run.sh, from anywhere; it works from the project's
-# root and names build/flow by relative paths only.
 set -e
 cd "$(dirname "$0")/.."
 FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"

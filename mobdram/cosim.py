@@ -1,4 +1,3 @@
-"""Measurements of the co-simulated macro benches, taken on the waveform against each bench's request record."""
 import math
 import re
 

@@ -1,29 +1,3 @@
-"""Figures of the sequencer's OpenROAD flow, read from the flow's own reports.
-
-    python3 -m mobdram.flow build/flow
-
-prints, for signoff's flow bench:
-
-    violations = N         routed DRC violations, antenna violations and max slew, capacitance and
-                           fanout violations, added up
-    setup_slack_ns = X     worst setup slack over the slow and fast corners
-    hold_slack_ns = Y      worst hold slack over the slow and fast corners
-
-and, beside them, the parts of the violations, the slack at each corner, the cell count and area,
-and each output's delay from its clock edge at each corner (the co-simulation's bridges take the
-slow corner's). The reports (under WORK/{logs,reports}/sky130hd/mobdram_seq/base):
-
-    logs/.../5_2_route.json    detailedroute__route__drc_errors, detailedroute__antenna__violating__nets
-    reports/.../5_route_drc.rpt  the router's DRC report, one 'violation type' a violation
-    logs/.../6_report.json     finish__timing__setup__ws, __hold__ws, __drv__max_slew, _cap, _fanout,
-                               finish__design__instance__count and __area, with their classes
-    reports/.../7_corners.rpt  'slack CORNER setup|hold NS ENDPOINT', written by flow/corners.tcl
-    reports/.../7_outputs_CORNER_min|max.json  report_checks -format json to every output
-
-A report that is missing, unreadable, or disagrees with another is an error (exit 1): the worst slack
-of 6_report.json must be the worst of 7_corners.rpt, and the DRC report must count what the router's
-metrics count.
-"""
 import json
 import pathlib
 import re

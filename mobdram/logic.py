@@ -1,14 +1,3 @@
-"""The sequencer's Icarus benches: compiled from source into a run folder, run, and their figures relayed.
-
-    python3 -m mobdram.logic seq      self-checking bench against the macro model: failures = N
-    python3 -m mobdram.logic reset    output bits unknown after reset: unknown_outputs = N
-
-The run folder is $SIGNOFF_DIR under signoff, else build/seq (--out). --rtl takes another copy of the
-sequencer (the reset test's own test compiles a broken one). The exit status is non-zero when
-rtl/mobdram_timing.svh is not the table of mobdram/timing.py (make rtl types it out), a compile fails,
-the simulation crashes or its figure is missing; a bench that runs and finds failures exits 0 and
-prints them, for signoff to judge, unless --check is given (make seq).
-"""
 import argparse
 import os
 import pathlib

@@ -1,4 +1,3 @@
-"""Datasheet curves, typed out as small PNGs from the waveforms of named runs and the model's table."""
 import argparse
 import csv
 import json

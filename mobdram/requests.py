@@ -1,4 +1,3 @@
-"""Request streams of the co-simulated benches, played into mobdram_seq by the host module."""
 import argparse
 import json
 import math
@@ -217,14 +216,15 @@ def replay(record_text, delays):
     starts = set()
     for name, edges in levels.items():
         node = "sleep" if name == "sleep" else f"stim_{name}"
-        points = [f"0, {{vdd}}*{edges[0][1]}"]
+        value = {0: "0", 1: "{vdd}"}
+        points = [f"0, {value[edges[0][1]]}"]
         level = edges[0][1]
         for at, new in edges[1:]:
-            points.append(f"{at:.12g}n, {{vdd}}*{level}")
-            points.append(f"{at + RAMP_NS:.12g}n, {{vdd}}*{new}")
+            points.append(f"{at:.12g}n, {value[level]}")
+            points.append(f"{at + RAMP_NS:.12g}n, {value[new]}")
             starts.add(at)
             level = new
-        points.append(f"1, {{vdd}}*{level}")
+        points.append(f"1, {value[level]}")
         lines.append(f"breplay_{name} {node} 0 v=pwl(time, {', '.join(points)})")
     lines.append("vreplay_pace replay_pace 0 pwl(0 0 " + " ".join(f"{at:.12g}n 0" for at in sorted(starts)) + ")")
     return "\n".join(lines) + "\n", math.ceil((done + TAIL_NS) / 10.0) * 10.0

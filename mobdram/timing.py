@@ -1,4 +1,3 @@
-"""The one timing table of an access, on the half-cycle grid of the 400 MHz sequencer clock."""
 import argparse
 import pathlib
 import sys
@@ -30,21 +29,24 @@ DATA_VALID = 8
 ROW_READY = 14
 MACRO_PINS = ["eq", "wl_en", "san_en", "sap_en", "csl_en", "wlb_en"]
 
-# Wordline edges at the line's 50% crossing, from the stimulus edge of wl_en (macro, through its bench
-# driver and the row path) or of a slice bench's row pin (through bench_hv_driver), in ns at each
-# locked corner: the first opening's rise, a later opening's rise and a fall. The first opening waits
-# for eq's release inside the macro, so its rise runs from wl_en's edge at the start of the access
-# through the equalize buffer; the restore opening does not wait. Macro figures from the bench-timed
-# access bench at each locked corner and its temperature, the middle of the eight timed reads (a later
-# rise from the run before the interlock, which left that path alone); bench driver figures from a
-# 25 fF line with one cell. The slice benches delay their row pins by the difference, so the line
-# opens and shuts as in the macro.
+# Wordline edges at the line's 50% crossing, from the 50% crossing of wl_en's source (stim_wl_en,
+# the sequencer's output after its clock-to-output delay and the bridge's ramp, or a B source) through
+# the bench driver and the row path, or of a slice bench's row pin through bench_hv_driver, in ns at
+# each locked corner: the first opening's rise, a later opening's rise and a fall. The first opening
+# waits for eq's release inside the macro, and eq leaves the sequencer 0.31 ns after wl_en at the
+# flow's slow corner, so its rise runs through eq's later pin and the equalize buffer; the restore
+# opening does not wait. ss_cold: the median of the 64 reads of each half of the pattern bench driven
+# by the sequencer (signoff sim of 2ac3630's sources). The other corners: the bench-timed access
+# bench's figures with the same 0.35 ns on the first rise and 0.03 ns on the fall, since the pin
+# delays do not change with the corner. The later rise is the bench-timed figure. Bench driver
+# figures from a 25 fF line with one cell. The slice benches delay their row pins by the difference,
+# so the line opens and shuts as in the macro.
 ROW_PATH_NS = {
-    "tt": (1.66, 1.27, 1.29),
-    "ss_cold": (2.33, 1.72, 1.74),
-    "ff_hot": (1.33, 1.02, 1.06),
-    "fs_cold": (1.96, 1.45, 1.44),
-    "sf_hot": (2.06, 1.54, 1.55),
+    "tt": (2.01, 1.27, 1.32),
+    "ss_cold": (2.68, 1.72, 1.77),
+    "ff_hot": (1.68, 1.02, 1.09),
+    "fs_cold": (2.31, 1.45, 1.47),
+    "sf_hot": (2.41, 1.54, 1.58),
 }
 BENCH_WORDLINE_NS = {
     "tt": (0.20, 0.21),

@@ -1,24 +1,4 @@
-// mobdram_seq: the 400 MHz sequencer of the mobdram macro, on both clock edges.
-//
-// An access is ACCESS_HALVES half cycles long and starts at a rising edge (half 0). Half h starts
-// at rising edge h/2 for even h and at the falling edge after it for odd h. Each macro pin's level
-// in half h is bit h of its *_LEVELS parameter, which mobdram/timing.py types out into
-// mobdram_timing.svh; nothing here repeats a number of that table.
-//
-// Every macro pin comes straight from a flip-flop. A pin whose edges fall on one clock edge only
-// is a flip-flop on that edge. A pin with edges on both clock edges is the XOR of a rising-edge and
-// a falling-edge toggle flip-flop, each of which changes only when the pin changes at its own edge,
-// so one of the two changes in each half cycle and the XOR cannot glitch (mobdram_seq_pin).
-//
-// State lives on the rising edge: at each rising edge the next cycle's two halves are decided, the
-// level of its even half (pos_d) and of its odd half (odd_d). A falling-edge flip-flop only copies a
-// rising-edge register that holds its next value, so every half-cycle path is one flip-flop to the
-// next with no logic between: at the slow library corner (ss, 1.60 V, 100 C) a flip-flop's clock to
-// output alone takes 0.7 ns of the 1.25 ns.
-//
-// Reset (rst_n low, asynchronous assert, release synchronised to a rising edge) leaves the macro
-// in power-down: pd and eq high, every other pin low, every output known. A reset during an access
-// cuts it short and loses that row, which the datasheet states.
+// The 400 MHz sequencer of the mobdram macro, on both clock edges.
 `timescale 1ns / 1ps
 
 module mobdram_seq #(

@@ -1,11 +1,4 @@
-// Top of the Icarus side of a co-simulated macro bench: the host and mobdram_seq, for ngspice's d_cosim.
-//
-// d_cosim maps the XSPICE nodes onto these ports in their order, a vector most significant bit first:
-//   inputs  [clk rst_n]
-//   outputs [pd eq ra3 ra2 ra1 ra0 ca wl_en san_en sap_en wlb_en csl_en we din7 .. din0
-//            data_valid row_ready awake sleep]
-// sleep is the host's, so the bench can time the release of a power-down. The request stream is the
-// string parameter STREAM, set when compiling: iverilog -P mobdram_cosim.STREAM='"/abs/stream.hex"'.
+// Host and sequencer as one top for ngspice's d_cosim, outputs in the benches' bridge order.
 `timescale 1ns / 1ps
 
 module mobdram_cosim #(

@@ -1,16 +1,4 @@
-// Host of the co-simulated benches: plays a request stream into mobdram_seq, in the same Icarus run.
-//
-// The stream is a hex file (STREAM), one 32-bit word a line:
-//   bits [31:28] op: 0 end, 1 write, 2 read, 3 idle for N cycles, 4 sleep for N cycles
-//   bits [20:16] addr and [7:0] data, for writes and reads
-//   bits [23:0]  N, for idle and sleep
-// A write or read raises req with write, addr and wdata and holds them until ack is seen at a
-// rising edge, so a changed cycle count in the sequencer cannot drop or double an access (R24).
-// Reads and writes follow each other back to back. Before an idle, a sleep or the end the host waits
-// until the running access has finished (row_ready seen high), so an idle is idle time and a sleep is
-// power-down time. Sleep is a level: high for N cycles, then released; the next request waits for
-// the wake count in the sequencer. At op 0 (or past the stream's end) the host stops issuing and
-// raises done once the last access has finished. An unknown op stops it too, with a message.
+// Plays a request stream into mobdram_seq, holding each request until ack.
 `timescale 1ns / 1ps
 
 module mobdram_host #(
@@ -28,6 +16,7 @@ module mobdram_host #(
     output logic [7:0] wdata,
     output logic       done
 );
+    // one word a line: op in [31:28], addr in [20:16] and data in [7:0], or a cycle count in [23:0]
     localparam logic [3:0] OP_END = 4'd0, OP_WRITE = 4'd1, OP_READ = 4'd2, OP_IDLE = 4'd3, OP_SLEEP = 4'd4;
 
     logic [31:0] stream [0:DEPTH-1];

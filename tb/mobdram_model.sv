@@ -1,25 +1,4 @@
-// Behavioural model of the mobdram macro for the sequencer's bench.
-//
-// It stores 32 words of 8 bits as 16 rows of two words and follows a destructive read: the first
-// opening of the wordline shares the row's charge onto the lines (the cells are lost until they are
-// restored), the latch resolves once both halves are on, csl_en reads the selected word onto dout
-// (unknown until DOUT_NS after csl_en rises) or writes din into the latch, and the second opening,
-// boosted by wlb_en, writes the latch back into the row when the wordline closes.
-//
-// It checks the order of the control edges on every access, after each change has settled
-// (SETTLE_NS), against the edges' own times; two edges count as ordered when at least GAP_NS apart,
-// which is less than half a clock cycle:
-//   - no wordline while eq is high, and eq rises only after the wordline has shut;
-//   - wl_en low, and shut at an earlier edge, when san_en rises (the read mode of the timing table
-//     closes the line before the NMOS half fires), and a share before it;
-//   - san_en before sap_en;
-//   - csl_en and wlb_en only while both latch halves are on, turned on after them and off before;
-//   - the latch released only with the wordline shut, the row restored through a boost before eq rises;
-//   - pd only with every wordline shut and no access running;
-//   - ra, ca, we and din change only with eq's fall or while eq is high;
-//   - no pin changes twice within GAP_NS (a glitch).
-// rst_n is the sequencer's reset, which the macro does not have: while it is low the checks rest, and
-// an access that it cuts loses its row, as the datasheet says.
+// Behavioural model of the macro that stores data and checks the order of the control edges.
 `timescale 1ns / 1ps
 
 module mobdram_model #(

@@ -1,8 +1,4 @@
-// Icarus check of the co-simulation top (mobdram_cosim: host and sequencer) without ngspice.
-//
-// It clocks mobdram_cosim as the SPICE bench would, lets the macro model answer on dout, and logs
-// each access where it starts (from the macro pins at eq's fall), each read where data_valid rises,
-// each sleep window and the host's end. tests/test_cosim.py plays small streams through it.
+// Runs the co-simulation top against the macro model in Icarus alone and logs each access.
 `timescale 1ns / 1ps
 
 module tb_cosim;

@@ -1,8 +1,4 @@
-// Reset test of mobdram_seq: counts the output bits that are x or z after reset.
-//
-// Three looks: rst_n low before any clock edge (the asynchronous assertion alone), after four clock
-// cycles with rst_n low, and three cycles after its release with the inputs known and sleep low.
-// A bit unknown at any look counts once. It prints "unknown_outputs = N" and ends with $finish.
+// Counts the output bits of mobdram_seq that are x or z after reset.
 `timescale 1ns / 1ps
 
 module tb_reset;

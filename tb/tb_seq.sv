@@ -1,19 +1,4 @@
-// Self-checking bench of mobdram_seq against the behavioural model of the macro (mobdram_model).
-//
-// Every access is checked half cycle by half cycle against the timing table (mobdram_timing.svh):
-// each macro pin's level, the address and data pins, ack, data_valid and row_ready, sampled in the
-// middle of each half. A scoreboard checks the read data on dout where data_valid rises. Between
-// accesses the pins must sit idle. At every rising edge a small reference of the power state says
-// whether pd, awake and an access start may change there: power-down only between accesses,
-// pd's fall at the first rising edge with sleep low, awake WAKE_CYCLES cycles later, and no ack
-// while asleep or waking. The model checks the order of the control edges on its own.
-//
-// Cases: fixed-seed random reads and writes back to back; sleep asserted in every half cycle of an
-// access with the next request waiting; a request during sleep and during the wake count, and
-// sleep again during the wake count; reset in every half cycle of an access.
-//
-// It prints "failures = N" (bench and model together) and ends with $finish, so vvp exits 0
-// unless it crashes.
+// Self-checking bench of mobdram_seq against the behavioural model of the macro.
 `timescale 1ns / 1ps
 
 module tb_seq;

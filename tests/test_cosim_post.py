@@ -231,7 +231,7 @@ def test_replay_puts_each_edge_behind_its_own_delay():
     text, stop = requests.replay(recorded((0.0, IDLE), (16.3, starting)), delays)
     line = [line for line in text.splitlines() if line.startswith("breplay_pd ")][0]
     # pd falls 2.0 ns after its edge and ramps over the bridges' 0.15 ns
-    assert "18.3n, {vdd}*1" in line and "18.45n, {vdd}*0" in line
+    assert "18.3n, {vdd}, 18.45n, 0" in line
     assert "vreplay_pace replay_pace 0 pwl(0 0 18.3n 0)" in text
     assert stop == 70.0
 
@@ -247,7 +247,7 @@ def test_replay_fails_on_a_garbled_or_unfinished_record():
 
 def test_unknown_outputs_before_the_first_reset_edge_are_left_out():
     text, _ = requests.replay(recorded((0.0, "x" * 25), (1.3, IDLE)), {**DELAYS, "sleep": 0.0})
-    assert "breplay_pd stim_pd 0 v=pwl(time, 0, {vdd}*1, 1, {vdd}*1)" in text
+    assert "breplay_pd stim_pd 0 v=pwl(time, 0, {vdd}, 1, {vdd})" in text
 
 
 def test_delays_are_read_from_the_flow_file_and_must_be_complete():

@@ -200,8 +200,11 @@ netlist/column_slice.spice is hand-written.
 | cells/ | xschem schematics and symbols of the leaf cells; cells/gen_row_decoder.py types out the decoder |
 | netlist/ | the column slice and the macro above the leaves, with estimated wire loads |
 | benches/ | ngspice decks, bench drivers and the macro harness |
-| mobdram/ | bench stimuli (stimulus.py), the waveform measurements (post.py, measure.py), the pattern bench's two halves (pattern.py), the offset trim search (trim.py), the read amplifier's offset search (readamp.py) and the energy breakdown (breakdown.py) |
+| mobdram/ | the timing table (timing.py), bench stimuli (stimulus.py), request streams and replays (requests.py), the waveform measurements (post.py, measure.py, cosim.py), the model and its bench (model.py, model_bench.py), the sequencer's benches and flow figures (logic.py, flow.py), the datasheet's curves (plots.py), the pattern bench's two halves (pattern.py), the offset trim search (trim.py), the read amplifier's offset search (readamp.py) and the energy breakdown (breakdown.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | Magic Tcl of the column slice, and the script that draws its picture |
+| rtl/ | the sequencer mobdram_seq and the timing table's parameters, typed out by mobdram/timing.py |
+| tb/ | the sequencer's self-checking bench, its reset test, the behavioural model of the macro, and the host and top that the co-simulated benches load |
+| flow/ | the sequencer's OpenROAD flow: its configuration, constraints, per-corner reports and run script |
 | tests/ | tests of the measurements; tests/cases holds their written inputs, tests/faults the planted faults |
 | doc/ | design notes, the design review and the picture of the slice |
