@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 20 520 0 1 {name=l122 lab=vdd}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l123 lab=wl_en_b}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l124 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 550 0 0 {name=MP14B W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 550 0 0 {name=l125 lab=eqb}
+C {devices/lab_pin.sym} 180 550 0 0 {name=l125 lab=eq_nor}
 C {devices/lab_pin.sym} 220 520 0 1 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 220 580 0 1 {name=l127 lab=wl_en_b}
 C {devices/lab_pin.sym} 220 550 0 1 {name=l128 lab=vdd}
@@ -177,11 +177,11 @@ C {devices/lab_pin.sym} 420 520 0 1 {name=l218 lab=wl_en_b}
 C {devices/lab_pin.sym} 420 580 0 1 {name=l219 lab=wl_en_stack}
 C {devices/lab_pin.sym} 420 550 0 1 {name=l220 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=MN14B W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 550 0 0 {name=l221 lab=eqb}
+C {devices/lab_pin.sym} 580 550 0 0 {name=l221 lab=eq_nor}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l222 lab=wl_en_stack}
 C {devices/lab_pin.sym} 620 580 0 1 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l224 lab=vss}
-T {wl_en passes only once eqb is up, so a wordline never opens on an equalized pair} 1800 570 0 0 0.2 0.2 {}
+T {wl_en passes only once eq_nor is up, so a wordline never opens on an equalized pair; eq_nor leads eqb by two gates, far less than the 2 ns of the row path} 1800 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 550 0 0 {name=MP15 W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 550 0 0 {name=l129 lab=wl_en_b}
 C {devices/lab_pin.sym} 920 520 0 1 {name=l130 lab=vdd}

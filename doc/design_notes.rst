@@ -681,9 +681,9 @@ Fix, in three parts:
   0.032 V when san crosses half VDD at each locked corner and its temperature (0.157 V at ss_cold and
   70 C, where the line is below 10% of VPP 0.04 ns before san).
 - To win back the share that the earlier close costs, wl_en rises at the start edge with eq's fall,
-  and ctrl_buffer passes it to the decoder only once eqb is up (a NAND of wl_en and eqb in place of
-  the first inverter). The wordline never opens on an equalized pair, and at ss_cold it crosses
-  VPP/2 at 2.33 ns instead of 2.97 ns. The restore opening at 6.25 ns does not wait.
+  and ctrl_buffer passes it to the decoder only once eq has let go (a NAND of wl_en and eq's decoded
+  state in place of the first inverter, see "Interlock on eqb late behind the sequencer's eq"). The wordline never opens on an equalized pair, and at ss_cold it crosses
+  VPP/2 at 2.33 ns instead of 2.97 ns (bench-timed). The restore opening does not wait.
 - The slice benches delay each row pin by the macro's row path less their own bench driver's delay,
   at the corner they run (mobdram/timing.py, ROW_PATH_NS and BENCH_WORDLINE_NS), so the split and
   offset benches open and shut the line as the macro does. The pattern bench prints the row path
@@ -692,7 +692,10 @@ Fix, in three parts:
 
 The split margin of a stored 1 at ss_cold and 70 C (split bench, nominal sample) went from 55 mV
 with the close at 2.5 ns alone to 126 mV with the interlocked opening, and to 132 mV once the
-restore opening took its own, shorter, row path delay. We kept the close at 2.5 ns rather than at
+restore opening took its own, shorter, row path delay. Twenty samples there then gave 136.3 mV as
+the mean less 3 sigma, against 100 mV. Driven by the sequencer, whose eq pin leaves 0.31 ns after
+wl_en at the flow's slow corner, the interlocked line opens about 0.35 ns later again, and the
+row path table and the slice benches follow that (see "Sequencer pins at the flow's slow corner"). We kept the close at 2.5 ns rather than at
 3.75 ns, which would move sensing and dout 1.25 ns later and data_valid past 12 ns.
 
 data_valid at 11.25 ns read past 12 ns
@@ -811,3 +814,40 @@ The planted fault of the model (tests/faults/cell_mim_quarter.patch) draws every
 its area, and model_hold reads 0 ms with it. A first attempt drew the access device at L 0.5 um: hold_ms
 at sf_hot only fell from 995 to 187 ms, since the stored 1's junction leak, not the stored 0's
 subthreshold leak, limits the hold at L 1 um, so that slip is not caught by a row of the model.
+
+data_valid's setup 2 ps short at ss_cold
+----------------------------------------
+
+With every sequencer output behind its own delay from the flow, the co-simulated access bench at
+ss_cold (signoff sim of 2ac3630's sources) read read_ns = 11.85 ns at 0 C and 11.87 ns at 70 C,
+within the 12 ns of read_access, but dout settled only 0.498 ns ahead of data_valid at 0 C (0.630 ns
+at 70 C), against the project's own 0.5 ns. sap_en still changes on both clock edges and leaves the
+sequencer 2.09 ns after its edge, 0.42 ns after san_en and 0.48 ns after data_valid, so the latch
+resolves later than data_valid's flip-flop moves. Moving sap_en's fall to the rising edge with
+wl_en's would make it one flip-flop, but the Icarus model of the macro then reads the latch's PMOS
+half off before the restored row's wordline shuts, and a later data_valid would miss read_access.
+Not mended: the row stays in signoff/pending with its figure.
+
+Pair not equalized between back-to-back accesses at ss_cold
+------------------------------------------------------------
+
+In the co-simulated access bench at ss_cold and 0 C (signoff sim of 2ac3630's sources), the pair of
+column 0 came out of the previous access at its rails (0 and 1.62 V), and after the 2.5 ns between
+eq's rise at 17.5 ns and its fall at the next start edge it still stood at 0.75 and 0.92 V: the
+equalize switches close 170 mV of the 1.6 V in that time. The split bench reads its rows back to
+back with the same 2.5 ns, and it measures the split on the pair when san_en rises, so its margin
+counts this residue. It is not mended: the equalize switches or a longer equalize (eq one half cycle
+earlier, or a 22.5 ns access) would cost area or cycle time, and the rows that judge the read are met
+with it.
+
+Interlock on eqb late behind the sequencer's eq
+-----------------------------------------------
+
+The first interlock gated wl_en with eqb, the last stage of the equalize buffer, which drives sixteen
+equalize cells. Driven by the sequencer, whose eq pin leaves 0.31 ns after wl_en at the flow's slow
+corner, the line then opened 0.35 ns later than bench-timed, and the split row at ss_cold and 70 C
+fell to 99.2 mV (mean less 3 sigma of 20 samples, signoff sim of the sources of 885ca90) against
+100 mV. Fix: the NAND takes eq_nor, the same state two gates ahead of eqb, so the line opens only
+after the equalize switches have been told to open, and the 2 ns of the row path still lie between
+the two. Driven by the sequencer, the first opening's median rise at ss_cold went from 2.67 to
+2.38 ns after wl_en's source, with 0 bit errors at all five corners (pattern bench).

@@ -61,23 +61,33 @@ def wake_curve(folder, output, title):
 
 
 def retention_curve(table, output, title):
-    """Split and bit failures against hold time from the model's table, with the transistor points."""
+    """Worst split and bits below 100 mV against hold time from the model's table, with the slice's
+    transistor points (the smallest split of each hold)."""
     with open(table) as handle:
         rows = list(csv.DictReader(handle))
     if not rows:
         raise WaveformError(f"{table}: no rows")
     pyplot, shape, axes = figure(2)
-    for temp in sorted({row["temp_c"] for row in rows}):
-        model = [row for row in rows if row["temp_c"] == temp and row["source"] == "model"]
-        points = [row for row in rows if row["temp_c"] == temp and row["source"] == "transistors"]
-        hold = [float(row["hold_ms"]) for row in model]
-        axes[0].plot(hold, [float(row["split_mv"]) for row in model], linewidth=1, label=f"model, {temp} C")
+    for temp in sorted({row["temp_c"] for row in rows}, key=float):
+        model = {}
+        for row in rows:
+            if row["source"] == "model" and row["temp_c"] == temp:
+                model[float(row["hold_ms"])] = (float(row["worst_split_mv"]), float(row["bits_below_100mv"]))
+        points = {}
+        for row in rows:
+            if row["source"] == "transistors" and row["temp_c"] == temp:
+                hold = float(row["hold_ms"])
+                points[hold] = min(points.get(hold, float("inf")), float(row["split_mv"]))
+        if not model:
+            raise WaveformError(f"{table}: no model rows at {temp} C")
+        hold = sorted(model)
+        axes[0].semilogx(hold, [model[h][0] for h in hold], linewidth=1, label=f"model, {temp} C")
         if points:
-            axes[0].plot([float(row["hold_ms"]) for row in points], [float(row["split_mv"]) for row in points], "o",
-                         markersize=4, label=f"transistors, {temp} C")
-        axes[1].semilogy(hold, [max(float(row["failures"]), 1e-12) for row in model], linewidth=1, label=f"{temp} C")
+            axes[0].semilogx(sorted(points), [points[h] for h in sorted(points)], "o", markersize=4,
+                             label=f"transistors, {temp} C")
+        axes[1].loglog(hold, [max(model[h][1], 1e-12) for h in hold], linewidth=1, label=f"{temp} C")
     axes[0].set_ylabel("worst split, mV", fontsize=8)
-    axes[1].set_ylabel("failing bits of 256", fontsize=8)
+    axes[1].set_ylabel("bits below 100 mV", fontsize=8)
     axes[1].set_xlabel("hold, ms", fontsize=8)
     for axis in axes:
         axis.tick_params(labelsize=7)

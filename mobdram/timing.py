@@ -30,23 +30,22 @@ ROW_READY = 14
 MACRO_PINS = ["eq", "wl_en", "san_en", "sap_en", "csl_en", "wlb_en"]
 
 # Wordline edges at the line's 50% crossing, from the 50% crossing of wl_en's source (stim_wl_en,
-# the sequencer's output after its clock-to-output delay and the bridge's ramp, or a B source) through
-# the bench driver and the row path, or of a slice bench's row pin through bench_hv_driver, in ns at
-# each locked corner: the first opening's rise, a later opening's rise and a fall. The first opening
-# waits for eq's release inside the macro, and eq leaves the sequencer 0.31 ns after wl_en at the
-# flow's slow corner, so its rise runs through eq's later pin and the equalize buffer; the restore
-# opening does not wait. ss_cold: the median of the 64 reads of each half of the pattern bench driven
-# by the sequencer (signoff sim of 2ac3630's sources). The other corners: the bench-timed access
-# bench's figures with the same 0.35 ns on the first rise and 0.03 ns on the fall, since the pin
-# delays do not change with the corner. The later rise is the bench-timed figure. Bench driver
-# figures from a 25 fF line with one cell. The slice benches delay their row pins by the difference,
-# so the line opens and shuts as in the macro.
+# the sequencer's output after its clock-to-output delay and the bridge's ramp) through the bench
+# driver and the row path, or of a slice bench's row pin through bench_hv_driver, in ns at each locked
+# corner: the first opening's rise, a later opening's rise and a fall. The first opening waits for
+# eq's release inside the macro, and eq leaves the sequencer 0.31 ns after wl_en at the flow's slow
+# corner, so its rise runs through eq's later pin and the equalize buffer; the restore opening does
+# not wait. First rise and fall: the median of the 128 reads of the pattern bench driven by the
+# sequencer at each corner (signoff sim of the sources of the commit that sets them). Later rise: the
+# bench-timed access bench, the middle of its eight timed reads. Bench driver figures from a 25 fF
+# line with one cell. The slice benches delay their row pins by the difference, so the line opens and
+# shuts as in the macro.
 ROW_PATH_NS = {
-    "tt": (2.01, 1.27, 1.32),
-    "ss_cold": (2.68, 1.72, 1.77),
-    "ff_hot": (1.68, 1.02, 1.09),
-    "fs_cold": (2.31, 1.45, 1.47),
-    "sf_hot": (2.41, 1.54, 1.58),
+    "tt": (1.80, 1.27, 1.31),
+    "ss_cold": (2.38, 1.72, 1.73),
+    "ff_hot": (1.52, 1.02, 1.09),
+    "fs_cold": (2.02, 1.45, 1.45),
+    "sf_hot": (2.17, 1.54, 1.58),
 }
 BENCH_WORDLINE_NS = {
     "tt": (0.20, 0.21),

@@ -117,6 +117,31 @@ bench simulates it extracted (capacitance only), in place of its four leaves. Th
 loads, wordline loads and the loads of the lines that cross the array were taken out of the macro
 netlist, since the extracted slice carries them.
 
+## Sequencer
+
+mobdram_seq (rtl/mobdram_seq.sv) takes one request at a time from the chip's controller, holds off
+requests while the macro sleeps or wakes, and steps each access edge by edge from the timing table.
+Every macro pin comes straight from a flip-flop, and a pin with edges on both clock edges (sap_en,
+wlb_en) is the XOR of a rising-edge and a falling-edge toggle flip-flop. Reset leaves the macro in
+power-down, and on release of sleep awake rises 12 cycles after pd falls.
+
+| port | dir | function |
+|---|---|---|
+| clk, rst_n | in | 400 MHz clock; asynchronous reset, released on a rising edge |
+| sleep | in | power-down request, a level, taken between accesses |
+| req, write, addr[4:0], wdata[7:0] | in | access request, held until ack |
+| ack | out | high for the cycle after the edge that took the request |
+| pd, eq, ra[3:0], ca, wl_en, san_en, sap_en, wlb_en, csl_en, we, din[7:0] | out | the macro's pins |
+| data_valid | out | dout is correct from this edge until the next access starts |
+| row_ready | out | the row is restored, from 17.5 ns until the next access starts |
+| awake | out | the wake count is complete and requests are taken |
+
+The stock OpenROAD flow (flow/, sky130hd, `make flow`) routes it with no violation. In the flow run
+of 2026-12-26 at 01:13 UTC it had 265 cells (taps left out) in 3043 um2 on a die of 8620 um2, and its
+worst slack with a 5% derate was +0.062 ns setup and +0.245 ns hold at the slow corner (ss, 1.60 V,
+100 C) and +0.849 ns setup and +0.079 ns hold at the fast corner (ff, 1.95 V, -40 C). Its outputs
+leave it 1.61 to 1.99 ns after their clock edge at the slow corner.
+
 ## Ports
 
 Input loads are the charge a 1.8 V ramp draws into the first gate behind each pin, on the schematic
@@ -129,7 +154,7 @@ at tt (a transient of ctrl_buffer, row_decoder and write_driver), with Miller ch
 | eq | in | vdd | 3.5 fF | equalize and precharge the pairs and the latch tails to VBLP; pd forces it inside |
 | ra0 | in | vdd | 1.8 fF | row address, bit 0 (also the parity of the column path) |
 | ra[3:1] | in | vdd | 7.5 fF | row address |
-| wl_en | in | vdd | 1.8 fF | fires the decoded wordline |
+| wl_en | in | vdd | about 2.4 fF | fires the decoded wordline once eq has let go inside the macro; now a NAND input like san_en's, not measured again |
 | san_en, sap_en | in | vdd | 2.4 fF | NMOS and PMOS halves of the latches |
 | wlb_en | in | vdd | 1.8 fF | lifts the selected wordline above VPP for the restore |
 | csl_en, ca | in | vdd | 1.8 fF | column select enable and word select A[0] |
@@ -179,7 +204,7 @@ pytest, and `signoff`, the sign-off command of this machine. Only the last line 
 | `make test` | the tests of the measurement and stimulus code |
 | `make layout` | draws the column slice into build/layout and joins its LVS netlist in build/netlist |
 | `make signoff` | every bench at every corner of the specification, as CI runs it |
-| `make -j2 energy-breakdown` | the read energy at tt block by block, from a copy of the macro with a meter on every supply pin, held against the energy bench |
+| `make -j2 energy-breakdown` | the read energy at tt block by block, from a copy of the macro with a meter on every supply pin, held against the energy bench; its window is still taken from the bench-timed energy stimulus, which the co-simulated energy bench no longer uses, and it was not run again after the switch |
 | `make readamp` | the offset of one bit's read amplifier over 30 mismatch samples at each of the five corners (benches/readamp.toml), outside CI |
 | `make crossings` | one nominal run of each block bench at the crossings of the specification's ranges (benches/crossings.toml), two at a time and outside CI, with the table of bench by crossing in build/crossings/table.md |
 | `make failures`, `make failures-csv` | the model bench at tt, then the model's bit failures of 256 cells against hold time at 27 and 70 C, outside CI; failures-csv also writes the splits and failures, with the slice's transistor points, to build/model/failures.csv |
