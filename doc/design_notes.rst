@@ -851,3 +851,16 @@ fell to 99.2 mV (mean less 3 sigma of 20 samples, signoff sim of the sources of 
 after the equalize switches have been told to open, and the 2 ns of the row path still lie between
 the two. Driven by the sequencer, the first opening's median rise at ss_cold went from 2.67 to
 2.38 ns after wl_en's source, with 0 bit errors at all five corners (pattern bench).
+
+Trip point moved by the wordline's fall at ss_cold
+--------------------------------------------------
+
+The whole CI run of e20af23 measured the slice's own trip point (column_slice configuration,
+extracted slice, no mismatch) at -0.08 mV at tt but 17.3 mV at ss_cold, against the 8 mV of the
+project's slice_offset row, where the run of 5f970f8 had read 1.63 mV. The offset trial now closes its
+wordline with the macro's row path, so at ss_cold the line is below 10% of VPP only about 0.1 ns
+before san crosses half VDD. The rest of its fall and the access device's channel charge then land
+on BL while the latch decides. The earlier figure came from a line shut 0.75 ns ahead, which the macro
+never did. The split bench measures each line's trip point in the same timing, so split_margin
+carries the term and still holds at ss_cold (126.9 mV). Not mended: the row stays in signoff/pending.
+A stronger line pull-down in wl_driver would shut the line sooner, and it is the next thing to try.

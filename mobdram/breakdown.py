@@ -7,8 +7,11 @@ import pathlib
 import sys
 import tomllib
 
-from mobdram import measure, post
+from mobdram import cosim, measure, post
 from mobdram.waves import WaveformError, load
+
+# vectors of the accesses, from which the window of the energy reads is read
+WINDOW = ["v(clk)", "v(eq_pin)", "v(data_valid)"]
 
 SUPPLIES = ("vdd", "vpp")
 MACRO = "mobdram"
@@ -419,7 +422,7 @@ def drawn_cells(config):
     return sorted(cell["name"] for cell in cells if cell.get("layout"))
 
 
-def build(deck=DECK, library=(LIBRARY,), output=OUTPUT, macro=MACRO, drawn=()):
+def build(deck=DECK, library=(LIBRARY,), output=OUTPUT, macro=MACRO, drawn=(), window=WINDOW):
     """Write the metered copy of the deck's levels, its deck and its meter plan into output.
 
     A drawn cell that the deck also defines is a block: the simulation takes its extracted netlist in
@@ -464,6 +467,8 @@ def build(deck=DECK, library=(LIBRARY,), output=OUTPUT, macro=MACRO, drawn=()):
     vectors = [f"v({entry['net']})" for entry in supplies + bench]
     vectors += [f"i({entry['source']})" for entry in supplies + bench]
     vectors += [meter["vector"] for meter in meters]
+    # the window of the energy reads comes from the accesses on the waveform
+    vectors += [name for name in window if name not in vectors]
     deck_lines = [f"{macro} energy breakdown: the stimulus of {deck} with a meter on every supply pin of every block"]
     for kind, part in parts:
         if kind == "include":
@@ -512,13 +517,12 @@ def read_plan(path):
     return plan
 
 
-def energies(waves, plan, stimulus):
-    """Energy per read of every row, every level and every source over the stimulus's energy window."""
-    marks = stimulus["marks"]
-    start, stop = marks["energy_start_ns"] * NS, marks["energy_stop_ns"] * NS
-    reads = len([read for read in stimulus["reads"] if read["label"] == "energy"])
+def energies(waves, plan, window):
+    """Energy per read of every row, every level and every source over the window (start and stop in
+    s, and the reads counted in it)."""
+    start, stop, reads = window
     if not reads:
-        raise BreakdownError("no energy read in the stimulus")
+        raise BreakdownError("no energy read in the window")
     time = waves["time"]
 
     def picojoules(net, current):
@@ -613,7 +617,7 @@ def main(argv=None):
         each.add_argument("--plan", type=pathlib.Path, default=pathlib.Path(OUTPUT) / PLAN)
         each.add_argument("--folder", type=pathlib.Path, default=os.environ.get("SIGNOFF_DIR"))
         each.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-        each.add_argument("--stimulus", type=pathlib.Path, default=post.STIMULUS / "energy.json")
+        each.add_argument("--record", type=pathlib.Path, default=post.COSIM / "energy.json")
         if name == "report":
             each.add_argument("--energy", type=pathlib.Path, required=True, help="run folder of the energy bench")
     arguments = parser.parse_args(argv)
@@ -628,12 +632,13 @@ def main(argv=None):
             if getattr(arguments, name) is None:
                 parser.error(f"no {name}: give --{name} or set SIGNOFF_{name.upper()}")
         plan = read_plan(arguments.plan)
-        stimulus = json.loads(read_text(arguments.stimulus))
-        result = energies(load(arguments.folder / WAVES), plan, stimulus)
+        record = json.loads(read_text(arguments.record))
+        waves = load(arguments.folder / WAVES)
+        result = energies(waves, plan, cosim.energy_window(waves, record))
         check_complete(result)
         print(table(result, arguments.corner))
         if arguments.command == "report":
-            reference = post.energy(load(arguments.energy / "energy.txt"), stimulus)["read_pj"]
+            reference = cosim.energy(load(arguments.energy / "energy.txt"), record)["read_pj"]
             print()
             print(compare(result, reference))
         else:

@@ -195,16 +195,22 @@ def powerdown(waves, record):
     return {"supply_ua": measure.average(time, current, start + 500 * NS, released[0]) * 1e6}
 
 
-def energy(waves, record):
+def energy_window(waves, record):
+    """(start, stop, reads): from the start edge of the first energy read to the end of the last one's
+    access, in s, and the data_valid pulses counted inside."""
     vdd = float(waves["v(vdd)"][0])
-    time = waves["time"]
     reads = [read for read in accesses(waves, record, vdd) if not read["write"] and read["label"] == "energy"]
     if not reads:
         raise WaveformError("no energy read in the stream")
     start, stop = reads[0]["start"], reads[-1]["start"] + ACCESS_NS * NS
-    counted = [edge for edge in edges(time, waves["v(data_valid)"], vdd / 2, True) if start < edge < stop]
+    counted = [edge for edge in edges(waves["time"], waves["v(data_valid)"], vdd / 2, True) if start < edge < stop]
+    return start, stop, len(counted)
+
+
+def energy(waves, record):
+    start, stop, reads = energy_window(waves, record)
     power = -(waves["v(vdd)"] * waves["i(vdd)"] + waves["v(vpp)"] * waves["i(vpp)"])
-    return {"read_pj": measure.integral(time, power, start, stop) / len(counted) * 1e12, "reads": len(counted)}
+    return {"read_pj": measure.integral(waves["time"], power, start, stop) / reads * 1e12, "reads": reads}
 
 
 BENCHES = {"access": access, "wake": wake, "restore": restore, "powerdown": powerdown, "energy": energy}

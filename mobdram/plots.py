@@ -18,46 +18,41 @@ def figure(rows):
     return pyplot, shape, [row[0] for row in axes]
 
 
+def stacked(time, traces, xlabel, title, output):
+    """One panel a trace, each with its label and one or more waves, over a shared time axis."""
+    pyplot, shape, axes = figure(len(traces))
+    for axis, (label, waves) in zip(axes, traces):
+        for wave in waves:
+            axis.plot(time, wave, linewidth=1)
+        axis.set_ylabel(label, fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[-1].set_xlabel(xlabel, fontsize=8)
+    shape.suptitle(title, fontsize=9)
+    shape.tight_layout()
+    shape.savefig(output, dpi=90)
+    pyplot.close(shape)
+
+
 def read_curve(folder, records, output, title):
     """Clock, selected wordline, BL and BLB of column 0, dout0 and data_valid through the first timed read."""
     waves = load(folder / "access.txt")
     record = json.loads((records / "access.json").read_text())
     vdd = float(waves["v(vdd)"][0])
     read = next(access for access in cosim.accesses(waves, record, vdd) if access.get("label") == "timed")
-    start, stop = read["start"] - 2 * NS, read["start"] + 20 * NS
-    inside = (waves["time"] >= start) & (waves["time"] <= stop)
-    time = (waves["time"][inside] - read["start"]) / NS
+    inside = (waves["time"] >= read["start"] - 2 * NS) & (waves["time"] <= read["start"] + 20 * NS)
     row = read["address"] // 2
     traces = [("clk", ["v(clk)"]), (f"wl{row}", [f"v(xdut.wl{row})"]), ("bl0, blb0", ["v(xdut.bl0)", "v(xdut.blb0)"]),
               ("dout0", ["v(dout0)"]), ("data_valid", ["v(data_valid)"])]
-    pyplot, shape, axes = figure(len(traces))
-    for axis, (label, names) in zip(axes, traces):
-        for name in names:
-            axis.plot(time, waves[name][inside], linewidth=1)
-        axis.set_ylabel(label, fontsize=8)
-        axis.tick_params(labelsize=7)
-    axes[-1].set_xlabel("ns from the start edge", fontsize=8)
-    shape.suptitle(title, fontsize=9)
-    shape.tight_layout()
-    shape.savefig(output, dpi=90)
-    pyplot.close(shape)
+    stacked((waves["time"][inside] - read["start"]) / NS, [(label, [waves[name][inside] for name in names])
+                                                          for label, names in traces],
+            "ns from the start edge", title, output)
 
 
 def wake_curve(folder, output, title):
-    """sleep, VBLP and data_valid through the whole wake bench."""
+    """sleep, pd, VBLP and data_valid through the whole wake bench."""
     waves = load(folder / "wake.txt")
-    time = waves["time"] / NS
     traces = [("sleep", "v(sleep)"), ("pd", "v(pd)"), ("VBLP", "v(xdut.vblp)"), ("data_valid", "v(data_valid)")]
-    pyplot, shape, axes = figure(len(traces))
-    for axis, (label, name) in zip(axes, traces):
-        axis.plot(time, waves[name], linewidth=1)
-        axis.set_ylabel(label, fontsize=8)
-        axis.tick_params(labelsize=7)
-    axes[-1].set_xlabel("ns", fontsize=8)
-    shape.suptitle(title, fontsize=9)
-    shape.tight_layout()
-    shape.savefig(output, dpi=90)
-    pyplot.close(shape)
+    stacked(waves["time"] / NS, [(label, [waves[name]]) for label, name in traces], "ns", title, output)
 
 
 def retention_curve(table, output, title):

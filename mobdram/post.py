@@ -5,39 +5,15 @@ import pathlib
 import sys
 
 from mobdram import cosim, measure, timing
-from mobdram.stimulus import DATA_VALID_NS, ROW_READY_NS
 from mobdram.waves import WaveformError, crossing, load, value_at
 
 NS = 1e-9
 DOUT = [f"v(dout{bit})" for bit in range(8)]
-STIMULUS = pathlib.Path("build/stimulus")
 COSIM = pathlib.Path("build/cosim")
-
-
-def record(bench):
-    path = STIMULUS / f"{bench}.json"
-    try:
-        return json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise WaveformError(f"{path}: {error}") from error
 
 
 def supply(waves):
     return float(waves["v(vdd)"][0])
-
-
-def bits(waves):
-    return [waves[name] for name in DOUT]
-
-
-def pattern(waves, stimulus):
-    """Bit errors of one half of the pattern bench, whose 32 words are each read twice."""
-    vdd = supply(waves)
-    reads = stimulus["reads"]
-    if len(reads) != 64:
-        raise WaveformError(f"{len(reads)} reads in the stimulus, expected 64")
-    strobe = 19.5 * NS
-    return {"bit_errors": measure.bit_errors(waves["time"], bits(waves), reads, strobe, vdd)}
 
 
 def row_path(waves, reads, corner):
@@ -66,87 +42,6 @@ def row_path(waves, reads, corner):
         "wl_fall_ns": max(falls),
         "row_path_error_ns": max(errors, key=abs),
     }
-
-
-def access(waves, stimulus):
-    vdd = supply(waves)
-    timed = [read for read in stimulus["reads"] if read["label"] == "timed"]
-    if not timed:
-        raise WaveformError("no timed read in the stimulus")
-    times, splits = [], []
-    for read in timed:
-        start = read["start_ns"] * NS
-        times.append(measure.word_settled(waves["time"], bits(waves), start, start + 19.5 * NS, read["expect"], vdd))
-        splits.append(data_line_split(waves, read, vdd))
-    worst = max(times)
-    return {"read_ns": worst / NS, "valid_margin_ns": DATA_VALID_NS - worst / NS, "dl_split_mv": min(splits) * 1e3}
-
-
-def data_line_split(waves, read, vdd):
-    """Differential of bit 0's data lines toward its expected value when the read amplifiers fire."""
-    time, start = waves["time"], read["start_ns"] * NS
-    fired = crossing(time, waves["v(xdut.sense_b)"], vdd / 2, rising=False, after=start)
-    if fired > start + 19.5 * NS:
-        raise WaveformError(f"the read amplifiers did not fire in the read at {read['start_ns']:g} ns")
-    # an even row drives its value onto dl through BL, an odd row onto dlb through BLB
-    row = read["address"] // 2
-    toward = 1 if (row % 2 == 0) == bool(read["expect"] & 1) else -1
-    return toward * (value_at(time, waves["v(xdut.dl0)"], fired) - value_at(time, waves["v(xdut.dlb0)"], fired))
-
-
-def wake(waves, stimulus):
-    vdd = supply(waves)
-    results = []
-    for read in (read for read in stimulus["reads"] if read["label"] == "wake"):
-        start = read["start_ns"] * NS
-        if read["released_ns"] is None:
-            raise WaveformError(f"wake read at {read['start_ns']:g} ns follows no power-down")
-        released = read["released_ns"] * NS
-        settled = measure.word_settled(waves["time"], bits(waves), start, start + 19.5 * NS, read["expect"], vdd)
-        reference = waves["v(xdut.vblp)"]
-        error = value_at(waves["time"], reference, start) - vdd / 2
-        # a reference still moving at the release would make the wake look faster than after a long sleep
-        drift = value_at(waves["time"], reference, released) - value_at(waves["time"], reference, released - 100 * NS)
-        results.append((start + settled - released, error, drift))
-    if not results:
-        raise WaveformError("no wake read in the stimulus")
-    slowest = max(results)
-    worst_error = max(results, key=lambda item: abs(item[1]))[1]
-    worst_drift = max(abs(item[2]) for item in results)
-    return {"wake_ns": slowest[0] / NS, "vblp_error_mv": worst_error * 1e3, "sleep_drift_mv": worst_drift * 1e3}
-
-
-def restore(waves, stimulus):
-    levels = []
-    for read in (read for read in stimulus["reads"] if read["label"] == "restore"):
-        start = read["start_ns"] * NS
-        ready = start + ROW_READY_NS * NS
-        row = read["address"] // 2
-        wordline = value_at(waves["time"], waves[f"v(xdut.wl{row})"], ready)
-        if wordline > 0.1:
-            raise WaveformError(f"wordline {row} still at {wordline:.3f} V when row-ready rises")
-        levels.append(value_at(waves["time"], waves[f"v(xdut.xcol0.xc{row}_sn)"], ready))
-    if not levels:
-        raise WaveformError("no restore read in the stimulus")
-    return {"stored_high_v": min(levels)}
-
-
-def powerdown(waves, stimulus):
-    marks = stimulus["marks"]
-    start = (marks["pd_start_ns"] + 500.0) * NS
-    stop = marks["pd_release_ns"] * NS
-    current = -(waves["i(vdd)"] + waves["i(vpp)"])
-    return {"supply_ua": measure.average(waves["time"], current, start, stop) * 1e6}
-
-
-def energy(waves, stimulus):
-    marks = stimulus["marks"]
-    reads = [read for read in stimulus["reads"] if read["label"] == "energy"]
-    if not reads:
-        raise WaveformError("no energy read in the stimulus")
-    power = -(waves["v(vdd)"] * waves["i(vdd)"] + waves["v(vpp)"] * waves["i(vpp)"])
-    joules = measure.integral(waves["time"], power, marks["energy_start_ns"] * NS, marks["energy_stop_ns"] * NS)
-    return {"read_pj": joules / len(reads) * 1e12}
 
 
 def split_reads(waves, stimulus):
@@ -219,16 +114,7 @@ def vhalf(waves, stimulus):
     }
 
 
-OWN_TIMING = {"vhalf"}
-
-BENCHES = {
-    "access": access,
-    "wake": wake,
-    "restore": restore,
-    "powerdown": powerdown,
-    "energy": energy,
-    "vhalf": vhalf,
-}
+BENCHES = {"vhalf": vhalf}
 
 
 def main(argv=None):
@@ -246,8 +132,7 @@ def main(argv=None):
             record = json.loads(read_text(arguments.records / f"{arguments.bench}.json"))
             figures = cosim.BENCHES[arguments.bench](waves, record)
         else:
-            stimulus = None if arguments.bench in OWN_TIMING else record(arguments.bench)
-            figures = BENCHES[arguments.bench](waves, stimulus)
+            figures = BENCHES[arguments.bench](waves, None)
     except (WaveformError, KeyError, ValueError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

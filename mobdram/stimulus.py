@@ -1,4 +1,3 @@
-import json
 import os
 
 from mobdram import timing
@@ -8,15 +7,8 @@ WORDS = 32
 BITS = 8
 ACCESS_NS = timing.ns(timing.ACCESS_HALVES)
 EDGE_NS = 0.1
-DATA_VALID_NS = timing.ns(timing.DATA_VALID)
-ROW_READY_NS = timing.ns(timing.ROW_READY)
 WAKE_CYCLES_NS = 30.0
 HOLD_S = 1.0                           # last point of every source, past the longest bench
-
-ADDRESS_PINS = ["ra0", "ra1", "ra2", "ra3", "ca"]
-DATA_PINS = [f"din{bit}" for bit in range(BITS)]
-CONTROL_PINS = ["pd", "eq", "wl_en", "san_en", "sap_en", "wlb_en", "csl_en", "we"]
-PINS = CONTROL_PINS + ADDRESS_PINS + DATA_PINS
 
 PHASES = timing.phases()
 EQ_RISE_NS = timing.ns(timing.EQ_RISE)
@@ -85,67 +77,6 @@ class Timeline:
 
     def mark(self, name):
         self.marks[name] = self.now
-
-
-class Sequence(Timeline):
-    """Bench timing of the macro's pins, one 20 ns access after another."""
-
-    def __init__(self, start_ns=20.0):
-        super().__init__(PINS, start_ns, initial={"eq": 1})
-        self.contents = {}
-        self.reads = []
-        self.released = None
-
-    def _address(self, address, at):
-        if not 0 <= address < WORDS:
-            raise ValueError(f"address {address} outside 0 to {WORDS - 1}")
-        row, word = divmod(address, 2)
-        for bit in range(4):
-            self._set(f"ra{bit}", (row >> bit) & 1, at)
-        self._set("ca", word, at)
-
-    def _access(self, address, write, data):
-        start = self.now
-        self._address(address, start)
-        self._set("we", int(write), start)
-        if write:
-            for bit in range(BITS):
-                self._set(f"din{bit}", (data >> bit) & 1, start)
-        self._set("eq", 0, start)
-        edges = [(rise, pin, 1) for pin, rise, _ in PHASES] + [(fall, pin, 0) for pin, _, fall in PHASES]
-        for at, pin, level in sorted(edges):
-            self._set(pin, level, start + at)
-        self._set("eq", 1, start + EQ_RISE_NS)
-        self.now = start + ACCESS_NS
-        return start
-
-    def write(self, address, data):
-        if not 0 <= data <= 0xFF:
-            raise ValueError(f"data {data} is not a byte")
-        self._access(address, True, data)
-        self.contents[address] = data
-
-    def read(self, address, label=None):
-        start = self._access(address, False, 0)
-        self.reads.append({
-            "start_ns": start,
-            "address": address,
-            "expect": self.contents.get(address),
-            "label": label,
-            "released_ns": self.released,
-        })
-
-    def power_down(self, hold_ns, wake_ns=WAKE_CYCLES_NS):
-        self.marks["pd_start_ns"] = self.now
-        self._set("pd", 1, self.now)
-        self.now += hold_ns
-        self._set("pd", 0, self.now)
-        self.marks["pd_release_ns"] = self.now
-        self.released = self.now
-        self.now += wake_ns
-
-    def record(self):
-        return {"stop_ns": self.now, "reads": self.reads, "marks": self.marks}
 
 
 # SLICE BENCHES
@@ -244,81 +175,6 @@ class SliceSequence(Timeline):
 
 # BENCH SEQUENCES
 
-def pattern(inverse=False):
-    """One half of the pattern bench: every word written, then read twice."""
-    sequence = Sequence()
-    for address in range(WORDS):
-        sequence.write(address, checkerboard(address, inverse))
-
-    # dout holds the last word until a read drives it, and a write leaves it at the written word. In
-    # this order every read expects the complement of the word before it, so a read that never drives
-    # dout counts as eight bit errors.
-    order = [base + step for base in range(0, WORDS, 4) for step in (1, 0, 2, 3)]
-    for label in ("read", "read again"):
-        for address in order:
-            sequence.read(address, label)
-    return sequence
-
-
-def access():
-    # each timed read follows a read of the complement, so dout must move
-    sequence = Sequence()
-    words = {0: 0x00, 1: 0xFF, 2: 0xFF, 3: 0x00, 28: 0x00, 29: 0xFF, 30: 0xFF, 31: 0x00}
-    for address, data in words.items():
-        sequence.write(address, data)
-    sequence.read(1)
-    for address in (0, 2, 3, 1, 28, 30, 31, 29):
-        sequence.read(address, "timed")
-    return sequence
-
-
-def wake():
-    # the word read before power-down is the complement of the first word read after it
-    sequence = Sequence()
-    words = {0: 0x00, 1: 0xFF, 6: 0xFF, 7: 0x00}
-    for address, data in words.items():
-        sequence.write(address, data)
-    for before, after in ((1, 0), (7, 6)):
-        sequence.read(before)
-        sequence.wait(20.0)
-        sequence.power_down(400.0)
-        sequence.read(after, "wake")
-        sequence.wait(20.0)
-    return sequence
-
-
-def restore():
-    sequence = Sequence()
-    sequence.write(0, 0xFF)
-    sequence.write(2, 0xFF)
-    sequence.read(0, "restore")
-    sequence.read(2, "restore")
-    return sequence
-
-
-def powerdown():
-    sequence = Sequence()
-    for address in range(4):
-        sequence.write(address, checkerboard(address))
-    sequence.wait(20.0)
-    sequence.mark("window_start_ns")
-    sequence.power_down(2000.0)
-    sequence.read(0, "after power-down")
-    return sequence
-
-
-def energy():
-    sequence = Sequence()
-    for address in range(4):
-        sequence.write(address, checkerboard(address))
-    sequence.read(0)
-    sequence.mark("energy_start_ns")
-    for address in (1, 2, 3, 0, 1, 2, 3, 0):
-        sequence.read(address, "energy")
-    sequence.mark("energy_stop_ns")
-    return sequence
-
-
 def trim(rows=(0, 1), corner=None):
     sequence = SliceSequence(["wl0", "wl1"], row_high="vpp", corner=corner)
     for row in rows:
@@ -364,31 +220,3 @@ def read_amplifier():
     sequence._set("dlb", f"{READ_AMPLIFIER_COMMON_MODE}-(trim_mv/2000)", READ_AMPLIFIER_RELEASE_NS)
     sequence._set("sense_b", 0, READ_AMPLIFIER_FIRE_NS)
     return sequence
-
-
-BENCHES = {
-    "access": access,
-    "wake": wake,
-    "restore": restore,
-    "powerdown": powerdown,
-    "energy": energy,
-    "split": split,
-}
-
-
-def main(argv=None):
-    import argparse
-    import pathlib
-
-    parser = argparse.ArgumentParser(description="Type out the bench stimuli.")
-    parser.add_argument("folder", type=pathlib.Path)
-    arguments = parser.parse_args(argv)
-    arguments.folder.mkdir(parents=True, exist_ok=True)
-    for name, build in BENCHES.items():
-        sequence = build()
-        (arguments.folder / f"{name}.spice").write_text(sequence.spice())
-        (arguments.folder / f"{name}.json").write_text(json.dumps(sequence.record(), indent=1) + "\n")
-
-
-if __name__ == "__main__":
-    main()

@@ -29,11 +29,13 @@ def build(output="out", **changes):
         text = path.read_text()
         assert old in text
         path.write_text(text.replace(old, new))
-    return breakdown.build(str(CASES / "deck.sp"), [str(CASES / "cells.spice")], output, "toy")
+    # the toy has no sequencer, so no vectors of its accesses
+    return breakdown.build(str(CASES / "deck.sp"), [str(CASES / "cells.spice")], output, "toy", window=())
 
 
-def stimulus():
-    return json.loads((CASES / "stimulus.json").read_text())
+def window():
+    # the toy's two energy reads run from 20 to 40 ns
+    return 20.0 * NS, 40.0 * NS, 2
 
 
 # DECK
@@ -82,7 +84,7 @@ def test_the_toy_run_gives_its_known_energies(toy):
     assert finished.returncode == 0, finished.stdout + finished.stderr
 
     plan = breakdown.read_plan("out/meters.json")
-    result = breakdown.energies(load(breakdown.WAVES), plan, stimulus())
+    result = breakdown.energies(load(breakdown.WAVES), plan, window())
     breakdown.check_complete(result)
 
     # static currents over 10 ns per read
@@ -97,7 +99,7 @@ def test_the_toy_run_gives_its_known_energies(toy):
 def test_a_block_with_no_supply_pin_is_listed_with_dashes(toy):
     plan = build()
     assert not [meter for meter in plan["meters"] if meter["row"] == "bit"]
-    result = breakdown.energies(synthetic_waves(plan), plan, stimulus())
+    result = breakdown.energies(synthetic_waves(plan), plan, window())
     line = next(line for line in breakdown.table(result, "tt").splitlines() if line.startswith("bit "))
     assert line.split() == ["bit", "2", "-", "-", "-"]
 
@@ -157,7 +159,7 @@ def synthetic_waves(plan, pulses=None, stop_ns=40.0):
 
 def test_a_known_pulse_gives_its_energy_a_read(toy):
     plan = build()
-    result = breakdown.energies(synthetic_waves(plan), plan, stimulus())
+    result = breakdown.energies(synthetic_waves(plan), plan, window())
 
     # 1 mA for 1 ns on each meter, two reads
     assert result.rows["pump"]["vpp"] == pytest.approx(3.3 * 1e-3 * 1e-9 / 2 * 1e12, rel=1e-3)
@@ -172,7 +174,7 @@ def test_a_pulse_outside_the_window_counts_nothing(toy):
     waves = synthetic_waves(plan)
     early = np.where(waves["time"] < 19 * NS, 1e-3, 0.0)
     waves["i(v.xdut.vmeter_xload_vdd)"] = early
-    result = breakdown.energies(waves, plan, stimulus())
+    result = breakdown.energies(waves, plan, window())
     assert result.rows["load"]["vdd"] == pytest.approx(2 * 0.9, rel=1e-3)
 
 
@@ -180,7 +182,7 @@ def test_a_reversed_meter_gives_a_negative_row_and_misses_the_source(toy):
     plan = build()
     waves = synthetic_waves(plan)
     waves["i(v.xdut.vmeter_xpump_vpp)"] = -waves["i(v.xdut.vmeter_xpump_vpp)"]
-    result = breakdown.energies(waves, plan, stimulus())
+    result = breakdown.energies(waves, plan, window())
     assert result.rows["pump"]["vpp"] == pytest.approx(-1.65, rel=1e-3)
     with pytest.raises(BreakdownError):
         breakdown.check_complete(result)
@@ -192,13 +194,13 @@ def test_rows_off_the_sources_in_either_direction_fail(toy, scale):
     waves = synthetic_waves(plan)
     waves["i(vdd)"] = waves["i(vdd)"] * scale
     with pytest.raises(BreakdownError):
-        breakdown.check_complete(breakdown.energies(waves, plan, stimulus()))
+        breakdown.check_complete(breakdown.energies(waves, plan, window()))
 
 
 @pytest.mark.parametrize("reference, passes", [(16.0, True), (16.1, True), (15.8, False), (16.4, False), (8.0, False)])
 def test_the_energy_bench_must_agree_within_one_percent(toy, reference, passes):
     plan = build()
-    result = breakdown.energies(synthetic_waves(plan), plan, stimulus())
+    result = breakdown.energies(synthetic_waves(plan), plan, window())
     result.macro = {"vdd": 10.0, "vpp": 6.0}
     if passes:
         assert "energy bench read_pj" in breakdown.compare(result, reference)
@@ -212,15 +214,13 @@ def test_a_missing_meter_vector_fails(toy):
     waves = synthetic_waves(plan)
     del waves["i(v.xdut.xrow1.vmeter_xleak_vdd)"]
     with pytest.raises(BreakdownError):
-        breakdown.energies(waves, plan, stimulus())
+        breakdown.energies(waves, plan, window())
 
 
-def test_a_stimulus_with_no_energy_read_fails(toy):
+def test_a_window_with_no_energy_read_fails(toy):
     plan = build()
-    record = stimulus()
-    record["reads"] = [read for read in record["reads"] if read["label"] != "energy"]
     with pytest.raises(BreakdownError):
-        breakdown.energies(synthetic_waves(plan), plan, record)
+        breakdown.energies(synthetic_waves(plan), plan, (20.0 * NS, 40.0 * NS, 0))
 
 
 # COMMAND
@@ -231,9 +231,17 @@ def write_waves(path, waves):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
+@pytest.fixture(autouse=True)
+def toy_window(monkeypatch):
+    # the toy has no sequencer, so its window stands in for the one read off the accesses
+    monkeypatch.setattr(breakdown.cosim, "energy_window", lambda waves, record: window())
+
+
 def run(folder, *extra):
+    record = pathlib.Path("record.json")
+    record.write_text('{"accesses": [], "reads": []}')
     return breakdown.main(["table", "--plan", "out/meters.json", "--folder", str(folder), "--corner", "tt",
-                           "--stimulus", str(CASES / "stimulus.json"), *extra])
+                           "--record", str(record), *extra])
 
 
 def test_the_table_command_prints_its_figures(toy, capsys):
@@ -267,7 +275,7 @@ def test_the_table_command_fails_on_a_missing_or_garbled_input(toy, damage):
 # DRAWN CELLS
 
 def test_a_drawn_level_is_metered_as_a_block(toy):
-    plan = breakdown.build(str(CASES / "deck.sp"), [str(CASES / "cells.spice")], "out", "toy", ("row",))
+    plan = breakdown.build(str(CASES / "deck.sp"), [str(CASES / "cells.spice")], "out", "toy", ("row",), window=())
     assert plan["levels"] == {}
     assert plan["counts"]["row"] == 2
     assert not any(".xrow" in meter["vector"] for meter in plan["meters"])

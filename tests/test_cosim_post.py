@@ -256,3 +256,138 @@ def test_delays_are_read_from_the_flow_file_and_must_be_complete():
     assert requests.output_delays(text)["wl_en"] == pytest.approx(1.61)
     with pytest.raises(ValueError):
         requests.output_delays(text.replace("delay_wl_en", "delay_other"))
+
+
+# WAKE, RESTORE AND POWER-DOWN
+
+def slept():
+    """Two words written, then a sleep, then the first read after it."""
+    stream = requests.Requests()
+    stream.write(0, 0x00)
+    stream.write(1, 0xFF)
+    stream.idle(5.0)
+    stream.sleep(50.0)
+    stream.read(0, "wake")
+    return stream
+
+
+def wake_bench(release_ns=150.0, vblp=(0.87, 0.9), word=None):
+    """The host's sleep from 130 ns to release_ns (50% crossings), the wake read at clock edge 64, and
+    VBLP ramping from vblp[0] at the release to vblp[1] at the read's start edge."""
+    stream = slept()
+    record = stream.record()
+    bench = Bench(record, edge(76))
+    for index, first in enumerate((20, 28, 64)):
+        start = edge(first)
+        bench.low("v(eq_pin)", start + 0.65, start + 18.15)
+        access = record["accesses"][index]
+        if access["write"]:
+            bench.word(start + 5.0, access["expect"])
+        else:
+            bench.word(start + 9.0, access["expect"] if word is None else word)
+            bench.high("v(data_valid)", start + 11.95, start + 20.65)
+    sleep = np.zeros_like(bench.time)
+    sleep[(bench.time >= 130.0 * NS) & (bench.time < release_ns * NS)] = VDD
+    bench.waves["v(sleep)"] = sleep
+    bench.waves["v(xdut.vblp)"] = np.interp(bench.time, [0.0, release_ns * NS, edge(64) * NS],
+                                            [vblp[0], vblp[0], vblp[1]])
+    return bench, record
+
+
+def test_wake_runs_from_the_release_edge_to_data_valid():
+    bench, record = wake_bench()
+    figures = cosim.wake(bench.waves, record)
+    # sleep falls at 150 ns, after the clock edge at 148.8 ns; data_valid rises 11.95 ns after edge 64
+    assert figures["wake_ns"] == pytest.approx(edge(64) + 11.95 - edge(59), abs=0.02)
+    assert figures["vblp_error_mv"] == pytest.approx(0.0, abs=0.5)
+    assert figures["sleep_drift_mv"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("low, error", [(0.8, -100.0), (0.95, 50.0)])
+def test_wake_reports_the_reference_error_with_its_sign(low, error):
+    bench, record = wake_bench(vblp=(0.87, low))
+    assert cosim.wake(bench.waves, record)["vblp_error_mv"] == pytest.approx(error, abs=0.5)
+
+
+def test_a_wrong_word_after_the_wake_fails():
+    bench, record = wake_bench(word=0xFF)
+    with pytest.raises(WaveformError):
+        cosim.wake(bench.waves, record)
+
+
+def test_a_read_that_follows_no_sleep_is_not_a_wake():
+    with pytest.raises(WaveformError):
+        bench = played(two_reads())
+        bench.waves["v(sleep)"] = np.zeros_like(bench.time)
+        bench.waves["v(xdut.vblp)"] = np.full_like(bench.time, 0.9)
+        cosim.wake(bench.waves, bench.record)
+
+
+def restored(close_ns):
+    """A stored 1 read from row 0; row_ready rises 17.5 ns after its start edge, the line shuts at close_ns."""
+    stream = requests.Requests()
+    stream.write(0, 0xFF)
+    stream.write(1, 0x00)
+    stream.read(0, "restore")
+    bench = played(stream)
+    start = edge(20 + 16)
+    ready = np.zeros_like(bench.time)
+    ready[(bench.time >= (start + 18.2) * NS) & (bench.time < (start + 20.65) * NS)] = VDD
+    bench.waves["v(row_ready)"] = ready
+    bench.waves["v(xdut.wl0)"] = np.where(bench.time < (start + close_ns) * NS, 3.3, 0.0)
+    bench.waves["v(xdut.wl1)"] = np.zeros_like(bench.time)
+    bench.waves["v(xdut.xcol0.xc0_sn)"] = np.interp(bench.time, [start * NS, (start + 15.0) * NS], [0.9, 1.9])
+    bench.waves["v(xdut.xcol0.xc1_sn)"] = np.zeros_like(bench.time)
+    return bench
+
+
+def test_restore_reads_the_cell_when_row_ready_rises():
+    bench = restored(close_ns=17.0)
+    assert cosim.restore(bench.waves, bench.record)["stored_high_v"] == pytest.approx(1.9, abs=1e-3)
+
+
+def test_restore_fails_while_the_wordline_is_open():
+    bench = restored(close_ns=19.0)
+    with pytest.raises(WaveformError):
+        cosim.restore(bench.waves, bench.record)
+
+
+def test_powerdown_averages_both_supplies_with_their_sign():
+    stream = requests.Requests()
+    stream.write(0, 0x00)
+    stream.idle(5.0)
+    stream.sleep(1000.0)
+    stream.read(0)
+    record = stream.record()
+    bench = Bench(record, edge(460))
+    for access, first in zip(record["accesses"], (20, 440)):
+        start = edge(first)
+        bench.low("v(eq_pin)", start + 0.65, start + 18.15)
+        bench.word(start + 9.0, access["expect"])
+        if not access["write"]:
+            bench.high("v(data_valid)", start + 11.95, start + 20.65)
+    pd = np.zeros_like(bench.time)
+    pd[(bench.time >= 80.0 * NS) & (bench.time < 1080.0 * NS)] = VDD
+    sleep = np.zeros_like(bench.time)
+    sleep[(bench.time >= 78.0 * NS) & (bench.time < 1078.0 * NS)] = VDD
+    # the sources deliver 0.3 uA and 0.1 uA in the window, so their own currents are negative
+    inside = (bench.time > 570.0 * NS) & (bench.time < 1080.0 * NS)
+    bench.waves.update({"v(pd)": pd, "v(sleep)": sleep, "i(vdd)": np.where(inside, -0.3e-6, -5e-6),
+                        "i(vpp)": np.where(inside, -0.1e-6, -1e-6)})
+    assert cosim.powerdown(bench.waves, record)["supply_ua"] == pytest.approx(0.4, rel=0.02)
+
+
+def test_an_odd_row_takes_its_split_from_dlb():
+    stream = requests.Requests()
+    stream.write(2, 0x00)
+    stream.write(3, 0xFF)
+    stream.read(2, "timed")                    # row 1, whose cells sit on BLB
+    bench = played(stream, split_mv=150.0)
+    assert cosim.access(bench.waves, bench.record)["dl_split_mv"] == pytest.approx(150.0, abs=1.0)
+
+
+def test_a_read_whose_amplifier_never_fires_fails():
+    bench = played(two_reads())
+    bench.waves["v(xdut.sense_b)"][:] = VDD
+    with pytest.raises(WaveformError):
+        cosim.access(bench.waves, bench.record)

@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from mobdram import pattern, stimulus
+from mobdram import pattern, requests, stimulus
 
 
 # HELD CHECKERBOARD
@@ -47,19 +47,19 @@ def test_a_half_without_its_replay_fails(fake_ngspice, monkeypatch, capsys):
 
 def test_every_read_of_a_half_expects_the_complement_of_the_word_before_it():
     for inverse in (False, True):
-        sequence = stimulus.pattern(inverse)
+        sequence = requests.pattern(inverse)
         words = [sequence.contents[stimulus.WORDS - 1]] + [read["expect"] for read in sequence.record()["reads"]]
         assert all(later == earlier ^ 0xFF for earlier, later in zip(words, words[1:]))
 
 
 def test_the_halves_write_each_word_and_read_it_twice():
     for inverse in (False, True):
-        record = stimulus.pattern(inverse).record()
+        record = requests.pattern(inverse).record()
         assert sorted(read["address"] for read in record["reads"]) == sorted(list(range(32)) * 2)
         assert {read["expect"] for read in record["reads"]} == {0x00, 0xFF}
-    first = stimulus.pattern(False).record()["reads"][0]
+    first = requests.pattern(False).record()["reads"][0]
     assert first["expect"] == stimulus.checkerboard(first["address"])
-    assert stimulus.pattern(True).record()["reads"][0]["expect"] == stimulus.checkerboard(first["address"], True)
+    assert requests.pattern(True).record()["reads"][0]["expect"] == stimulus.checkerboard(first["address"], True)
 
 
 # WHOLE COMMAND ON A FAKE NGSPICE

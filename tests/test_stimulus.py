@@ -26,7 +26,7 @@ def test_edges_after_a_long_hold_keep_their_place():
 
 
 def test_edges_rise_in_order():
-    for build in stimulus.BENCHES.values():
+    for build in (stimulus.split, stimulus.trim, stimulus.split_trim):
         for line in build().spice().splitlines():
             if line.startswith(("bstim_", "vpace ")):
                 times = edge_times(line)
@@ -61,14 +61,6 @@ def test_tran_stop_reads_its_unit():
             tran_stop_ns(garbled)
 
 
-# the split bench's hold run is typed by its command, not by a deck
-@pytest.mark.parametrize("bench", sorted(set(stimulus.BENCHES) - {"split"}))
-def test_deck_runs_past_its_stimulus(bench):
-    # a deck whose tran stops before the stimulus does drops the last reads or trials
-    deck = (Path(__file__).resolve().parents[1] / "benches" / f"{bench}.sp").read_text()
-    assert tran_stop_ns(deck) >= stimulus.BENCHES[bench]().record()["stop_ns"]
-
-
 def test_the_split_hold_runs_past_its_stimulus():
     record = stimulus.split().record()
     assert tran_stop_ns("\n".join(trim.hold_commands(record))) >= record["stop_ns"]
@@ -100,9 +92,8 @@ def test_a_sequence_without_a_slot_pin_takes_no_slot():
 
 
 def test_the_pace_source_has_a_corner_at_the_start_of_every_edge():
-    sequence = stimulus.Sequence()
-    sequence.write(0, 0xFF)
-    starts = {at for edges in sequence.edges.values() for at, _ in edges}
+    sequence = stimulus.trim()
+    starts = {at for edges in sequence.edges.values() for at, _ in edges if at > 0}
     pace = [line for line in sequence.spice().splitlines() if line.startswith("vpace ")]
     assert len(pace) == 1
     corners = edge_times(pace[0])

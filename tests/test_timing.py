@@ -27,7 +27,7 @@ def test_benches_take_the_table():
     assert stimulus.PHASES == timing.phases()
     assert ("wl_en", 0.0, 2.5) in stimulus.PHASES
     assert stimulus.EQ_RISE_NS == pytest.approx(17.5)
-    assert stimulus.DATA_VALID_NS == pytest.approx(10.0)
+    assert timing.ns(timing.DATA_VALID) == pytest.approx(10.0)
 
 
 def test_every_edge_on_the_grid():
