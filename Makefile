@@ -4,13 +4,12 @@ CONFIG := signoff/mobdram.toml
 BREAKDOWN := benches/breakdown.toml
 ENERGY_CORNER := tt
 
-STIMULI := access wake restore powerdown energy split
 SLICE_LEAVES := cell_1t1c bl_equalize sense_amp column_switch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim replay plots netlist stimuli layout picture pattern readamp test signoff clean energy-breakdown breakdown-sim breakdown-reference crossings crossing-runs
+.PHONY: all cosim replay plots netlist layout picture pattern readamp test signoff clean energy-breakdown breakdown-sim breakdown-reference crossings crossing-runs
 
-all: netlist stimuli layout cosim
+all: netlist layout cosim
 
 netlist: $(CELLS:%=build/xschem/%.spice)
 
@@ -35,15 +34,14 @@ build/layout/column_slice.gds: layout/column_slice.tcl
 picture: build/layout/column_slice.gds
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/column_slice.png
 
-stimuli: $(STIMULI:%=build/stimulus/%.spice)
-
 # CO-SIMULATION
 # One compiled sequencer and host a bench, each with its own request stream; d_cosim takes the .vvp
 # and the host the stream by absolute path, since every run has a folder of its own.
-COSIM_BENCHES := access wake restore powerdown energy pattern_checkerboard pattern_inverse
+CO_SIMULATED := access wake restore powerdown energy
+COSIM_BENCHES := $(CO_SIMULATED) pattern_checkerboard pattern_inverse
 HALVES := checkerboard inverse
 SEQUENCER := rtl/mobdram_seq.sv tb/mobdram_host.sv tb/mobdram_cosim.sv
-cosim: $(COSIM_BENCHES:%=build/cosim/%.vvp) build/cosim/clock.spice replay
+cosim: $(CO_SIMULATED:%=build/cosim/%.vvp) build/cosim/clock.spice replay
 
 $(COSIM_BENCHES:%=build/cosim/%.hex) build/cosim/clock.spice &: mobdram/requests.py mobdram/stimulus.py
 	python3 -m mobdram.requests build/cosim
@@ -66,13 +64,10 @@ build/cosim/pattern_%.replay.spice: build/cosim/pattern_%.record benches/sequenc
 rtl/mobdram_timing.svh: mobdram/timing.py
 	python3 -m mobdram.timing $@
 
-$(STIMULI:%=build/stimulus/%.spice) &: mobdram/stimulus.py
-	python3 -m mobdram.stimulus build/stimulus
-
 netlist/mobdram.spice: netlist/gen_mobdram.py
 	python3 netlist/gen_mobdram.py
 
-pattern: netlist layout
+pattern: all
 	signoff sim $(CONFIG) pattern --corner tt
 
 # ENERGY BREAKDOWN
@@ -82,14 +77,14 @@ energy-breakdown: breakdown-sim breakdown-reference
 		--folder build/signoff/breakdown.sim.breakdown/spec/breakdown/$(ENERGY_CORNER) \
 		--energy build/signoff/breakdown.sim.reference/spec/reference/$(ENERGY_CORNER)
 
-breakdown-sim: netlist stimuli netlist/mobdram.spice
+breakdown-sim: netlist cosim netlist/mobdram.spice
 	python3 -m mobdram.breakdown deck
 	signoff sim $(BREAKDOWN) breakdown --corner $(ENERGY_CORNER)
 
-breakdown-reference: netlist stimuli
+breakdown-reference: netlist cosim
 	signoff sim $(BREAKDOWN) reference --corner $(ENERGY_CORNER)
 
-signoff: netlist stimuli
+signoff: all
 	signoff run $(CONFIG)
 
 # READ AMPLIFIER OFFSET
