@@ -16,7 +16,7 @@ Features
 --------
 
 - 256 bits as 32 x 8, one access every 20 ns (eight clock cycles).
-- Wake from power-down to a valid read in 43 ns at ss_cold, against 150 ns.
+- Wake from power-down to a valid read in 44.3 ns at ss_cold, against 150 ns.
 - data_valid and row_ready apart: row_ready rises only when the restore is complete.
 - Restore through a boosted wordline, so a stored 1 returns to within 150 mV of VDD at 1.98 V.
 - Power-down current of VDD and VPP together well under 1 uA at ff_hot.
@@ -186,9 +186,13 @@ benches and the behavioural model of the macro all take.
      - sap_en rises
    * - 6.25
      - fall 2
-     - wl_en and csl_en rise; a read amplifier per bit fires from a self-timed pulse
+     - csl_en rises; a read amplifier per bit fires from a self-timed pulse, or the drivers overwrite
+       the selected latches
    * - 7.5
      - rise 3
+     - wl_en rises again with the latches on
+   * - 8.75
+     - fall 3
      - wlb_en rises, the selected wordline is lifted above VPP
    * - 10.0
      - rise 4
@@ -209,3 +213,161 @@ benches and the behavioural model of the macro all take.
 A write is the same cycle with we asserted. sleep is taken only between accesses, and an access
 that has opened a wordline always runs to row_ready. On release of sleep pd falls at the next rising
 edge and awake rises 12 cycles later. A reset during an access loses that row.
+
+Each sequencer output reaches the macro 1.32 to 2.09 ns after its edge at the flow's slow corner,
+so every figure below that runs from a clock edge includes that delay.
+
+Electrical characteristics
+--------------------------
+
+From the whole CI run of f444b8f (2026-12-26, eight cores), on the drawn and extracted column slice
+with the other blocks as schematics. The access, wake, restore, power-down and energy figures come
+from the macro driven by mobdram_seq through d_cosim; the function figures from the macro driven by
+the sequencer's recorded outputs. Each figure is measured on the waveform.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Limit
+   * - Read access, clock edge to data_valid
+     - ss_cold, 0 and 70 C
+     -
+     -
+     - 11.86 ns
+     - 12 ns
+   * - dout settled ahead of data_valid
+     - ss_cold, 0 and 70 C
+     - 0.487 ns
+     -
+     - 0.627 ns
+     - 0.5 ns (not met at 0 C)
+   * - Wake, release of sleep to the first correct data_valid
+     - ss_cold
+     -
+     -
+     - 44.3 ns
+     - 150 ns
+   * - Stored high when row_ready rises
+     - ss_cold, VDD 1.98 V, VPP 3.15 V
+     - 1.923 V
+     -
+     -
+     - 1.83 V
+   * - Worst-cell split after 1 ms at 70 C, less 3 sigma of offset
+     - every corner, 20 samples
+     - 126.9 mV (ss_cold)
+     - 309.2 mV (tt)
+     - 342.7 mV (ff_hot)
+     - 100 mV
+   * - Sense amplifier offset, sigma
+     - every corner, 30 samples
+     - 4.54 mV (fs_cold)
+     - 5.10 mV (tt)
+     - 5.10 mV (tt)
+     - 8 mV
+   * - Power-down current, VDD and VPP
+     - ff_hot
+     -
+     -
+     - 0.058 uA
+     - 1 uA
+   * - Read energy, VDD and VPP
+     - tt
+     -
+     - 12.47 pJ
+     -
+     - 5 pJ (not met)
+   * - Half-VDD start-up from 0 V
+     - every corner
+     - 8.6 ns
+     -
+     - 22.9 ns
+     - 50 ns
+   * - Boosted row node
+     - every corner
+     -
+     -
+     - 4.69 V (fs_cold)
+     - 5.0 V
+
+The function of the whole macro (checkerboard and its inverse written to all 256 cells, read, and
+read again) gave 0 bit errors at every corner.
+
+Read energy by block
+--------------------
+
+The energy bench gives 12.47 pJ a read at tt. The latest breakdown by block is that of the third
+energy attempt (bench-timed, before the mends for ss and 0 C and before the sequencer): 2.96 pJ in the
+wordline drivers from VPP, 2.09 pJ in the control buffers, 2.05 pJ in the sixteen slices, 1.26 pJ in
+the column decoder, 1.24 pJ in the write drivers, 0.89 pJ in the boosts, 0.68 pJ in the half-VDD
+generator and 0.42 pJ in the row decoder, 11.58 pJ in all. ``make -j2 energy-breakdown`` repeats it on
+the co-simulated energy bench, and has not been run on it yet.
+
+Power-down
+----------
+
+With pd high the follower of the half-VDD generator is off and its retention leg holds VBLP, every
+wordline is clamped and the pairs are equalized. VDD and VPP together draw 0.058 uA at ff_hot. The
+wake bench shows VBLP 42.8 mV off VDD/2 at the first read after a sleep at ss_cold, which the split
+bench covers by waking its generator against the load of the other fifteen pairs.
+
+Retention
+---------
+
+From the Python model at tt (``make failures-csv`` on f444b8f), fed by its own simulations of the
+extracted slice and the access device. The worst of 256 cells keeps 354 mV of split after 1 ms and
+220 mV after 1 s at 70 C, and no bit falls below 100 mV until about 2 s, where the stored 1s, which
+leak through their junctions, fail together. The model agrees with the slice's transistors within
+2.6% on the split. Its longest hold at 70 C with 100 mV of margin is 1005 ms at sf_hot.
+
+.. image:: retention.png
+
+Drawn slice
+-----------
+
+One column slice (16 cells, equalize, latch and column switch) is drawn in Magic, 12.52 um by
+66.3 um: 830 um2, or 51.9 um2 a bit. It is DRC clean and matches its schematic in LVS, and every macro
+bench simulates it extracted.
+
+.. image:: column_slice.png
+
+Curves
+------
+
+A read at ss_cold and 0 C (access bench), from the clock edge that starts it: the wordline opens once
+eq has let go, shuts before the latch fires, and opens again, lifted by the boost, for the restore.
+
+.. image:: read_ss_cold.png
+
+A wake at ss_cold (wake bench): sleep, pd, VBLP and data_valid.
+
+.. image:: wake_ss_cold.png
+
+Unmet rows
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - read_energy
+     - 5 pJ
+     - 12.47 pJ (tt)
+     - the wordline opens twice a read, and the lines across the array and the sixteen pairs alone
+       take about 4.5 pJ; three recorded attempts
+   * - data_valid_setup (project's own)
+     - 0.5 ns
+     - 0.487 ns (ss_cold, 0 C)
+     - sap_en leaves the sequencer 0.42 ns after san_en, as the XOR of two flip-flops
+   * - slice_offset (project's own)
+     - 8 mV
+     - 17.3 mV (ss_cold)
+     - the wordline's fall reaches the pair while the latch decides; the split row counts it

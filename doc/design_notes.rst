@@ -758,12 +758,12 @@ delay for all.
 Retention from the model
 ------------------------
 
-``make failures-csv`` (model bench at tt on the extracted slice, sources of 2ac3630, run of
-2026-12-26 at 01:16 UTC) gives the split of a nominal stored 1 and stored 0 and of the worst of 256
-cells, and the expected count of bits whose split less offset and noise falls below 100 mV. The leakage spread of 256
-mismatch draws of the access device at 70 C was 1.65 times nominal at worst (3.23 pA against
-1.96 pA), not the 16 times of the plan's budget, and the stored 1, leaking through its junction
-(17.9 fA at 70 C), limits every hold.
+``make failures-csv`` (model bench at tt on the extracted slice, sources of f444b8f) gives the split
+of a nominal stored 1 and stored 0 and of the worst of 256 cells, and the expected count of bits
+whose split less offset and noise falls below 100 mV. The leakage spread of 256 mismatch draws of
+the access device at 70 C was 1.65 times nominal at worst (3.23 pA against 1.96 pA), not the 16 times
+of the plan's budget, and the stored 1, leaking through its junction (17.9 fA at 70 C), limits every
+hold.
 
 .. list-table::
    :header-rows: 1
@@ -776,37 +776,37 @@ mismatch draws of the access device at 70 C was 1.65 times nominal at worst (3.2
      - bits below 100 mV
    * - 27 C
      - 1 ms
-     - 378.9 mV
-     - 385.6 mV
-     - 378.9 mV
+     - 376.3 mV
+     - 384.5 mV
+     - 376.3 mV
      - 0
    * - 27 C
      - 5 s
-     - 296.8 mV
-     - 284.1 mV
-     - 274.0 mV
+     - 295.7 mV
+     - 283.0 mV
+     - 272.8 mV
      - 0
    * - 70 C
      - 1 ms
-     - 372.6 mV
-     - 361.6 mV
-     - 356.3 mV
+     - 370.3 mV
+     - 359.4 mV
+     - 354.0 mV
      - 0
    * - 70 C
      - 1 s
-     - 219.3 mV
-     - 247.7 mV
-     - 219.3 mV
+     - 220.5 mV
+     - 245.1 mV
+     - 220.5 mV
      - 0
    * - 70 C
      - 2 s
-     - 52.7 mV
-     - 235.0 mV
-     - 52.7 mV
+     - 55.6 mV
+     - 232.3 mV
+     - 55.6 mV
      - 128
 
-The model bench's own hold_ms at tt and 70 C was 1558 ms in the same run. Its agreement with the
-slice's transistors (split_error_pct) was 2.34% at 27 C and 1.98% after a 1 ms hold at 70 C. The
+In the same run the model bench's split_error_pct against the slice's transistors was 2.59% at
+27 C and 2.49% after a 1 ms hold at 70 C, and its hold_ms 1568.9 ms (run at 27 C). The
 model's equations are fed by its own block runs (mobdram/model_bench.py), and the transistor
 transient it is compared with is the extracted slice's.
 

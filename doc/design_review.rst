@@ -235,6 +235,15 @@ covering bench has not been run at the corner the finding names, the table says 
        it to 28.1 to 29.1 minutes in five runs, within the 30 aimed at by one to two minutes. A
        landing machine 4% slower than this one would not hold it.
      - README, CPU time table, from the whole CI run of 5f970f8
+   * - C2
+     - With the sequencer in the macro benches, the flow, the model and the sequencer's benches, a
+       whole CI run of f444b8f took 40.3 minutes on eight cores (274.7 CPU-minutes) against the 30
+       aimed at.
+     - serious
+     - The pattern bench replays the sequencer's recorded outputs instead of co-simulating it, which
+       would cost about 370 CPU-minutes, and the bench clock keeps one breakpoint an edge. Not within
+       30 minutes: the co-simulated benches take twice their former CPU time. Recorded, not mended.
+     - README, CPU time table, from the whole CI run of f444b8f
 
 Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
 1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.

@@ -28,72 +28,76 @@ data of odd rows on both the write and the read side.
 
 ## Results
 
-Every figure below comes from the whole CI run of 5f970f8 on a clean clone (`HOME` empty, `CI=true
-bash .ci/run`, 2026-12-25 from 21:07 to 21:36 UTC, eight cores), unless its row names a make target.
-Its pattern bench and its offset search run with ngspice's device bypass. Against the run of 4dd3856
-without it, the offset figures moved by at most 0.14 mV and the half-VDD settle times by at most 16
-ps with their coarser step, and every other figure is unchanged (design notes, "CI run of 37
-minutes"). The drawn column slice is extracted (capacitance only) in every macro and slice bench.
-Every other block is simulated from its xschem schematic with the wire loads estimated in the level
-above it, which is why signoff's table says "on the schematic" for every row of
-signoff/mobdram.toml.
+Every figure below comes from the whole CI run of f444b8f on a clean clone (`HOME` empty, `CI=true
+bash .ci/run`, 2026-12-26 from 02:39 to 03:20 UTC, eight cores), unless its row names another run. The
+access, wake, restore, powerdown and energy benches run mobdram_seq in Icarus through d_cosim, each
+sequencer output behind its own slow-corner delay from the flow. The pattern bench replays the
+sequencer's outputs, recorded in Icarus from the same sources, behind the same delays (pending row
+pattern_cosim). The drawn column slice is extracted (capacitance only) in every macro and slice
+bench; every other block is simulated from its xschem schematic with the wire loads estimated in the
+level above it, which is why signoff's table says "on the schematic" for every row of
+signoff/mobdram.toml. The model's figures come from the Python model fed by its own block runs.
 
-| row | limit | corner | figure | netlist | status |
+| row | limit | corner | figure | source | status |
 |---|---|---|---|---|---|
-| function_typical, function_corners | 0 bit errors | every corner | 0 at each corner, in both halves, with dout moving at every read | slice extracted | met |
-| wake_up | at most 150 ns | ss_cold | 39.7 ns | slice extracted | met |
-| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.034 mV of VBLP drift in the last 100 ns of the sleep | slice extracted | met |
-| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 9.75 ns at 0 C, 9.62 ns at 70 C | slice extracted | met |
-| split_margin | at least 100 mV, mean less 3 sigma, 20 samples | every corner, 70 C | 293.5 (tt), 161.2 (ss_cold), 341.6 (ff_hot), 266.6 (fs_cold), 180.8 mV (sf_hot) | slice extracted | met |
-| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 6.27 (tt), 5.27 (ss_cold), 6.43 (ff_hot), 5.11 (fs_cold), 6.16 mV (sf_hot) | slice extracted | met |
-| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.939 V | slice extracted | met |
-| powerdown_current | at most 1 uA | ff_hot | 0.057 uA | slice extracted | met |
-| read_energy | at most 5 pJ | tt | 12.50 pJ | slice extracted | unmet, in signoff/pending |
+| function_typical, function_corners | 0 bit errors | every corner | 0 at each corner, in both halves | slice extracted, sequencer replayed | met |
+| wake_up | at most 150 ns | ss_cold | 44.3 ns | slice extracted, co-simulated | met |
+| wake_up_stretch | at most 80 ns | ss_cold | 44.3 ns | slice extracted, co-simulated | met (stretch) |
+| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.043 mV of VBLP drift in the last 100 ns of the sleep | slice extracted, co-simulated | met |
+| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 11.86 ns at 0 C, 11.86 ns at 70 C | slice extracted, co-simulated | met |
+| data_valid_setup (own row) | at least 0.5 ns | ss_cold, 0 C and 70 C | 0.487 ns at 0 C, 0.627 ns at 70 C | slice extracted, co-simulated | unmet, in signoff/pending |
+| split_margin | at least 100 mV, mean less 3 sigma, 20 samples | every corner, 70 C | 309.2 (tt), 126.9 (ss_cold), 342.7 (ff_hot), 267.3 (fs_cold), 191.6 mV (sf_hot) | slice extracted | met |
+| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 5.10 (tt), 4.94 (ss_cold), 5.04 (ff_hot), 4.54 (fs_cold), 4.82 mV (sf_hot) | slice extracted | met |
+| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.923 V | slice extracted, co-simulated | met |
+| powerdown_current | at most 1 uA | ff_hot | 0.058 uA | slice extracted, co-simulated | met |
+| read_energy | at most 5 pJ | tt | 12.47 pJ | slice extracted, co-simulated | unmet, in signoff/pending |
 | vhalf_startup | at most 50 ns | every corner | 8.6 to 22.9 ns | schematic | met |
 | wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV | every corner | rise 0.69 to 0.86 ns, fall 0.55 to 0.67 ns, well margin -99.1 mV at worst (fs_cold), peak 4.69 V, idle row 0.05 mV | schematic | met |
-| column_slice: DRC, LVS, slice_offset | 0 errors, match, within 8 mV | tt, ss_cold, ff_hot | clean, 49 devices and 28 ports match, 0.46, 1.63 and 0.03 mV | extracted | met, SIGNOFF PASS |
-| read_amplifier_offset (own, `make readamp` on the code of d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27 (ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met |
-| model_agreement, sequencer and flow rows | | | | | not built |
+| wordline_shut_at_fire (own row) | at most 0.3 V | every corner | 0.016 V at worst (ss_cold) | slice extracted, sequencer replayed | met |
+| row_path_table (own row) | within 0.15 ns | every corner | -0.03 to +0.07 ns | slice extracted, sequencer replayed | met |
+| data_line_split_at_fire (own row) | at least 66 mV | every corner | 113.2 mV at worst (sf_hot), 256 to 283 mV elsewhere | slice extracted, sequencer replayed | met |
+| model_agreement | at most 10% | tt | 2.59% (2.49% after a 1 ms hold at 70 C, printed) | model against the extracted slice | met |
+| model_hold (own row) | at least 1 ms | sf_hot, 70 C | 1004.9 ms | model | met |
+| hold_time_stretch | at least 4 ms | every corner, 70 C | 1004.9 ms (sf_hot) to 1550.2 ms (tt) | model | met (stretch) |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | Icarus | 0 and 0 | RTL | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | the flow's slow and fast corners, 5% derate | 0, +0.062 ns (slow), +0.079 ns (fast) | routed netlist | met |
+| column_slice: DRC, LVS | 0 errors, match | | clean, match | extracted | met |
+| column_slice: slice_offset (own row) | within 8 mV | tt, ss_cold, ff_hot | -0.08, 17.32 and 5.12 mV | extracted | unmet at ss_cold, in signoff/pending |
+| read_amplifier_offset (own, `make readamp` on the code of d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27 (ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met, not run again |
 
-The split bench prints a stored 1 and a stored 0 apart. The stored 1 is the weaker side at every
-corner but ff_hot, from 161.2 mV (ss_cold) to 347.2 mV, against 282.7 to 361.0 mV for the stored 0
-(design notes, "Stored 1 weaker than stored 0 after the hold"). At the fire edge of the read
-amplifiers the access bench sees 234 mV (0 C) and 254 mV (70 C) of data-line split at ss_cold,
-against 6 sigma of 66 mV of amplifier offset.
+mobdram's sign-off ends SIGNOFF OPEN with 25 of 27 rows met; read_energy and data_valid_setup are on
+the pending list. column_slice ends SIGNOFF OPEN with slice_offset on it. Both pass their planted
+faults (four in all). The read energy stays above 5 pJ after three recorded attempts; the design
+notes ("Read energy against 5 pJ") hold the attempts and the reasons we take 5 pJ to be out of reach
+in this architecture.
 
-The read energy stays above 5 pJ after three recorded attempts. The design notes ("Read energy
-against 5 pJ") hold the attempts, a breakdown by block and the reasons we take 5 pJ to be out of
-reach in this architecture.
+The whole CI run took 40.3 minutes (40:18 by `/usr/bin/time` around `.ci/run`), ten minutes over the
+30 aimed at. The table gives the CPU time (user and system) of each bench's processes in that run,
+read from /proc every 0.5 s while it ran; 274.7 CPU-minutes in all, against the 240 that eight cores
+hold in 30 minutes. Up to 13 ngspice processes shared the eight cores. A pattern run holds two
+ngspice processes, one for each half, and a split run two, the hold and the search.
 
-The whole CI run took 29.1 minutes (29:06 by `/usr/bin/time` around `.ci/run`), within the 30
-minutes aimed at by less than a minute, and its sign-off of the macro took 1734 s. The runs of
-42c397a, 68d65d2, dbfd929 and 48bc10a took 28.6, 28.8, 28.1 and 28.9 minutes. The table gives the
-CPU time (user and system) of each bench's processes in the run of 5f970f8, read from /proc every
-0.2 s while it ran. Up to 13 ngspice processes shared the eight cores, so the longest run's wall
-time is longer than its CPU time. A pattern run holds two ngspice processes, one for each half, and
-a split run two, the hold and the search.
+| bench | runs | ngspice processes | CPU time |
+|---|---|---|---|
+| pattern (replayed sequencer) | 5 | 10 | 170.5 min, 15.7 to 19.1 min a half |
+| split | 100 | 191 seen | 29.9 min |
+| access (co-simulated) | 2 | 2 | 19.7 min |
+| offset | 150 | 147 seen | 15.9 min |
+| powerdown (co-simulated) | 1 | 1 | 8.0 min |
+| wake (co-simulated) | 1 | 1 | 7.6 min |
+| energy (co-simulated) | 1 | 1 | 7.2 min |
+| model (its block runs) | 6 | 78 seen | 4.3 min |
+| restore (co-simulated) | 1 | 1 | 2.7 min |
+| flow (OpenROAD, 2 cores) | 1 | | 1.7 min |
+| vhalf | 5 | 5 | 1.7 min |
+| column_slice offset (beside the macro's sign-off) | 3 | 3 | 0.4 min |
+| wordline, seq, reset, faults | | | under 0.5 min together |
+| Python: signoff itself, make, the tests and the build tools | | | about 4 min |
 
-| bench | runs | ngspice processes | CPU time | longest run, wall |
-|---|---|---|---|---|
-| pattern | 5 | 10 | 147.8 min | 25.6 min |
-| split | 100 | 200 | 33.1 min | 0.6 min |
-| offset | 150 | 150 | 14.8 min | 0.2 min |
-| access | 2 | 2 | 7.5 min | 6.5 min |
-| wake | 1 | 1 | 2.8 min | 4.5 min |
-| energy | 1 | 1 | 2.6 min | 2.6 min |
-| powerdown | 1 | 1 | 2.6 min | 2.6 min |
-| vhalf | 5 | 5 | 1.6 min | 0.4 min |
-| restore | 1 | 1 | 1.0 min | 1.0 min |
-| wordline | 5 | 5 | 0.1 min | 0.0 min |
-| column_slice slice_offset (its DRC, LVS, extraction and fault took about 14 s of wall time), beside the macro's sign-off | 3 | 3 | 0.5 min | 0.2 min |
-| Python: signoff itself, the command benches and the tests | | | 2.2 min | |
-
-The pattern bench holds about 70% of the CPU time. Its cost is the device count of the whole macro
-(2290 MOSFETs, each with five internal nodes). With eight copies of one deck running at once, a
-Newton iteration took 13 to 44% longer than with four. The design notes ("CI run of 54 minutes" and
-"CI run of 37 minutes") list what was tried against it. The run ends about two minutes after the
-pattern bench, with the energy and power-down benches, which signoff starts after the offset
-samples.
+The co-simulated benches take about twice their bench-timed CPU time, since the bench clock and the
+bridged pins put about three times as many breakpoints into a run (design notes, "Co-simulation at
+twice the analysis time"). A co-simulated pattern half took 37 CPU-minutes at tt, which is why that
+bench replays the sequencer's outputs instead.
 
 ## Column slice layout
 
@@ -136,11 +140,13 @@ power-down, and on release of sleep awake rises 12 cycles after pd falls.
 | row_ready | out | the row is restored, from 17.5 ns until the next access starts |
 | awake | out | the wake count is complete and requests are taken |
 
-The stock OpenROAD flow (flow/, sky130hd, `make flow`) routes it with no violation. In the flow run
-of 2026-12-26 at 01:13 UTC it had 265 cells (taps left out) in 3043 um2 on a die of 8620 um2, and its
-worst slack with a 5% derate was +0.062 ns setup and +0.245 ns hold at the slow corner (ss, 1.60 V,
-100 C) and +0.849 ns setup and +0.079 ns hold at the fast corner (ff, 1.95 V, -40 C). Its outputs
-leave it 1.61 to 1.99 ns after their clock edge at the slow corner.
+The stock OpenROAD flow (flow/, sky130hd, `make flow`) routes it with no violation. In the whole CI
+run of f444b8f it had 265 cells (taps left out) in 3043 um2 on a die of 8620 um2, and its worst slack
+with a 5% derate was +0.062 ns setup and +0.245 ns hold at the slow corner (ss, 1.60 V, 100 C) and
++0.849 ns setup and +0.079 ns hold at the fast corner (ff, 1.95 V, -40 C). Its outputs leave it 1.32
+to 2.09 ns after their clock edge at the slow corner; the co-simulated benches hold each macro pin
+behind its latest delay from the flow run of 2026-12-26 at 01:13 UTC on the same sources
+(benches/sequencer_delays.spice).
 
 ## Ports
 
