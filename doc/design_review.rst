@@ -143,7 +143,7 @@ covering bench has not been run at the corner the finding names, the table says 
      - wl_en fell at 3.0 ns, off the sequencer's 1.25 ns grid.
      - serious
      - wl_en rises at the start edge and falls at 2.5 ns; ctrl_buffer opens the wordline only once
-       eqb is up, so the share starts as early as the pair allows. Closing at 3.75 ns was not taken:
+       eq has let go inside the macro, so the share starts as early as the pair allows. Closing at 3.75 ns was not taken:
        it moves sensing and dout 1.25 ns later, past the 12 ns of read_access.
      - split_margin at every corner, the offset bench's systematic term, read_access (design notes,
        "Latch fired on an open wordline")
@@ -152,8 +152,8 @@ covering bench has not been run at the corner the finding names, the table says 
      - serious
      - The sequencer makes such a pin the XOR of a rising-edge and a falling-edge toggle flip-flop.
        The flow's slow corner then put those pins 0.35 ns behind a plain flip-flop, so wl_en now
-       changes on rising edges only and the XOR is left to sap_en and wlb_en, whose lateness costs
-       no margin.
+       changes on rising edges only and the XOR is left to sap_en, whose 0.42 ns of lateness takes
+       from dout's lead on data_valid (data_valid_setup, in signoff/pending).
      - flow_setup_slack and flow_hold_slack; tests/test_timing.py
        (test_the_wordline_enable_changes_on_rising_edges_only)
    * - R21

@@ -125,8 +125,8 @@ netlist, since the extracted slice carries them.
 
 mobdram_seq (rtl/mobdram_seq.sv) takes one request at a time from the chip's controller, holds off
 requests while the macro sleeps or wakes, and steps each access edge by edge from the timing table.
-Every macro pin comes straight from a flip-flop, and a pin with edges on both clock edges (sap_en,
-wlb_en) is the XOR of a rising-edge and a falling-edge toggle flip-flop. Reset leaves the macro in
+Every macro pin comes straight from a flip-flop, and the one pin with edges on both clock edges
+(sap_en) is the XOR of a rising-edge and a falling-edge toggle flip-flop. Reset leaves the macro in
 power-down, and on release of sleep awake rises 12 cycles after pd falls.
 
 | port | dir | function |
@@ -177,7 +177,7 @@ rtl/mobdram_timing.svh, and which the slice benches and the Icarus model of the 
 
 | time | edge | event | stage |
 |---|---|---|---|
-| 0 | rise 0 | eq falls, ra, ca, we and din change, wl_en rises; ctrl_buffer lets the wordline open only once eqb is up | isolated, connected |
+| 0 | rise 0 | eq falls, ra, ca, we and din change, wl_en rises; ctrl_buffer lets the wordline open only once eq has let go inside the macro | isolated, connected |
 | to about 4.2 ns | | charge sharing, until the line has fallen | shared |
 | 2.5 ns | rise 1 | wl_en falls; the row path keeps the line open about 1.7 ns more at ss_cold, so it is shut just before the NMOS half fires | |
 | 3.75 ns | fall 1 | san_en rises, then sap_en at 5.0 ns | sensed |
