@@ -815,8 +815,8 @@ its area, and model_hold reads 0 ms with it. A first attempt drew the access dev
 at sf_hot only fell from 995 to 187 ms, since the stored 1's junction leak, not the stored 0's
 subthreshold leak, limits the hold at L 1 um, so that slip is not caught by a row of the model.
 
-data_valid's setup 2 ps short at ss_cold
-----------------------------------------
+data_valid's setup short at ss_cold
+-----------------------------------
 
 With every sequencer output behind its own delay from the flow, the co-simulated access bench at
 ss_cold (signoff sim of 2ac3630's sources) read read_ns = 11.85 ns at 0 C and 11.87 ns at 70 C,
@@ -826,7 +826,9 @@ sequencer 2.09 ns after its edge, 0.42 ns after san_en and 0.48 ns after data_va
 resolves later than data_valid's flip-flop moves. Moving sap_en's fall to the rising edge with
 wl_en's would make it one flip-flop, but the Icarus model of the macro then reads the latch's PMOS
 half off before the restored row's wordline shuts, and a later data_valid would miss read_access.
-Not mended: the row stays in signoff/pending with its figure.
+The whole CI run of f444b8f, with the restore opening and the boost moved and the pins behind the
+later flow run's delays, read 0.487 ns at 0 C and 0.627 ns at 70 C. Not mended: the row stays in
+signoff/pending with its figure.
 
 Pair not equalized between back-to-back accesses at ss_cold
 ------------------------------------------------------------
