@@ -80,6 +80,26 @@ def output_delays(path):
     return delays
 
 
+def output_transitions(path):
+    """{output: ns} from report_checks -format json: the port's slew, as the Liberty measures it (20% to
+    80% in sky130_fd_sc_hd)."""
+    checks = _json(path)
+    try:
+        transitions = {}
+        for check in checks["checks"]:
+            port = check["source_path"][-1]
+            if port["pin"] != check["endpoint"]:
+                raise FlowError(f"garbled report {path}: the path to {check['endpoint']} ends at {port['pin']}")
+            transitions[check["endpoint"]] = float(port["slew"]) * 1e9
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise FlowError(f"garbled report {path}: {error!r}") from error
+    if not transitions:
+        raise FlowError(f"{path} reports no output")
+    if any(value <= 0 for value in transitions.values()):
+        raise FlowError(f"garbled report {path}: an output transition is not positive")
+    return transitions
+
+
 def measure(work):
     work = pathlib.Path(work)
     logs = work / "logs" / PLATFORM / DESIGN / VARIANT
@@ -122,16 +142,18 @@ def measure(work):
     figures["cell_area_um2"] = _number(finish, "finish__design__instance__area", finish_json)
     figures["die_area_um2"] = _number(finish, "finish__design__die__area", finish_json)
 
-    delays = {}
+    delays, transitions = {}, {}
     for corner in CORNERS:
         early = output_delays(reports / f"7_outputs_{corner}_min.json")
         late = output_delays(reports / f"7_outputs_{corner}_max.json")
         if set(early) != set(late):
             raise FlowError(f"the {corner} corner's reports name different outputs")
         delays[corner] = {port: (early[port], late[port]) for port in early}
+        transitions[corner] = output_transitions(reports / f"7_outputs_{corner}_max.json")
         figures[f"output_delay_{corner}_min_ns"] = min(value[0] for value in delays[corner].values())
         figures[f"output_delay_{corner}_max_ns"] = max(value[1] for value in delays[corner].values())
-    return figures, delays
+        figures[f"output_transition_{corner}_max_ns"] = max(transitions[corner].values())
+    return figures, delays, transitions
 
 
 # the co-simulated benches' order of the sequencer's outputs, and the ports the flow names them by
@@ -141,17 +163,28 @@ BRIDGED = [("pd", "pd"), ("eq", "eq"), ("ra3", "ra[3]"), ("ra2", "ra[2]"), ("ra1
            ("data_valid", "data_valid"), ("row_ready", "row_ready"), ("awake", "awake")]
 
 
-def bridges(delays, run):
-    """SPICE lines that hold each sequencer output behind its slow-corner clock-to-output delay (the
-    latest arrival), from the flow's per-output delays {port: (early, late)}."""
+SLEW_SPAN = 0.6                        # the Liberty's 20% to 80% of a linear ramp
+
+
+def bridges(delays, transitions, run):
+    """SPICE lines that bring each sequencer output to its bench driver as the flow's slow corner has it
+    on its latest path: a d_buffer and a dac_bridge whose linear ramp has the flow's 20% to 80% slew and
+    crosses 50% at the flow's clock-to-output delay. delays are {port: (early, late)} and transitions
+    {port: ns}."""
     lines = [f"* Typed out by mobdram/flow.py from the flow run of {run}: each output of mobdram_seq",
-             "* reaches its bridge after its own latest clock-to-output delay at the flow's slow corner."]
+             "* reaches its bench driver with its own latest clock-to-output delay and output transition at",
+             "* the flow's slow corner. The bridge's ramp starts at the buffer's delay, so the buffer waits",
+             "* half a ramp less than the flow's delay."]
     for name, port in BRIDGED:
-        if port not in delays:
-            raise FlowError(f"the flow reports no delay for the output {port}")
-        late = delays[port][1]
+        if port not in delays or port not in transitions:
+            raise FlowError(f"the flow reports no delay or transition for the output {port}")
+        ramp = transitions[port] / SLEW_SPAN
+        wait = delays[port][1] - ramp / 2
         lines.append(f"adelay_{name} {name}_d {name}_q delay_{name}")
-        lines.append(f".model delay_{name} d_buffer(rise_delay={late:.3f}n fall_delay={late:.3f}n input_load=0)")
+        lines.append(f".model delay_{name} d_buffer(rise_delay={wait:.4f}n fall_delay={wait:.4f}n input_load=0)")
+        lines.append(f"abridge_{name} [{name}_q] [stim_{name}] bridge_{name}")
+        lines.append(f".model bridge_{name} dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+                     f"t_rise={ramp:.4f}n t_fall={ramp:.4f}n)")
     return "\n".join(lines) + "\n"
 
 
@@ -163,8 +196,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) == 3 and argv[0] == "bridges":
         try:
-            _, delays = measure(argv[1])
-            print(bridges(delays["slow"], argv[2]), end="")
+            _, delays, transitions = measure(argv[1])
+            print(bridges(delays["slow"], transitions["slow"], argv[2]), end="")
         except FlowError as error:
             print(f"flow: {error}", file=sys.stderr)
             return 1
@@ -173,7 +206,7 @@ def main(argv=None):
         print("usage: python3 -m mobdram.flow WORK_FOLDER", file=sys.stderr)
         return 2
     try:
-        figures, delays = measure(argv[0])
+        figures, delays, _ = measure(argv[0])
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -168,22 +168,23 @@ def clock(stop_ns, half_ns=CLOCK_NS / 2, edge_ns=0.1):
 # the recorded vector's bits, most significant first, as the d_cosim outputs are ordered
 RECORDED = ["pd", "eq", "ra3", "ra2", "ra1", "ra0", "ca", "wl_en", "san_en", "sap_en", "wlb_en", "csl_en", "we",
             *(f"din{bit}" for bit in range(7, -1, -1)), "data_valid", "row_ready", "awake", "sleep"]
-RAMP_NS = 0.15                         # the bridges' ramp
+SLEEP_RAMP_NS = 0.15                   # the host's sleep bridge in benches/cosim.spice
 
 
 def output_delays(text):
-    """{output: ns} from the d_buffer models of the sequencer's delay file."""
+    """{output: (delay, ramp)} in ns from the buffer and bridge models of the sequencer's delay file."""
     import re
     delays = {name: float(value) for name, value in re.findall(r"^\.model delay_(\w+) d_buffer\(rise_delay=([\d.]+)n", text, re.M)}
-    missing = [name for name in RECORDED if name != "sleep" and name not in delays]
+    ramps = {name: float(value) for name, value in re.findall(r"^\.model bridge_(\w+) dac_bridge\(.* t_rise=([\d.]+)n", text, re.M)}
+    missing = [name for name in RECORDED if name != "sleep" and (name not in delays or name not in ramps)]
     if missing:
-        raise ValueError(f"no clock-to-output delay for {', '.join(missing)}")
-    return {**delays, "sleep": 0.0}
+        raise ValueError(f"no clock-to-output delay or ramp for {', '.join(missing)}")
+    return {**{name: (delays[name], ramps[name]) for name in delays}, "sleep": (0.0, SLEEP_RAMP_NS)}
 
 
 def replay(record_text, delays):
     """B sources that replay the sequencer's recorded outputs, each behind its own clock-to-output delay
-    with the bridges' ramp, and the stop time of the run in ns."""
+    and ramp ({output: (delay, ramp)} in ns), and the stop time of the run in ns."""
     changes, done = [], None
     for line in record_text.splitlines():
         words = line.split()
@@ -209,10 +210,10 @@ def replay(record_text, delays):
         for index, name in enumerate(RECORDED):
             level = int(bits[index])
             if previous is None or level != int(previous[index]):
-                levels[name].append((at + delays[name], level))
+                levels[name].append((at + delays[name][0], level))
         previous = bits
     lines = ["* Typed out by mobdram/requests.py: the outputs of mobdram_seq recorded in Icarus, each behind",
-             "* its clock-to-output delay at the flow's slow corner, with the bridges' ramp."]
+             "* its clock-to-output delay and its bridge's ramp at the flow's slow corner."]
     starts = set()
     for name, edges in levels.items():
         node = "sleep" if name == "sleep" else f"stim_{name}"
@@ -221,7 +222,7 @@ def replay(record_text, delays):
         level = edges[0][1]
         for at, new in edges[1:]:
             points.append(f"{at:.12g}n, {value[level]}")
-            points.append(f"{at + RAMP_NS:.12g}n, {value[new]}")
+            points.append(f"{at + delays[name][1]:.12g}n, {value[new]}")
             starts.add(at)
             level = new
         points.append(f"1, {value[level]}")

@@ -222,40 +222,48 @@ def recorded(*changes, done=60.0):
 
 
 IDLE = "1100000" + "0" * 6 + "0" * 8 + "0000"
-DELAYS = {name: 1.5 for name in requests.RECORDED if name != "sleep"}
+DELAYS = {name: (1.5, 0.1) for name in requests.RECORDED if name != "sleep"}
+SLEEP = {"sleep": (0.0, 0.15)}
 
 
 def test_replay_puts_each_edge_behind_its_own_delay():
     starting = "0" + IDLE[1:]                   # pd falls
-    delays = {**DELAYS, "pd": 2.0, "sleep": 0.0}
+    delays = {**DELAYS, "pd": (2.0, 0.07), **SLEEP}
     text, stop = requests.replay(recorded((0.0, IDLE), (16.3, starting)), delays)
     line = [line for line in text.splitlines() if line.startswith("breplay_pd ")][0]
-    # pd falls 2.0 ns after its edge and ramps over the bridges' 0.15 ns
-    assert "18.3n, {vdd}, 18.45n, 0" in line
+    # pd falls 2.0 ns after its edge and ramps over its own 0.07 ns
+    assert "18.3n, {vdd}, 18.37n, 0" in line
     assert "vreplay_pace replay_pace 0 pwl(0 0 18.3n 0)" in text
     assert stop == 70.0
 
 
 def test_replay_fails_on_a_garbled_or_unfinished_record():
     with pytest.raises(ValueError):
-        requests.replay(recorded((0.0, IDLE), (2.0, IDLE[:-1] + "x")), {**DELAYS, "sleep": 0.0})
+        requests.replay(recorded((0.0, IDLE), (2.0, IDLE[:-1] + "x")), {**DELAYS, **SLEEP})
     with pytest.raises(ValueError):
-        requests.replay(recorded((0.0, IDLE[:-1] + "q")), {**DELAYS, "sleep": 0.0})
+        requests.replay(recorded((0.0, IDLE[:-1] + "q")), {**DELAYS, **SLEEP})
     with pytest.raises(ValueError):
-        requests.replay(recorded((0.0, IDLE), done=None), {**DELAYS, "sleep": 0.0})
+        requests.replay(recorded((0.0, IDLE), done=None), {**DELAYS, **SLEEP})
 
 
 def test_unknown_outputs_before_the_first_reset_edge_are_left_out():
-    text, _ = requests.replay(recorded((0.0, "x" * 25), (1.3, IDLE)), {**DELAYS, "sleep": 0.0})
+    text, _ = requests.replay(recorded((0.0, "x" * 25), (1.3, IDLE)), {**DELAYS, **SLEEP})
     assert "breplay_pd stim_pd 0 v=pwl(time, 0, {vdd}, 1, {vdd})" in text
 
 
 def test_delays_are_read_from_the_flow_file_and_must_be_complete():
-    text = "\n".join(f".model delay_{name} d_buffer(rise_delay=1.610n fall_delay=1.610n input_load=0)"
+    text = "\n".join(f".model delay_{name} d_buffer(rise_delay=1.610n fall_delay=1.610n input_load=0)\n"
+                     f".model bridge_{name} dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+                     f"t_rise={0.05 if name == 'sap_en' else 0.09}n t_fall=0.09n)"
                      for name in DELAYS)
-    assert requests.output_delays(text)["wl_en"] == pytest.approx(1.61)
+    found = requests.output_delays(text)
+    assert found["wl_en"] == pytest.approx((1.61, 0.09))
+    assert found["sap_en"] == pytest.approx((1.61, 0.05))
+    assert found["sleep"] == pytest.approx((0.0, requests.SLEEP_RAMP_NS))
     with pytest.raises(ValueError):
         requests.output_delays(text.replace("delay_wl_en", "delay_other"))
+    with pytest.raises(ValueError):
+        requests.output_delays(text.replace("bridge_csl_en", "bridge_other"))
 
 
 # WAKE, RESTORE AND POWER-DOWN

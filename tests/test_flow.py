@@ -49,6 +49,7 @@ def test_a_clean_run_gives_its_figures(work, capsys):
     # a falling-edge output counts from its own edge, 1.25 ns into the cycle
     assert found["output_delay_slow_min_ns"] == pytest.approx(1.537)
     assert "slow csl_en       1.559 to 1.820 ns" in out
+    assert found["output_transition_slow_max_ns"] == pytest.approx(0.090)
 
 
 def test_routing_violations_count(work, capsys):
@@ -118,3 +119,46 @@ def test_corner_slacks_must_agree_with_the_flow(work, capsys):
     (work[2] / "7_corners.rpt").write_text(text)
     assert flow.main([str(work[0])]) == 1
     assert "over the corners" in capsys.readouterr().err
+
+
+# OUTPUT TRANSITIONS AND THE BRIDGES
+
+def test_output_transitions_are_the_ports_slews(work):
+    _, _, reports = work
+    found = flow.output_transitions(reports / "7_outputs_slow_max.json")
+    assert found == pytest.approx({"data_valid": 0.045, "csl_en": 0.090})
+
+
+def test_a_report_without_the_ports_slew_fails(work):
+    _, _, reports = work
+    report = reports / "7_outputs_slow_max.json"
+    checks = json.loads(report.read_text())
+    del checks["checks"][1]["source_path"][-1]["slew"]
+    report.write_text(json.dumps(checks))
+    with pytest.raises(flow.FlowError):
+        flow.output_transitions(report)
+
+
+def test_a_path_that_ends_elsewhere_fails(work):
+    _, _, reports = work
+    report = reports / "7_outputs_slow_max.json"
+    checks = json.loads(report.read_text())
+    checks["checks"][0]["source_path"][-1]["pin"] = "output7/A"
+    report.write_text(json.dumps(checks))
+    with pytest.raises(flow.FlowError):
+        flow.output_transitions(report)
+
+
+def test_bridges_cross_half_vdd_at_the_flows_delay():
+    ports = [port for _, port in flow.BRIDGED]
+    delays = {port: (0.5, 2.0 if port == "sap_en" else 1.6) for port in ports}
+    transitions = {port: 0.09 if port == "sap_en" else 0.045 for port in ports}
+    text = flow.bridges(delays, transitions, "of a test")
+    # a 20% to 80% slew of 0.09 ns is a 0.15 ns linear ramp; it starts half a ramp before 2.0 ns
+    assert ".model delay_sap_en d_buffer(rise_delay=1.9250n fall_delay=1.9250n input_load=0)" in text
+    assert "t_rise=0.1500n t_fall=0.1500n" in text
+    assert ".model delay_wl_en d_buffer(rise_delay=1.5625n fall_delay=1.5625n input_load=0)" in text
+    assert "abridge_wl_en [wl_en_q] [stim_wl_en] bridge_wl_en" in text
+    del transitions["csl_en"]
+    with pytest.raises(flow.FlowError):
+        flow.bridges(delays, transitions, "of a test")
