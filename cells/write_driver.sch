@@ -310,7 +310,7 @@ C {devices/lab_pin.sym} 320 2810 0 1 {name=l530 lab=blb_high}
 C {devices/lab_pin.sym} 320 2870 0 1 {name=l531 lab=vss}
 C {devices/lab_pin.sym} 320 2840 0 1 {name=l532 lab=vss}
 T {out rises when dl is above dlb, that is when the pair left BL high; both outputs rest low} 1600 2920 0 0 0.2 0.2 {}
-T {DOUT LATCH} 0 3060 0 0 0.3 0.3 {}
+T {DOUT DRIVE} 0 3060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3120 0 0 {name=MP60 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 3120 0 0 {name=l533 lab=bl_high}
 C {devices/lab_pin.sym} 20 3090 0 1 {name=l534 lab=vdd}
@@ -392,57 +392,50 @@ C {devices/lab_pin.sym} 2120 3210 0 1 {name=l594 lab=reset_b_cd}
 C {devices/lab_pin.sym} 2120 3270 0 1 {name=l595 lab=vss}
 C {devices/lab_pin.sym} 2120 3240 0 1 {name=l596 lab=vss}
 T {an odd row keeps its cell on BLB, so a high BLB reads as a 1 there} 1600 3320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3360 0 0 {name=MP76 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 3360 0 0 {name=l597 lab=set_b}
-C {devices/lab_pin.sym} 20 3330 0 1 {name=l598 lab=vdd}
-C {devices/lab_pin.sym} 20 3390 0 1 {name=l599 lab=q}
-C {devices/lab_pin.sym} 20 3360 0 1 {name=l600 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3360 0 0 {name=MP77 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 3360 0 0 {name=l601 lab=q_b}
-C {devices/lab_pin.sym} 320 3330 0 1 {name=l602 lab=vdd}
-C {devices/lab_pin.sym} 320 3390 0 1 {name=l603 lab=q}
-C {devices/lab_pin.sym} 320 3360 0 1 {name=l604 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3360 0 0 {name=MN78 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 3360 0 0 {name=l605 lab=set_b}
-C {devices/lab_pin.sym} 620 3330 0 1 {name=l606 lab=q}
-C {devices/lab_pin.sym} 620 3390 0 1 {name=l607 lab=q_stack0}
-C {devices/lab_pin.sym} 620 3360 0 1 {name=l608 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3360 0 0 {name=MN79 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 3360 0 0 {name=l609 lab=q_b}
-C {devices/lab_pin.sym} 920 3330 0 1 {name=l610 lab=q_stack0}
-C {devices/lab_pin.sym} 920 3390 0 1 {name=l611 lab=vss}
-C {devices/lab_pin.sym} 920 3360 0 1 {name=l612 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3480 0 0 {name=MP80 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 3480 0 0 {name=l613 lab=reset_b}
-C {devices/lab_pin.sym} 20 3450 0 1 {name=l614 lab=vdd}
-C {devices/lab_pin.sym} 20 3510 0 1 {name=l615 lab=q_b}
-C {devices/lab_pin.sym} 20 3480 0 1 {name=l616 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3480 0 0 {name=MP81 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 3480 0 0 {name=l617 lab=q}
-C {devices/lab_pin.sym} 320 3450 0 1 {name=l618 lab=vdd}
-C {devices/lab_pin.sym} 320 3510 0 1 {name=l619 lab=q_b}
-C {devices/lab_pin.sym} 320 3480 0 1 {name=l620 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3480 0 0 {name=MN82 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 3480 0 0 {name=l621 lab=reset_b}
-C {devices/lab_pin.sym} 620 3450 0 1 {name=l622 lab=q_b}
-C {devices/lab_pin.sym} 620 3510 0 1 {name=l623 lab=q_b_stack0}
-C {devices/lab_pin.sym} 620 3480 0 1 {name=l624 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3480 0 0 {name=MN83 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 3480 0 0 {name=l625 lab=q}
-C {devices/lab_pin.sym} 920 3450 0 1 {name=l626 lab=q_b_stack0}
-C {devices/lab_pin.sym} 920 3510 0 1 {name=l627 lab=vss}
-C {devices/lab_pin.sym} 920 3480 0 1 {name=l628 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=MP84 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 3600 0 0 {name=l629 lab=q_b}
-C {devices/lab_pin.sym} 20 3570 0 1 {name=l630 lab=vdd}
-C {devices/lab_pin.sym} 20 3630 0 1 {name=l631 lab=dout}
-C {devices/lab_pin.sym} 20 3600 0 1 {name=l632 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 3600 0 0 {name=MN85 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 3600 0 0 {name=l633 lab=q_b}
-C {devices/lab_pin.sym} 320 3570 0 1 {name=l634 lab=dout}
-C {devices/lab_pin.sym} 320 3630 0 1 {name=l635 lab=vss}
-C {devices/lab_pin.sym} 320 3600 0 1 {name=l636 lab=vss}
-T {set and reset rest high while the amplifier is precharged, so dout holds through the rest of the access and through power-down; dout drives 20 fF of route and the next gate} 1600 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3360 0 0 {name=MP76 W=1.68 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 3360 0 0 {name=l700 lab=reset_b}
+C {devices/lab_pin.sym} 20 3330 0 1 {name=l701 lab=vdd}
+C {devices/lab_pin.sym} 20 3390 0 1 {name=l702 lab=reset}
+C {devices/lab_pin.sym} 20 3360 0 1 {name=l703 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3360 0 0 {name=MN77 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 3360 0 0 {name=l704 lab=reset_b}
+C {devices/lab_pin.sym} 320 3330 0 1 {name=l705 lab=reset}
+C {devices/lab_pin.sym} 320 3390 0 1 {name=l706 lab=vss}
+C {devices/lab_pin.sym} 320 3360 0 1 {name=l707 lab=vss}
+T {4 um: dout rises one gate after set_b, at ss and 0 C about 0.26 ns sooner than through a NAND latch and an inverter} 1600 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3480 0 0 {name=MP78 W=4 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 3480 0 0 {name=l708 lab=set_b}
+C {devices/lab_pin.sym} 20 3450 0 1 {name=l709 lab=vdd}
+C {devices/lab_pin.sym} 20 3510 0 1 {name=l710 lab=dout}
+C {devices/lab_pin.sym} 20 3480 0 1 {name=l711 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3480 0 0 {name=MN79 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 3480 0 0 {name=l712 lab=reset}
+C {devices/lab_pin.sym} 320 3450 0 1 {name=l713 lab=dout}
+C {devices/lab_pin.sym} 320 3510 0 1 {name=l714 lab=vss}
+C {devices/lab_pin.sym} 320 3480 0 1 {name=l715 lab=vss}
+T {KEEPER} 0 3560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3600 0 0 {name=MP80 W=0.42 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 3600 0 0 {name=l716 lab=dout}
+C {devices/lab_pin.sym} 20 3570 0 1 {name=l717 lab=vdd}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l718 lab=dout_b}
+C {devices/lab_pin.sym} 20 3600 0 1 {name=l719 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3600 0 0 {name=MN81 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 3600 0 0 {name=l720 lab=dout}
+C {devices/lab_pin.sym} 320 3570 0 1 {name=l721 lab=dout_b}
+C {devices/lab_pin.sym} 320 3630 0 1 {name=l722 lab=vss}
+C {devices/lab_pin.sym} 320 3600 0 1 {name=l723 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3600 0 0 {name=MP82 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 3600 0 0 {name=l724 lab=dout_b}
+C {devices/lab_pin.sym} 620 3570 0 1 {name=l725 lab=vdd}
+C {devices/lab_pin.sym} 620 3630 0 1 {name=l726 lab=dout}
+C {devices/lab_pin.sym} 620 3600 0 1 {name=l727 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3600 0 0 {name=MN83 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 3600 0 0 {name=l728 lab=dout_b}
+C {devices/lab_pin.sym} 920 3570 0 1 {name=l729 lab=dout}
+C {devices/lab_pin.sym} 920 3630 0 1 {name=l730 lab=vss}
+C {devices/lab_pin.sym} 920 3600 0 1 {name=l731 lab=vss}
+T {L 1 um, so either drive overrides the keeper at once; it only holds dout between reads} 1600 3640 0 0 0.2 0.2 {}
+T {set_b and reset_b rest high while the amplifier is precharged, so both drives are off and the keeper holds dout through the rest of the access and through power-down; dout drives 20 fF of route and the next gate} 1600 3720 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=din}
 C {devices/opin.sym} -300 -160 0 1 {name=p2 lab=dout}
 C {devices/iopin.sym} -300 -120 0 1 {name=p3 lab=dl}
