@@ -148,7 +148,27 @@ C {devices/lab_pin.sym} 280 1920 0 0 {name=l109 lab=busy_d7}
 C {devices/lab_pin.sym} 320 1890 0 1 {name=l110 lab=busy_d8}
 C {devices/lab_pin.sym} 320 1950 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 320 1920 0 1 {name=l112 lab=vss}
-T {A read opens its column switches for seven inverter delays after busy, about 0.35 ns at tt: long enough for the data lines to share charge with the resolved pair, too short for the pair to drain the low line. The pulse starts from busy, not en, because a switch waits for busy and at sf and 70 C a pulse timed from en ended before busy rose. The amplifiers fire one stage after the pulse ends.} 1600 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1920 0 0 {name=MP87 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 1920 0 0 {name=l900 lab=busy_d8}
+C {devices/lab_pin.sym} 620 1890 0 1 {name=l901 lab=vdd}
+C {devices/lab_pin.sym} 620 1950 0 1 {name=l902 lab=busy_d9}
+C {devices/lab_pin.sym} 620 1920 0 1 {name=l903 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1920 0 0 {name=MN88 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 1920 0 0 {name=l904 lab=busy_d8}
+C {devices/lab_pin.sym} 920 1890 0 1 {name=l905 lab=busy_d9}
+C {devices/lab_pin.sym} 920 1950 0 1 {name=l906 lab=vss}
+C {devices/lab_pin.sym} 920 1920 0 1 {name=l907 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1920 0 0 {name=MP89 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1920 0 0 {name=l908 lab=busy_d9}
+C {devices/lab_pin.sym} 1220 1890 0 1 {name=l909 lab=vdd}
+C {devices/lab_pin.sym} 1220 1950 0 1 {name=l910 lab=busy_d10}
+C {devices/lab_pin.sym} 1220 1920 0 1 {name=l911 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1920 0 0 {name=MN90 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1920 0 0 {name=l912 lab=busy_d9}
+C {devices/lab_pin.sym} 1520 1890 0 1 {name=l913 lab=busy_d10}
+C {devices/lab_pin.sym} 1520 1950 0 1 {name=l914 lab=vss}
+C {devices/lab_pin.sym} 1520 1920 0 1 {name=l915 lab=vss}
+T {A read opens its column switches for seven inverter delays after busy, about 0.35 ns at tt: long enough for the data lines to share charge with the resolved pair, too short for the pair to drain the low line. The pulse starts from busy, not en, because a switch waits for busy and at sf and 70 C a pulse timed from en ended before busy rose. The amplifiers fire three inverter delays after the pulse ends, which with the select's own gates is 0.1 to 0.25 ns after the selects cross half VDD and before they fall again: at sf and 0 C the select's three PMOS-driven edges had left only 24 ps, and the data lines had not yet moved.} 1600 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2040 0 0 {name=MP29 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 2040 0 0 {name=l113 lab=busy}
 C {devices/lab_pin.sym} 20 2010 0 1 {name=l114 lab=vdd}
@@ -226,7 +246,7 @@ C {devices/lab_pin.sym} 20 2490 0 1 {name=l170 lab=vdd}
 C {devices/lab_pin.sym} 20 2550 0 1 {name=l171 lab=sense_pre}
 C {devices/lab_pin.sym} 20 2520 0 1 {name=l172 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2520 0 0 {name=MP44 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2520 0 0 {name=l173 lab=busy_d8}
+C {devices/lab_pin.sym} 280 2520 0 0 {name=l173 lab=busy_d10}
 C {devices/lab_pin.sym} 320 2490 0 1 {name=l174 lab=vdd}
 C {devices/lab_pin.sym} 320 2550 0 1 {name=l175 lab=sense_pre}
 C {devices/lab_pin.sym} 320 2520 0 1 {name=l176 lab=vdd}
@@ -236,7 +256,7 @@ C {devices/lab_pin.sym} 620 2490 0 1 {name=l178 lab=sense_pre}
 C {devices/lab_pin.sym} 620 2550 0 1 {name=l179 lab=sense_pre_stack0}
 C {devices/lab_pin.sym} 620 2520 0 1 {name=l180 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2520 0 0 {name=MN46 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 2520 0 0 {name=l181 lab=busy_d8}
+C {devices/lab_pin.sym} 880 2520 0 0 {name=l181 lab=busy_d10}
 C {devices/lab_pin.sym} 920 2490 0 1 {name=l182 lab=sense_pre_stack0}
 C {devices/lab_pin.sym} 920 2550 0 1 {name=l183 lab=vss}
 C {devices/lab_pin.sym} 920 2520 0 1 {name=l184 lab=vss}
