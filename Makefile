@@ -100,7 +100,7 @@ EDGES := ss_cold ss_cold_vpp_high ss_cold_vdd_high ss_cold_both_high ff_hot_low_
 BLOCK_BENCHES := wordline vhalf offset
 MACRO_BENCHES := restore access powerdown wake
 CROSSING_RUNS := $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(EDGES) sf_hot_high_supply fs_cold_restore,$(bench).$(corner))) \
-	$(foreach bench,$(MACRO_BENCHES),$(EDGES:%=$(bench).%)) restore.fs_cold_restore split.sf_hot_high_supply
+	$(foreach bench,$(MACRO_BENCHES),$(EDGES:%=$(bench).%)) restore.fs_cold_restore split.sf_hot_high_supply access.sf_cold
 
 # The runs always start afresh, and the inner make holds them to two ngspice processes.
 crossings: all
