@@ -866,3 +866,44 @@ on BL while the latch decides. The earlier figure came from a line shut 0.75 ns 
 never did. The split bench measures each line's trip point in the same timing, so split_margin
 carries the term and still holds at ss_cold (126.9 mV). Not mended: the row stays in signoff/pending.
 A stronger line pull-down in wl_driver would shut the line sooner, and it is the next thing to try.
+
+A tighter output budget did not speed sap_en
+--------------------------------------------
+
+sap_en, the one XOR pin, leaves the sequencer 2.09 ns after its edge at the flow's slow corner, against
+1.61 to 1.71 ns for a pin of one flip-flop: 0.57 ns of clock tree, 0.87 ns in its dfrtp_1 toggle
+flip-flop, 0.39 ns in an xor2_2 and 0.25 ns in the buf_6 at the port (flow run of 2026-12-26 04:53
+UTC). A flow run with sap_en's output delay at -0.65 ns instead of -1.0 ns, so that the resizer would
+size that path up, left every cell of it as it was and ended with -0.288 ns of setup slack. The
+constraint was taken out again.
+
+The access waveform at ss_cold and 0 C (signoff sim of the sources of e0869ce) then showed that
+sap_en's lateness does not set dout's lead. The column switches opened about 1.85 ns after csl_en's
+source, the amplifiers fired 0.17 ns later, and dout settled 1.2 to 1.4 ns after sense_b. A stored 0
+in the pair's BLB half rose late behind the PMOS half, but the NMOS column switch passes a high line
+only to about 0.74 V there in any case.
+
+dout three gates behind its set at ss_cold
+------------------------------------------
+
+In a bench of one write driver at ss_cold and 0 C (data lines held at 0.17 and 0.74 V, as in the
+access bench at the fire edge), dout rose 1.23 ns after sense_b crossed half VDD but fell in 0.88 ns.
+A rising dout waited for set_b, then q of the NAND latch, then q_b, then the output inverter's PMOS.
+Fix: set_b drives a 4 um PMOS on dout and reset_b, through one inverter, a 2 um NMOS, and a keeper
+with L 1 um devices holds dout between reads and through power-down. In the same bench dout rose in
+0.97 ns and fell in 0.90 ns.
+
+Amplifiers fired as the selects opened at sf and 0 C
+----------------------------------------------------
+
+The co-simulated access bench at sf, 0 C, 1.62 V and 3.15 V (signoff sim, the drive change above in)
+gave 33.7 mV of data-line split at the fire edge, against the 66 mV that six sigma of the read
+amplifier's offset asks, though every read was correct. The data lines had not yet moved when sense_b
+fell. In a bench of the column decoder alone (60 fF on each select, 80 fF on sense_b) the amplifiers
+fired 24 ps after the select crossed half VDD at sf and 0 C, against 71 to 134 ps at the locked
+corners: the select's path from busy has three PMOS-driven rising edges and the sense clock's path has
+fewer. The schematic's note that the amplifiers fired after the pulse had ended was wrong at every
+corner. Fix: sense_b fires from busy_d10, two inverters later, which puts the fire 0.12 to 0.24 ns after
+the selects cross half VDD at the six corners of that bench, still before they fall. The access
+bench then gave 349.0 mV at sf and 0 C and 426.7 mV at ss_cold and 0 C (212.3 mV before), with
+dout settled 0.747 ns ahead of data_valid at ss_cold and 0 C (signoff sim of this change's sources).
