@@ -152,8 +152,9 @@ covering bench has not been run at the corner the finding names, the table says 
      - serious
      - The sequencer makes such a pin the XOR of a rising-edge and a falling-edge toggle flip-flop.
        The flow's slow corner then put those pins 0.35 ns behind a plain flip-flop, so wl_en now
-       changes on rising edges only and the XOR is left to sap_en, whose 0.42 ns of lateness takes
-       from dout's lead on data_valid (data_valid_setup, in signoff/pending).
+       changes on rising edges only and the XOR is left to sap_en. A tighter output budget on sap_en
+       left its path as it was; dout's lead on data_valid is set by the column path and dout's drive,
+       not by sap_en (design notes, "A tighter output budget did not speed sap_en").
      - flow_setup_slack and flow_hold_slack; tests/test_timing.py
        (test_the_wordline_enable_changes_on_rising_edges_only)
    * - R21
@@ -208,7 +209,9 @@ covering bench has not been run at the corner the finding names, the table says 
    * - R28
      - data_valid had 0.25 ns of setup at ss_cold.
      - minor
-     - data_valid at 10.0 ns keeps about 0.57 ns after dout settles at ss_cold.
+     - data_valid rises at 10.0 ns. dout is driven straight from the read amplifier's set and reset
+       instead of through a NAND latch, which took 0.26 ns from a rising dout at ss_cold, and it
+       settled 0.747 ns ahead of data_valid at ss_cold and 0 C in the access bench of that change.
      - data_valid_setup (own row, at least 0.5 ns) at ss_cold, 0 and 70 C
    * - R29
      - The latch fired with the wordline open at every corner but ff_hot.
@@ -219,10 +222,13 @@ covering bench has not been run at the corner the finding names, the table says 
    * - R30
      - The data-line split at the read amplifiers was 46.7 mV at sf and 0 C.
      - minor
-     - The cause was not found. sf at 0 C is not a locked corner; the bench-timed access bench of this
-       change gave 68.8 mV there, and the project's row holds 6 sigma of the amplifier's offset at the
-       locked corners.
-     - data_line_split_at_fire (own row, at least 66 mV) on the pattern bench at every corner
+     - At sf and 0 C the amplifiers fired 24 ps after the selects crossed half VDD, before the data
+       lines had moved, because the select's path from busy has three PMOS-driven rising edges. The
+       sense clock now fires two inverters later, 0.12 to 0.24 ns after the selects open; the access
+       bench at sf, 0 C, 1.62 V and 3.15 V went from 33.7 to 349.0 mV (design notes, "Amplifiers fired
+       as the selects opened at sf and 0 C").
+     - data_line_split_at_fire (own row, at least 66 mV) on the pattern bench at every corner; the
+       access bench at sf and 0 C in make crossings
    * - C1
      - A whole CI run took about 49 minutes on eight cores against the 30 minutes aimed at: the
        pattern bench ran 30 to 38 minutes a corner.
