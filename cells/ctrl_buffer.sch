@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 2020 370 0 1 {name=l118 lab=sapb}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l120 lab=vss}
 T {PIN BUFFERS} 0 490 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MP14A W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=MP14A W=2.5 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l121 lab=wl_en}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l122 lab=vdd}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l123 lab=wl_en_b}
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 180 550 0 0 {name=l125 lab=eq_nor}
 C {devices/lab_pin.sym} 220 520 0 1 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 220 580 0 1 {name=l127 lab=wl_en_b}
 C {devices/lab_pin.sym} 220 550 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=MN14A W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=MN14A W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 550 0 0 {name=l217 lab=wl_en}
 C {devices/lab_pin.sym} 420 520 0 1 {name=l218 lab=wl_en_b}
 C {devices/lab_pin.sym} 420 580 0 1 {name=l219 lab=wl_en_stack}
@@ -182,17 +182,18 @@ C {devices/lab_pin.sym} 620 520 0 1 {name=l222 lab=wl_en_stack}
 C {devices/lab_pin.sym} 620 580 0 1 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l224 lab=vss}
 T {wl_en passes only once eq_nor is up, so a wordline never opens on an equalized pair; eq_nor leads eqb by two gates, far less than the 2 ns of the row path} 1800 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 550 0 0 {name=MP15 W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 550 0 0 {name=MP15 W=6 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 880 550 0 0 {name=l129 lab=wl_en_b}
 C {devices/lab_pin.sym} 920 520 0 1 {name=l130 lab=vdd}
 C {devices/lab_pin.sym} 920 580 0 1 {name=l131 lab=wli}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l132 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 550 0 0 {name=MN15 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 550 0 0 {name=MN15 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 550 0 0 {name=l133 lab=wl_en_b}
 C {devices/lab_pin.sym} 1120 520 0 1 {name=l134 lab=wli}
 C {devices/lab_pin.sym} 1120 580 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 1120 550 0 1 {name=l136 lab=vss}
-T {one minimum gate on each pin; the second stage drives the line across the macro} 1800 530 0 0 0.2 0.2 {}
+T {one minimum gate on each pin but wl_en; the second stage drives the line across the macro} 1800 530 0 0 0.2 0.2 {}
+T {wl_en's NAND at 2.5 um and its inverter at 6 and 3 um: wli closes the row 0.15 ns sooner at ss, 0 C. MN14B stays at 0.84 um, so eq_nor's load and the equalize release do not move.} 1800 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MP16 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l137 lab=wlb_en}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l138 lab=vdd}
