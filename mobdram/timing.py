@@ -37,15 +37,17 @@ MACRO_PINS = ["eq", "wl_en", "san_en", "sap_en", "csl_en", "wlb_en"]
 # corner, so its rise runs through eq's later pin and the equalize buffer; the restore opening does
 # not wait. First rise and fall: the median of the 128 reads of the pattern bench driven by the
 # sequencer at each corner (signoff sim of the sources of the commit that sets them). Later rise: the
-# bench-timed access bench, the middle of its eight timed reads. Bench driver figures from a 25 fF
+# bench-timed access bench, the middle of its eight timed reads. Where only the circuit moved the row
+# path, each figure moves by the change in the median of the nine reads of the co-simulated access
+# bench, which reads the fall about 0.04 ns below the pattern bench. Bench driver figures from a 25 fF
 # line with one cell. The slice benches delay their row pins by the difference, so the line opens and
 # shuts as in the macro.
 ROW_PATH_NS = {
-    "tt": (1.80, 1.27, 1.31),
-    "ss_cold": (2.38, 1.72, 1.73),
-    "ff_hot": (1.52, 1.02, 1.09),
-    "fs_cold": (2.02, 1.45, 1.45),
-    "sf_hot": (2.17, 1.54, 1.58),
+    "tt": (1.79, 1.25, 1.00),
+    "ss_cold": (2.35, 1.67, 1.27),
+    "ff_hot": (1.53, 1.01, 0.88),
+    "fs_cold": (2.03, 1.44, 1.10),
+    "sf_hot": (2.15, 1.50, 1.20),
 }
 BENCH_WORDLINE_NS = {
     "tt": (0.20, 0.21),
