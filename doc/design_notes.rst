@@ -864,8 +864,53 @@ wordline with the macro's row path, so at ss_cold the line is below 10% of VPP o
 before san crosses half VDD. The rest of its fall and the access device's channel charge then land
 on BL while the latch decides. The earlier figure came from a line shut 0.75 ns ahead, which the macro
 never did. The split bench measures each line's trip point in the same timing, so split_margin
-carries the term and still holds at ss_cold (126.9 mV). Not mended: the row stays in signoff/pending.
-A stronger line pull-down in wl_driver would shut the line sooner, and it is the next thing to try.
+carries the term and still holds at ss_cold (126.9 mV).
+
+We then ran the offset bench at ss_cold with the table's fall figure set by hand, to see how early
+the line must shut (signoff sim, extracted slice, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row path fall (ns)
+     - 1.90
+     - 1.73
+     - 1.60
+     - 1.50
+     - 1.45
+     - 1.40
+     - 1.35
+     - 1.30
+     - 1.25
+     - 1.20
+     - 1.10
+     - 0.98
+   * - Trip point (mV)
+     - 12.4
+     - 17.3
+     - 21.5
+     - 26.8
+     - 25.1
+     - 17.0
+     - 7.5
+     - 3.8
+     - 2.5
+     - 2.0
+     - 1.8
+     - 1.6
+
+The term peaks where the end of the line's fall meets the latch's decision and is small once the
+line is down 0.4 ns earlier. Fix: wider devices on the close path of the row, with the opening
+unchanged. In ctrl_buffer, wl_en's NAND went from 0.84 to 2.5 um and its inverter from 2 and 1 to
+6 and 3 um. In the row decoder, the PMOS of wl_en in the predecode NAND4 went to 4 um, the predecode
+driver to 2 and 4 um, and the row NAND2's PMOS on that input to 3 um (cells/gen_row_decoder.py). In
+wl_driver, the shifter's pull-up MP2 went from 1 to 2 um with its pull-down MN2 from 6 to 10 um and
+MN3 from 3 to 4 um, and the inverters after it from 1.5 um to 3 and 2.5 um. The line pull-down MN8
+stays at 4 um, since at 5 um the row well dipped to -119 mV at fs and 0 C. The co-simulated access
+bench at each locked corner then gave a row path fall 0.21 to 0.46 ns shorter, with the first
+opening within 0.03 ns of before, and the timing table took the change (ss_cold 1.73 to 1.27 ns). The
+slice's trip point came to 2.89 mV at ss_cold, 0.27 mV at tt and 0.14 mV at ff_hot. The energy bench
+at tt read 13.26 pJ against 12.47 pJ before (signoff sim of the sources of this change).
 
 A tighter output budget did not speed sap_en
 --------------------------------------------
