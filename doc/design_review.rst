@@ -216,9 +216,12 @@ covering bench has not been run at the corner the finding names, the table says 
    * - R29
      - The latch fired with the wordline open at every corner but ff_hot.
      - serious
-     - As R19, with wl_en on one flip-flop (R20). The line is at 0 to 0.16 V when san crosses half
-       VDD at the locked corners.
-     - wordline_shut_at_fire (own row, at most 0.3 V) on the pattern bench at every corner
+     - As R19, with wl_en on one flip-flop (R20). With the slice benches on the macro's timing, the
+       end of the line's fall still moved the slice's trip point to 17.3 mV at ss_cold, so the row's
+       close path was widened and the line now shuts 0.21 to 0.46 ns sooner at the locked corners
+       (2.89 mV at ss_cold; design notes, "Trip point moved by the wordline's fall at ss_cold").
+     - wordline_shut_at_fire (own row, at most 0.3 V) on the pattern bench at every corner;
+       slice_offset at tt, ss_cold and ff_hot
    * - R30
      - The data-line split at the read amplifiers was 46.7 mV at sf and 0 C.
      - minor
