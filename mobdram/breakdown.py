@@ -327,9 +327,25 @@ def metered_file(items, hierarchy):
     return lines
 
 
+def included(path, seen=()):
+    """{path: statements} of an included file and of every file that it includes in turn."""
+    if path in seen:
+        raise BreakdownError(f"{path} includes itself")
+    own, found = [], {}
+    for item in statements(read_text(path), path):
+        if item.keyword in (".include", ".inc"):
+            found.update(included(include_path(item), (*seen, path)))
+        elif item.keyword == ".lib":
+            raise BreakdownError(f"{item.where}: a .lib inside an included file is not followed")
+        else:
+            own.append(item)
+    return {path: own, **found}
+
+
 def read_deck(deck):
     """The deck's parts in order (include, line or control), the statements of each included file,
-    and every statement outside a subcircuit, from the deck and its includes alike."""
+    and every statement outside a subcircuit, from the deck and its includes alike. A file that an
+    included file includes is read too, and stays where its parent includes it."""
     lines = read_text(deck).splitlines()
     if not lines:
         raise BreakdownError(f"{deck}: empty")
@@ -339,12 +355,9 @@ def read_deck(deck):
             control.append(item)
         elif item.keyword in (".include", ".inc"):
             path = include_path(item)
-            contents = statements(read_text(path), path)
-            nested = [each for each in contents if each.keyword in (".include", ".inc", ".lib")]
-            if nested:
-                raise BreakdownError(f"{nested[0].where}: includes inside an included file are not followed")
-            files[path] = subcircuits(contents)
-            outside += files[path][1]
+            for each, contents in included(path).items():
+                files[each] = subcircuits(contents)
+                outside += files[each][1]
             parts.append(("include", path))
         elif item.keyword == ".control":
             control = []
@@ -453,7 +466,11 @@ def build(deck=DECK, library=(LIBRARY,), output=OUTPUT, macro=MACRO, drawn=(), w
     # METERED LEVEL FILES
     (output / "netlist").mkdir(parents=True, exist_ok=True)
     copies = {}
+    named = {part for kind, part in parts if kind == "include"}
     for path in sorted({home[name] for name in hierarchy.paths}):
+        # the copy replaces the deck's own include line, which a nested file does not have
+        if path not in named:
+            raise BreakdownError(f"{path} holds a level of the macro but the deck does not include it itself")
         target = output / "netlist" / pathlib.Path(path).name
         if target in copies.values():
             raise BreakdownError(f"{path}: a second level file named {target.name}")

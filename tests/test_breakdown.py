@@ -294,3 +294,17 @@ def test_a_missing_or_garbled_configuration_fails(tmp_path, text):
         config.write_text(text)
     with pytest.raises(BreakdownError):
         breakdown.drawn_cells(config)
+
+
+def test_a_file_included_by_an_included_file_is_followed(toy):
+    (CASES / "supply.spice").write_text("vpp vpp 0 3.3\n")
+    plan = build(**{"harness.spice": ("vpp vpp 0 3.3", ".include tests/cases/breakdown/supply.spice")})
+    assert "vpp" in [entry["source"] for entry in plan["supplies"]]
+    deck = pathlib.Path("out/breakdown.sp").read_text()
+    assert ".include tests/cases/breakdown/harness.spice" in deck
+
+
+def test_a_level_that_only_a_nested_file_includes_fails(toy):
+    with pytest.raises(BreakdownError):
+        build(**{"deck.sp": (".include tests/cases/breakdown/row.spice\n", ""),
+                 "harness.spice": ("vdd vdd 0 1.8", "vdd vdd 0 1.8\n.include tests/cases/breakdown/row.spice")})
