@@ -301,12 +301,56 @@ read again) gave 0 bit errors at every corner.
 Read energy by block
 --------------------
 
-The energy bench gives 12.47 pJ a read at tt. The latest breakdown by block is that of the third
-energy attempt (bench-timed, before the mends for ss and 0 C and before the sequencer): 2.96 pJ in the
-wordline drivers from VPP, 2.09 pJ in the control buffers, 2.05 pJ in the sixteen slices, 1.26 pJ in
-the column decoder, 1.24 pJ in the write drivers, 0.89 pJ in the boosts, 0.68 pJ in the half-VDD
-generator and 0.42 pJ in the row decoder, 11.58 pJ in all. ``make -j2 energy-breakdown`` repeats it on
-the co-simulated energy bench, and has not been run on it yet.
+``make energy-breakdown`` on the sources of 3d30fa0 (schematic, extracted slice, tt) meters every
+supply pin of every block in a copy of the co-simulated energy bench. Its eight reads cost 13.41 pJ
+each, the same as the energy bench beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - VDD (pJ)
+     - VPP (pJ)
+   * - wl_driver
+     - 16
+     - 0.000
+     - 3.616
+   * - column_slice
+     - 16
+     - 2.523
+     -
+   * - ctrl_buffer
+     - 1
+     - 2.409
+     -
+   * - write_driver
+     - 8
+     - 1.360
+     -
+   * - column_decoder
+     - 1
+     - 1.281
+     -
+   * - wl_boost
+     - 16
+     - 0.057
+     - 0.823
+   * - row_decoder
+     - 1
+     - 0.695
+     -
+   * - vhalf_gen
+     - 1
+     - 0.645
+     -
+   * - Total
+     -
+     - 8.972
+     - 4.439
+
+The bench drivers on the pins, which stand for the sequencer, draw another 0.69 pJ a read, not
+counted in the macro's figure.
 
 Power-down
 ----------

@@ -210,7 +210,7 @@ pytest, and `signoff`, the sign-off command of this machine. Only the last line 
 | `make test` | the tests of the measurement and stimulus code |
 | `make layout` | draws the column slice into build/layout and joins its LVS netlist in build/netlist |
 | `make signoff` | every bench at every corner of the specification, as CI runs it |
-| `make -j2 energy-breakdown` | the read energy at tt block by block, from a copy of the macro with a meter on every supply pin, held against the energy bench; its window is still taken from the bench-timed energy stimulus, which the co-simulated energy bench no longer uses, and it was not run again after the switch |
+| `make -j2 energy-breakdown` | the read energy at tt block by block, from a copy of the co-simulated energy bench with a meter on every supply pin, held against the energy bench itself within 1% (datasheet, "Read energy by block") |
 | `make readamp` | the offset of one bit's read amplifier over 30 mismatch samples at each of the five corners (benches/readamp.toml), outside CI |
 | `make crossings` | one nominal run of each block bench at the crossings of the specification's ranges (benches/crossings.toml), two at a time and outside CI, with the table of bench by crossing in build/crossings/table.md |
 | `make failures`, `make failures-csv` | the model bench at tt, then the model's bit failures of 256 cells against hold time at 27 and 70 C, outside CI; failures-csv also writes the splits and failures, with the slice's transistor points, to build/model/failures.csv |
