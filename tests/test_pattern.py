@@ -86,7 +86,7 @@ def test_right_data_in_both_halves_gives_no_error(fake_ngspice, capsys):
     assert {name: found[name] for name in ("checkerboard_errors", "inverse_errors", "bit_errors")} == \
         {"checkerboard_errors": 0, "inverse_errors": 0, "bit_errors": 0}
     assert found["wl_fire_v"] == pytest.approx(0.0, abs=1e-6)
-    assert found["wl_rise_ns"] == pytest.approx(1.80, abs=0.01)
+    assert found["wl_rise_ns"] == pytest.approx(1.79, abs=0.01)
     assert found["row_path_error_ns"] == pytest.approx(0.0, abs=0.01)
     assert found["dl_split_mv"] == pytest.approx(200.0, abs=0.5)
 
@@ -111,7 +111,7 @@ def test_a_line_shut_late_shows_at_the_fire(fake_ngspice, monkeypatch, capsys):
     found = figures(capsys.readouterr().out)
     assert found["wl_fire_v"] == pytest.approx(3.3, abs=1e-3)
     assert found["row_path_error_ns"] == pytest.approx(2.0, abs=0.01)
-    assert found["wl_fall_ns"] == pytest.approx(3.31, abs=0.01)
+    assert found["wl_fall_ns"] == pytest.approx(3.00, abs=0.01)
 
 
 def test_a_corner_with_no_row_path_fails(fake_ngspice, capsys):

@@ -24,7 +24,7 @@ if mode == "nothing" and half == "inverse":
 
 # Access k starts at clock edge 20 + 8 k (50% at 1.3 + 2.5 n ns), and every pin moves 0.65 ns after
 # its edge. The selected wordline crosses VPP/2 at the typical corner's row path behind stim_wl_en
-# (1.80 ns up, 1.31 ns down) unless FAKE_MODE=late_close holds it open 2 ns longer, past the NMOS
+# (1.79 ns up, 1.00 ns down) unless FAKE_MODE=late_close holds it open 2 ns longer, past the NMOS
 # enable at 4.95 ns. dout moves 9.65 ns into a read and data_valid rises at 11.95 ns.
 VDD, VPP = 1.8, 3.3
 late = 2.0 if mode == "late_close" else 0.0
@@ -34,7 +34,7 @@ for index, access in enumerate(record["accesses"]):
     start = 1.3 + 2.5 * (20 + 8 * index)
     pin = start + 0.65
     row = access["address"] // 2
-    opened, shut = pin + 1.80, pin + 2.5 + 1.31 + late
+    opened, shut = pin + 1.79, pin + 2.5 + 1.00 + late
     changes += [(pin - 0.05, "eq_pin", VDD), (pin + 0.05, "eq_pin", 0.0), (pin + 17.45, "eq_pin", 0.0), (pin + 17.55, "eq_pin", VDD),
                 (pin - 0.05, "stim_wl_en", 0.0), (pin + 0.05, "stim_wl_en", VDD),
                 (pin + 2.45, "stim_wl_en", VDD), (pin + 2.55, "stim_wl_en", 0.0),
