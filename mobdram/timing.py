@@ -8,7 +8,8 @@ ACCESS_HALVES = 16                     # eight cycles, 20 ns
 # (pin, rise, fall) in half cycles from the start edge, which is a rising edge
 # wl_en rises with eq's fall, and the macro holds the wordline off until its equalize has let go, so
 # the share starts as early as the pair allows. Its enable falls at rise 1 because the row path keeps
-# the line open for about 1.7 ns after that at ss_cold, which shuts it just before the NMOS half fires.
+# the line open for about 1.3 ns after that at ss_cold, which shuts it about 0.7 ns before the NMOS half
+# fires.
 # wl_en changes on rising edges only, so it is one flip-flop of the sequencer. A pin with edges on
 # both clock edges is the XOR of two toggle flip-flops, 0.3 to 0.4 ns later at the flow's slow corner
 # than a plain one, which moved wl_en's close 0.4 ns toward san_en's rise. The restore opening is on
