@@ -543,7 +543,10 @@ Crossings of the specification's ranges
 Each block's shortest bench was run once, nominal (no mismatch), at the crossings that the
 specification's ranges allow, by ``make crossings`` (benches/crossings.toml), with the drawn slice
 extracted and every other block on its schematic. Each run is held at its crossing's temperature
-and supplies.
+and supplies. The access, restore, wake and powerdown benches run the sequencer through d_cosim.
+The table below is of the final circuits: the 58 runs of make crossings on the sources of c31fbb3
+(2026-12-26, from 06:46 to 07:52 UTC, five runs at a time), whose circuits are those of the whole CI
+run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -568,6 +571,8 @@ and supplies.
      - ff, 70 C, 1.98 V, 3.45 V, high
    * - I
      - ss, 0 C, 1.62 V, 3.15 V, low
+   * - J
+     - sf, 0 C, 1.62 V, 3.15 V, typical
 
 .. list-table::
    :header-rows: 1
@@ -582,87 +587,145 @@ and supplies.
      - G
      - H
      - I
+     - J
    * - wordline, well margin (mV)
-     - -97.5
-     - -111.3 (missed)
-     - -98.9
-     - -113.5 (missed)
-     - -78.2
-     - -84.4
-     - -86.1
-     - -127.8 (missed)
-     - -61.7
+     - -93.8
+     - -107.6 (missed)
+     - -94.8
+     - -109.8 (missed)
+     - -76.5
+     - -79.6
+     - -84.5
+     - -126.0 (missed)
+     - -58.6
+     -
    * - wordline, fall (ns)
-     - 0.67
      - 0.62
-     - 0.63
      - 0.58
+     - 0.58
+     - 0.54
+     - 0.58
+     - 0.54
+     - 0.54
+     - 0.53
      - 0.61
-     - 0.58
-     - 0.58
-     - 0.56
-     - 0.65
+     -
    * - offset, trip point on BL (mV)
-     - 1.76
-     - 1.93
-     - 0.15
-     - 0.10
-     - 0.07
-     - -0.18
-     - -0.01
-     - -0.10
-     - 1.70
+     - 3.03
+     - 2.65
+     - 2.33
+     - 1.46
+     - 0.12
+     - 0.20
+     - 0.27
+     - -0.33
+     - 3.03
+     -
+   * - vhalf, settle (ns)
+     - 22.9
+     - 22.9
+     - 8.4
+     - 8.4
+     - 8.6
+     - 7.1
+     - 7.6
+     - 13.5
+     - 19.6
+     -
    * - access, read_ns
-     - 9.72
-     - 9.76
-     - 8.61
-     - 8.60
-     - 8.74
+     - 11.79
+     - 11.78
+     - 11.74
+     - 11.74
+     - 11.74
      -
      -
-     - 8.05
+     - 11.71
+     - 11.79
+     - 11.76
+   * - access, data-line split at the fire (mV)
+     - 422
+     - 426
+     - 625
+     - 624
+     - 361
      -
+     -
+     - 558
+     - 423
+     - 340
+   * - access, dout ahead of data_valid (ns)
+     - 0.71
+     - 0.70
+     - 1.78
+     - 1.75
+     - 1.67
+     -
+     -
+     - 2.21
+     - 0.73
+     - 0.98
    * - restore, stored_high_v
-     - 1.587
-     - 1.587
-     - 1.939
-     - 1.947
-     - 1.584
+     - 1.581
+     - 1.582
+     - 1.926
+     - 1.940
+     - 1.581
      -
-     - 1.938
-     - 1.947
-     - 1.585
+     - 1.924
+     - 1.942
+     - 1.580
+     -
    * - wake, wake_ns
-     - 39.7
-     - 39.7
-     - 38.6
-     - 38.6
-     - 38.7
+     - 44.3
+     - 44.3
+     - 44.2
+     - 44.2
+     - 44.2
      -
      -
-     - 38.0
+     - 44.2
+     - 44.3
+     -
+   * - powerdown, supply (uA)
+     - 0.003
+     - 0.003
+     - 0.004
+     - 0.005
+     - 0.037
+     -
+     -
+     - 0.059
+     - 0.003
+     -
+   * - split, margin (mV)
+     -
+     -
+     -
+     -
+     -
+     - 315.2
+     -
+     -
+     -
      -
 
-The wordline, offset, access, restore and wake runs are of the final circuits. The vhalf, powerdown
-and split runs came from the first pass, before the read path, the wordline pull-down and the latch
-PMOS pair changed; they showed vhalf settling in 6.7 to 20.4 ns (VBLP +80 mV off VDD/2 at F),
-powerdown at most 0.056 uA (H), and a split margin of 352 mV at F, and they were not repeated.
+A dash is a bench that make crossings does not run at that crossing. What the crossings found, and
+what was done:
 
-What the crossings found, and what was done:
-
-- The wordline closed in 0.85 to 1.05 ns, past the 0.75 ns in which it must be shut before the
-  NMOS half fires, at every crossing. The shifter's pull-up had been cut to 0.42 um for energy.
-  Fix: the shifter as before and a 4 um line pull-down; 0.56 to 0.67 ns now.
-- The latch with its 1 um2 PMOS pair stalled near 0.7 V at ss, 0 C and 1.62 V on the extracted
-  slice, and the offset bench found no trip point. Fix: PMOS pair and tails doubled (see "Latch stalled on
-  the extracted slice").
-- With VPP at 3.45 V the row well node dips 111 to 128 mV below VPP for under 1 ns as the line
-  closes (B, D, H), against the project's own -100 mV row. It is listed in signoff/pending.
-- stored_high reads 1.58 to 1.59 V at VDD 1.62 V (A, B, E, I), which is VDD less 33 to 36 mV. The
+- With VPP at 3.45 V the row well node dips 107.6 to 126.0 mV below VPP for under 1 ns as the line
+  closes (B, D, H), against the project's own -100 mV row, which holds at the locked corners. It is
+  listed in signoff/pending.
+- stored_high reads 1.580 to 1.582 V at VDD 1.62 V (A, B, E, I), which is VDD less 38 to 40 mV. The
   1.83 V of the row is the specification's VDD less 150 mV at VDD 1.98 V, the only supply at which
   the specification judges it, so these are not misses of the rule.
-- The wake runs printed the reference drift before the release as 0.03 mV, which signoff took for a
-  figure without its unit prefix; the wake bench now names it in as_printed.
+- At J (sf, 0 C) the data-line split at the fire edge is 340 mV, after the sense clock moved two
+  inverters later (see "Amplifiers fired as the selects opened at sf and 0 C").
+- The first pass of the crossings, before the read path, the wordline pull-down and the latch PMOS
+  pair changed, had found the wordline closing in 0.85 to 1.05 ns, past the 0.75 ns in which it must
+  be shut, and the latch stalling near 0.7 V at ss, 0 C and 1.62 V on the extracted slice. The fixes
+  were a 4 um line pull-down with the shifter as before, and the PMOS pair and tails doubled (see
+  "Latch stalled on the extracted slice").
 
 Latch fired on an open wordline
 -------------------------------
