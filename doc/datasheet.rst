@@ -214,13 +214,14 @@ A write is the same cycle with we asserted. sleep is taken only between accesses
 that has opened a wordline always runs to row_ready. On release of sleep pd falls at the next rising
 edge and awake rises 12 cycles later. A reset during an access loses that row.
 
-Each sequencer output reaches the macro 1.32 to 2.09 ns after its edge at the flow's slow corner,
-so every figure below that runs from a clock edge includes that delay.
+Each sequencer pin reaches the macro's bench driver 1.61 to 2.09 ns after its edge at the flow's
+slow corner, with the flow's own transition, so every figure below that runs from a clock edge
+includes that delay.
 
 Electrical characteristics
 --------------------------
 
-From the whole CI run of f444b8f (2026-12-26, eight cores), on the drawn and extracted column slice
+From the whole CI run of 900db08 (2026-12-26, eight cores), on the drawn and extracted column slice
 with the other blocks as schematics. The access, wake, restore, power-down and energy figures come
 from the macro driven by mobdram_seq through d_cosim; the function figures from the macro driven by
 the sequencer's recorded outputs. Each figure is measured on the waveform.
@@ -238,14 +239,14 @@ the sequencer's recorded outputs. Each figure is measured on the waveform.
      - ss_cold, 0 and 70 C
      -
      -
-     - 11.86 ns
+     - 11.79 ns
      - 12 ns
    * - dout settled ahead of data_valid
      - ss_cold, 0 and 70 C
-     - 0.487 ns
+     - 0.710 ns
      -
-     - 0.627 ns
-     - 0.5 ns (not met at 0 C)
+     - 0.816 ns
+     - 0.5 ns
    * - Wake, release of sleep to the first correct data_valid
      - ss_cold
      -
@@ -254,32 +255,32 @@ the sequencer's recorded outputs. Each figure is measured on the waveform.
      - 150 ns
    * - Stored high when row_ready rises
      - ss_cold, VDD 1.98 V, VPP 3.15 V
-     - 1.923 V
+     - 1.926 V
      -
      -
      - 1.83 V
    * - Worst-cell split after 1 ms at 70 C, less 3 sigma of offset
      - every corner, 20 samples
-     - 126.9 mV (ss_cold)
-     - 309.2 mV (tt)
-     - 342.7 mV (ff_hot)
+     - 112.6 mV (ss_cold)
+     - 296.8 mV (tt)
+     - 343.0 mV (ff_hot)
      - 100 mV
    * - Sense amplifier offset, sigma
      - every corner, 30 samples
-     - 4.54 mV (fs_cold)
-     - 5.10 mV (tt)
-     - 5.10 mV (tt)
+     - 4.29 mV (fs_cold)
+     - 4.88 mV (tt)
+     - 5.04 mV (ff_hot)
      - 8 mV
    * - Power-down current, VDD and VPP
      - ff_hot
      -
      -
-     - 0.058 uA
+     - 0.059 uA
      - 1 uA
    * - Read energy, VDD and VPP
      - tt
      -
-     - 12.47 pJ
+     - 13.41 pJ
      -
      - 5 pJ (not met)
    * - Half-VDD start-up from 0 V
@@ -288,6 +289,12 @@ the sequencer's recorded outputs. Each figure is measured on the waveform.
      -
      - 22.9 ns
      - 50 ns
+   * - Data-line split when the read amplifiers fire
+     - every corner
+     - 20.6 mV (ff_hot)
+     - 507.5 mV (tt)
+     -
+     - 66 mV (not met at ff_hot)
    * - Boosted row node
      - every corner
      -
@@ -366,8 +373,9 @@ Retention
 From the Python model at tt (``make failures-csv`` on f444b8f), fed by its own simulations of the
 extracted slice and the access device. The worst of 256 cells keeps 354 mV of split after 1 ms and
 220 mV after 1 s at 70 C, and no bit falls below 100 mV until about 2 s, where the stored 1s, which
-leak through their junctions, fail together. The model agrees with the slice's transistors within
-2.6% on the split. Its longest hold at 70 C with 100 mV of margin is 1005 ms at sf_hot.
+leak through their junctions, fail together. In the whole CI run of 900db08 the model agrees with
+the slice's transistors within 1.4% on the split, and its longest hold at 70 C with 100 mV of margin
+is 963 ms at sf_hot.
 
 .. image:: retention.png
 
@@ -404,14 +412,12 @@ Unmet rows
      - Reason
    * - read_energy
      - 5 pJ
-     - 12.47 pJ (tt)
+     - 13.41 pJ (tt)
      - the wordline opens twice a read, and the lines across the array and the sixteen pairs alone
        take about 4.5 pJ; three recorded attempts
-   * - data_valid_setup (project's own)
-     - 0.5 ns
-     - 0.487 ns (ss_cold, 0 C)
-     - sap_en leaves the sequencer 0.42 ns after san_en, as the XOR of two flip-flops
-   * - slice_offset (project's own)
-     - 8 mV
-     - 17.3 mV (ss_cold)
-     - the wordline's fall reaches the pair while the latch decides; the split row counts it
+   * - data_line_split_at_fire (project's own)
+     - 66 mV
+     - 20.6 mV (ff_hot, a read of row 8; 91.3 mV in the other low read, also of row 8, and
+       164.8 mV or more elsewhere)
+     - the pair had barely split when the column switches opened in that read, which still read
+       correctly; it came with the row's faster close, and its cause is not found yet

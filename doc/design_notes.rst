@@ -1015,3 +1015,21 @@ corner. Fix: sense_b fires from busy_d10, two inverters later, which puts the fi
 the selects cross half VDD at the six corners of that bench, still before they fall. The access
 bench then gave 349.0 mV at sf and 0 C and 426.7 mV at ss_cold and 0 C (212.3 mV before), with
 dout settled 0.747 ns ahead of data_valid at ss_cold and 0 C (signoff sim of this change's sources).
+
+Data-line split at ff_hot after the faster close
+------------------------------------------------
+
+The whole CI run of caeb3de, the first with the row's faster close, read 0 bit errors at every
+corner but put the data-line split at the fire edge at 20.6 mV at ff_hot, against the project's own
+66 mV. Two of the 128 reads of that corner are low, both of row 8: the first read of address 17
+(20.6 mV) and the second read of address 16 (91.3 mV). Every other read gives 164.8 mV or more, and
+the other corners 343.6 to 507.5 mV. The pattern bench at ff_hot on the sources just before the
+row's faster close (signoff sim, the dout drive and the later fire already in) had read 162.6 mV.
+
+In the low read the wordline opened and closed as in the reads around it and san rose at the same
+time, but bit 0's data lines moved only 20 mV when the column switches opened and the amplifiers
+fired, where a resolved pair pulls one line 0.6 V down within 0.2 ns. The amplifier still took the
+right value. The pattern bench does not save the pairs of the other columns or the selects, so we
+could not tell a pair left unresolved from a select that did not open. The next step is a pattern
+run at ff_hot that saves column 1's pair and both selects. Not mended: the row stays in
+signoff/pending with its figure.

@@ -28,8 +28,8 @@ data of odd rows on both the write and the read side.
 
 ## Results
 
-Every figure below comes from the whole CI run of f444b8f on a clean clone (`HOME` empty, `CI=true
-bash .ci/run`, 2026-12-26 from 02:39 to 03:20 UTC, eight cores), unless its row names another run. The
+Every figure below comes from the whole CI run of 900db08 on a clean clone (`HOME` empty, `CI=true
+bash .ci/run`, 2026-12-26 from 08:27 UTC, eight cores), unless its row names another run. The
 access, wake, restore, powerdown and energy benches run mobdram_seq in Icarus through d_cosim, each
 sequencer output behind its own slow-corner delay from the flow. The pattern bench replays the
 sequencer's outputs, recorded in Icarus from the same sources, behind the same delays (pending row
@@ -43,31 +43,32 @@ signoff/mobdram.toml. The model's figures come from the Python model fed by its 
 | function_typical, function_corners | 0 bit errors | every corner | 0 at each corner, in both halves | slice extracted, sequencer replayed | met |
 | wake_up | at most 150 ns | ss_cold | 44.3 ns | slice extracted, co-simulated | met |
 | wake_up_stretch | at most 80 ns | ss_cold | 44.3 ns | slice extracted, co-simulated | met (stretch) |
-| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.043 mV of VBLP drift in the last 100 ns of the sleep | slice extracted, co-simulated | met |
-| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 11.86 ns at 0 C, 11.86 ns at 70 C | slice extracted, co-simulated | met |
-| data_valid_setup (own row) | at least 0.5 ns | ss_cold, 0 C and 70 C | 0.487 ns at 0 C, 0.627 ns at 70 C | slice extracted, co-simulated | unmet, in signoff/pending |
-| split_margin | at least 100 mV, mean less 3 sigma, 20 samples | every corner, 70 C | 309.2 (tt), 126.9 (ss_cold), 342.7 (ff_hot), 267.3 (fs_cold), 191.6 mV (sf_hot) | slice extracted | met |
-| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 5.10 (tt), 4.94 (ss_cold), 5.04 (ff_hot), 4.54 (fs_cold), 4.82 mV (sf_hot) | slice extracted | met |
-| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.923 V | slice extracted, co-simulated | met |
-| powerdown_current | at most 1 uA | ff_hot | 0.058 uA | slice extracted, co-simulated | met |
-| read_energy | at most 5 pJ | tt | 12.47 pJ | slice extracted, co-simulated | unmet, in signoff/pending |
+| wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.045 mV of VBLP drift in the last 100 ns of the sleep | slice extracted, co-simulated | met |
+| read_access | at most 12 ns | ss_cold, 0 C and 70 C | 11.79 ns at 0 C, 11.78 ns at 70 C | slice extracted, co-simulated | met |
+| data_valid_setup (own row) | at least 0.5 ns | ss_cold, 0 C and 70 C | 0.710 ns at 0 C, 0.816 ns at 70 C | slice extracted, co-simulated | met |
+| split_margin | at least 100 mV, mean less 3 sigma, 20 samples | every corner, 70 C | 296.8 (tt), 112.6 (ss_cold), 343.0 (ff_hot), 259.2 (fs_cold), 181.0 mV (sf_hot) | slice extracted | met |
+| sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 4.88 (tt), 4.82 (ss_cold), 5.04 (ff_hot), 4.29 (fs_cold), 4.90 mV (sf_hot) | slice extracted | met |
+| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.926 V | slice extracted, co-simulated | met |
+| powerdown_current | at most 1 uA | ff_hot | 0.059 uA | slice extracted, co-simulated | met |
+| read_energy | at most 5 pJ | tt | 13.41 pJ | slice extracted, co-simulated | unmet, in signoff/pending |
 | vhalf_startup | at most 50 ns | every corner | 8.6 to 22.9 ns | schematic | met |
-| wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV | every corner | rise 0.69 to 0.86 ns, fall 0.55 to 0.67 ns, well margin -99.1 mV at worst (fs_cold), peak 4.69 V, idle row 0.05 mV | schematic | met |
-| wordline_shut_at_fire (own row) | at most 0.3 V | every corner | 0.016 V at worst (ss_cold) | slice extracted, sequencer replayed | met |
-| row_path_table (own row) | within 0.15 ns | every corner | -0.03 to +0.07 ns | slice extracted, sequencer replayed | met |
-| data_line_split_at_fire (own row) | at least 66 mV | every corner | 113.2 mV at worst (sf_hot), 256 to 283 mV elsewhere | slice extracted, sequencer replayed | met |
-| model_agreement | at most 10% | tt | 2.59% (2.49% after a 1 ms hold at 70 C, printed) | model against the extracted slice | met |
-| model_hold (own row) | at least 1 ms | sf_hot, 70 C | 1004.9 ms | model | met |
-| hold_time_stretch | at least 4 ms | every corner, 70 C | 1004.9 ms (sf_hot) to 1550.2 ms (tt) | model | met (stretch) |
+| wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV | every corner | rise 0.66 to 0.84 ns, fall 0.51 to 0.62 ns, well margin -98.2 mV at worst (fs_cold), peak 4.69 V, idle row 0.05 mV | schematic | met |
+| wordline_shut_at_fire (own row) | at most 0.3 V | every corner | 0.0002 V at worst (ss_cold) | slice extracted, sequencer replayed | met |
+| row_path_table (own row) | within 0.15 ns | every corner | -0.05 to +0.08 ns | slice extracted, sequencer replayed | met |
+| data_line_split_at_fire (own row) | at least 66 mV | every corner | 20.6 mV (ff_hot), 343.6 to 507.5 mV elsewhere | slice extracted, sequencer replayed | unmet at ff_hot, in signoff/pending |
+| model_agreement | at most 10% | tt | 1.37% (1.29% after a 1 ms hold at 70 C, printed) | model against the extracted slice | met |
+| model_hold (own row) | at least 1 ms | sf_hot, 70 C | 963.1 ms | model | met |
+| hold_time_stretch | at least 4 ms | every corner, 70 C | 963.1 ms (sf_hot) to 1549.4 ms (ff_hot) | model | met (stretch) |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | Icarus | 0 and 0 | RTL | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | the flow's slow and fast corners, 5% derate | 0, +0.062 ns (slow), +0.079 ns (fast) | routed netlist | met |
 | column_slice: DRC, LVS | 0 errors, match | | clean, match | extracted | met |
-| column_slice: slice_offset (own row) | within 8 mV | tt, ss_cold, ff_hot | -0.08, 17.32 and 5.12 mV | extracted | unmet at ss_cold, in signoff/pending |
-| read_amplifier_offset (own, `make readamp` on the code of d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27 (ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met, not run again |
+| column_slice: slice_offset (own row) | within 8 mV | tt, ss_cold, ff_hot | 0.27, 2.89 and 0.14 mV | extracted | met |
+| read_amplifier_offset (own, `make readamp` on the code of d36a9e9, outside CI) | at most 39 mV sigma, 30 samples | every corner | 9.47 (tt), 9.27 (ss_cold), 11.03 (ff_hot), 9.20 (fs_cold), 9.56 mV (sf_hot) | write_driver schematic | met, not run again; the amplifier is unchanged since, but its output stage to dout was redrawn |
 
-mobdram's sign-off ends SIGNOFF OPEN with 25 of 27 rows met; read_energy and data_valid_setup are on
-the pending list. column_slice ends SIGNOFF OPEN with slice_offset on it. Both pass their planted
-faults (four in all). The read energy stays above 5 pJ after three recorded attempts; the design
+mobdram's sign-off ends SIGNOFF OPEN with 25 of 27 rows met; read_energy and data_line_split_at_fire
+are on the pending list. The low data-line split is one read of row 8 at ff_hot, which still read
+correctly; it came with the row's faster close and its cause is not found yet. column_slice ends
+SIGNOFF PASS. Both pass their planted faults (four in all). The read energy stays above 5 pJ after three recorded attempts; the design
 notes ("Read energy against 5 pJ") hold the attempts and the reasons we take 5 pJ to be out of reach
 in this architecture.
 
@@ -141,12 +142,14 @@ power-down, and on release of sleep awake rises 12 cycles after pd falls.
 | awake | out | the wake count is complete and requests are taken |
 
 The stock OpenROAD flow (flow/, sky130hd, `make flow`) routes it with no violation. In the whole CI
-run of f444b8f it had 265 cells (taps left out) in 3043 um2 on a die of 8620 um2, and its worst slack
+run of 900db08 it had 265 cells (taps left out) in 3043 um2 on a die of 8620 um2, and its worst slack
 with a 5% derate was +0.062 ns setup and +0.245 ns hold at the slow corner (ss, 1.60 V, 100 C) and
 +0.849 ns setup and +0.079 ns hold at the fast corner (ff, 1.95 V, -40 C). Its outputs leave it 1.32
-to 2.09 ns after their clock edge at the slow corner; the co-simulated benches hold each macro pin
-behind its latest delay from the flow run of 2026-12-26 at 01:13 UTC on the same sources
-(benches/sequencer_delays.spice).
+to 2.09 ns after their clock edge at the slow corner, with 20% to 80% transitions of 45 to 119 ps.
+The co-simulated benches bring each macro pin to its bench driver with its own latest delay and
+transition from the flow run of 2026-12-26 at 04:54 UTC on the same sources: a buffer and a bridge
+whose linear ramp crosses half VDD at the flow's delay (benches/sequencer_delays.spice, typed out by
+`python3 -m mobdram.flow bridges`).
 
 ## Ports
 
@@ -190,8 +193,8 @@ rtl/mobdram_timing.svh, and which the slice benches and the Icarus model of the 
 | 16.25 ns | fall 6 | latches off | |
 | 17.5 ns | rise 7 | eq rises; row_ready rises | |
 
-The sequencer's outputs reach the macro 1.61 to 1.99 ns after their edge at the flow's slow corner,
-and the co-simulated benches hold each pin behind its own delay (benches/sequencer_delays.spice).
+The sequencer's pins reach the macro's bench drivers 1.61 to 2.09 ns after their edge at the flow's
+slow corner, each with its own delay and transition (benches/sequencer_delays.spice).
 The wordline closing between sharing and sensing follows from the first slice's systematic offset
 of -105 mV with the cell on the selected line (design notes, "Latch tilted by the cell on the
 selected line"), and its timing on the grid from "Latch fired on an open wordline".
