@@ -247,12 +247,14 @@ covering bench has not been run at the corner the finding names, the table says 
    * - C2
      - With the sequencer in the macro benches, the flow, the model and the sequencer's benches, a
        whole CI run of f444b8f took 40.3 minutes on eight cores (274.7 CPU-minutes) against the 30
-       aimed at.
+       aimed at, and the run of 900db08, with the faster row close, 48.2 minutes (328.8
+       CPU-minutes).
      - serious
      - The pattern bench replays the sequencer's recorded outputs instead of co-simulating it, which
        would cost about 370 CPU-minutes, and the bench clock keeps one breakpoint an edge. Not within
-       30 minutes: the co-simulated benches take twice their former CPU time. Recorded, not mended.
-     - README, CPU time table, from the whole CI run of f444b8f
+       30 minutes: the co-simulated benches take twice their former CPU time, and the pattern bench
+       rose from 170.5 to 209.0 CPU-minutes with the circuits of 900db08. Recorded, not mended.
+     - README, CPU time table, from the whole CI run of 900db08
 
 Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
 1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.

@@ -72,28 +72,31 @@ SIGNOFF PASS. Both pass their planted faults (four in all). The read energy stay
 notes ("Read energy against 5 pJ") hold the attempts and the reasons we take 5 pJ to be out of reach
 in this architecture.
 
-The whole CI run took 40.3 minutes (40:18 by `/usr/bin/time` around `.ci/run`), ten minutes over the
-30 aimed at. The table gives the CPU time (user and system) of each bench's processes in that run,
-read from /proc every 0.5 s while it ran; 274.7 CPU-minutes in all, against the 240 that eight cores
-hold in 30 minutes. Up to 13 ngspice processes shared the eight cores. A pattern run holds two
-ngspice processes, one for each half, and a split run two, the hold and the search.
+The whole CI run of 900db08 took 48.2 minutes (48:13 by `/usr/bin/time` around `.ci/run`), 18
+minutes over the 30 aimed at. The table gives the CPU time (user and system) of each bench's
+processes in that run, read from /proc every 0.5 s while it ran; 328.8 CPU-minutes in all, against
+the 240 that eight cores hold in 30 minutes. The run before it, of f444b8f, took 40.3 minutes and
+274.7 CPU-minutes. Most of the rise is in the pattern bench (170.5 to 209.0 CPU-minutes) and came with
+this change's circuits (the faster row close, the dout drive and the later fire); we have not found
+which of them costs the extra time steps. A pattern run holds two ngspice processes, one for each
+half, and a split run two, the hold and the search.
 
 | bench | runs | ngspice processes | CPU time |
 |---|---|---|---|
-| pattern (replayed sequencer) | 5 | 10 | 170.5 min, 15.7 to 19.1 min a half |
-| split | 100 | 191 seen | 29.9 min |
-| access (co-simulated) | 2 | 2 | 19.7 min |
-| offset | 150 | 147 seen | 15.9 min |
-| powerdown (co-simulated) | 1 | 1 | 8.0 min |
-| wake (co-simulated) | 1 | 1 | 7.6 min |
-| energy (co-simulated) | 1 | 1 | 7.2 min |
-| model (its block runs) | 6 | 78 seen | 4.3 min |
-| restore (co-simulated) | 1 | 1 | 2.7 min |
+| pattern (replayed sequencer) | 5 | 6 seen | 209.0 min |
+| split | 100 | 185 seen | 35.2 min |
+| access (co-simulated) | 2 | 2 | 23.4 min |
+| offset | 150 | 146 seen | 16.9 min |
+| powerdown (co-simulated) | 1 | 1 | 9.5 min |
+| wake (co-simulated) | 1 | 1 | 9.1 min |
+| energy (co-simulated) | 1 | 1 | 9.0 min |
+| model (its block runs) | 6 | 81 seen | 4.4 min |
+| restore (co-simulated) | 1 | 1 | 3.0 min |
+| vhalf | 5 | 5 | 1.9 min |
 | flow (OpenROAD, 2 cores) | 1 | | 1.7 min |
-| vhalf | 5 | 5 | 1.7 min |
 | column_slice offset (beside the macro's sign-off) | 3 | 3 | 0.4 min |
 | wordline, seq, reset, faults | | | under 0.5 min together |
-| Python: signoff itself, make, the tests and the build tools | | | about 4 min |
+| Python: signoff itself, make, the tests and the build tools | | | about 8 min |
 
 The co-simulated benches take about twice their bench-timed CPU time, since the bench clock and the
 bridged pins put about three times as many breakpoints into a run (design notes, "Co-simulation at
