@@ -1008,7 +1008,7 @@ The co-simulated access bench at sf, 0 C, 1.62 V and 3.15 V (signoff sim, the dr
 gave 33.7 mV of data-line split at the fire edge, against the 66 mV that six sigma of the read
 amplifier's offset asks, though every read was correct. The data lines had not yet moved when sense_b
 fell. In a bench of the column decoder alone (60 fF on each select, 80 fF on sense_b) the amplifiers
-fired 24 ps after the select crossed half VDD at sf and 0 C, against 71 to 134 ps at the locked
+fired 24 ps after the select crossed half VDD at sf and 0 C, against 51 to 134 ps at the locked
 corners: the select's path from busy has three PMOS-driven rising edges and the sense clock's path has
 fewer. The schematic's note that the amplifiers fired after the pulse had ended was wrong at every
 corner. Fix: sense_b fires from busy_d10, two inverters later, which puts the fire 0.12 to 0.24 ns after
