@@ -179,7 +179,7 @@ def output_delays(text):
     missing = [name for name in RECORDED if name != "sleep" and (name not in delays or name not in ramps)]
     if missing:
         raise ValueError(f"no clock-to-output delay or ramp for {', '.join(missing)}")
-    return {**{name: (delays[name], ramps[name]) for name in delays}, "sleep": (0.0, SLEEP_RAMP_NS)}
+    return {**{name: (delays[name], ramps[name]) for name in RECORDED if name != "sleep"}, "sleep": (0.0, SLEEP_RAMP_NS)}
 
 
 def replay(record_text, delays):

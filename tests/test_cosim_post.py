@@ -264,6 +264,9 @@ def test_delays_are_read_from_the_flow_file_and_must_be_complete():
         requests.output_delays(text.replace("delay_wl_en", "delay_other"))
     with pytest.raises(ValueError):
         requests.output_delays(text.replace("bridge_csl_en", "bridge_other"))
+    # a buffer with no bridge for a pin that the record does not hold is not read
+    extra = text + "\n.model delay_spare d_buffer(rise_delay=1.0n fall_delay=1.0n input_load=0)"
+    assert "spare" not in requests.output_delays(extra)
 
 
 # WAKE, RESTORE AND POWER-DOWN
