@@ -7,7 +7,7 @@ ENERGY_CORNER := tt
 SLICE_LEAVES := cell_1t1c bl_equalize sense_amp column_switch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim replay plots netlist layout picture pattern readamp test signoff clean energy-breakdown breakdown-sim breakdown-reference crossings crossing-runs
+.PHONY: all cosim plots netlist layout picture pattern readamp test signoff clean energy-breakdown breakdown-sim breakdown-reference crossings crossing-runs
 
 all: netlist layout cosim
 
@@ -37,29 +37,15 @@ picture: build/layout/column_slice.gds
 # CO-SIMULATION
 # One compiled sequencer and host a bench, each with its own request stream; d_cosim takes the .vvp
 # and the host the stream by absolute path, since every run has a folder of its own.
-CO_SIMULATED := access wake restore powerdown energy
-COSIM_BENCHES := $(CO_SIMULATED) pattern_checkerboard pattern_inverse
-HALVES := checkerboard inverse
+CO_SIMULATED := access wake restore powerdown energy pattern_checkerboard pattern_inverse
 SEQUENCER := rtl/mobdram_seq.sv tb/mobdram_host.sv tb/mobdram_cosim.sv
-cosim: $(CO_SIMULATED:%=build/cosim/%.vvp) build/cosim/clock.spice replay
+cosim: $(CO_SIMULATED:%=build/cosim/%.vvp) build/cosim/clock.spice
 
-$(COSIM_BENCHES:%=build/cosim/%.hex) build/cosim/clock.spice &: mobdram/requests.py mobdram/stimulus.py
+$(CO_SIMULATED:%=build/cosim/%.hex) build/cosim/clock.spice &: mobdram/requests.py mobdram/stimulus.py
 	python3 -m mobdram.requests build/cosim
 
 build/cosim/%.vvp: build/cosim/%.hex $(SEQUENCER) rtl/mobdram_timing.svh
 	iverilog -g2012 -I rtl -P 'mobdram_cosim.STREAM="$(abspath build/cosim/$*.hex)"' -o $@ $(SEQUENCER)
-
-# The pattern bench replays the sequencer's outputs, recorded in Icarus from the same stream and
-# sources, since a co-simulated half took three times the CPU of a replayed one (design notes).
-replay: $(HALVES:%=build/cosim/pattern_%.replay.spice)
-
-build/cosim/pattern_%.record: build/cosim/pattern_%.hex $(SEQUENCER) tb/tb_record.sv rtl/mobdram_timing.svh
-	iverilog -g2012 -I rtl -P 'tb_record.STREAM="$(abspath build/cosim/pattern_$*.hex)"' -o build/cosim/pattern_$*.record.vvp \
-		tb/tb_record.sv $(SEQUENCER)
-	vvp -n build/cosim/pattern_$*.record.vvp >$@
-
-build/cosim/pattern_%.replay.spice: build/cosim/pattern_%.record benches/sequencer_delays.spice mobdram/requests.py
-	python3 -m mobdram.requests build/cosim --replay $< benches/sequencer_delays.spice $@
 
 rtl/mobdram_timing.svh: mobdram/timing.py
 	python3 -m mobdram.timing $@

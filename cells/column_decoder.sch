@@ -168,14 +168,14 @@ C {devices/lab_pin.sym} 1480 1920 0 0 {name=l912 lab=busy_d9}
 C {devices/lab_pin.sym} 1520 1890 0 1 {name=l913 lab=busy_d10}
 C {devices/lab_pin.sym} 1520 1950 0 1 {name=l914 lab=vss}
 C {devices/lab_pin.sym} 1520 1920 0 1 {name=l915 lab=vss}
-T {A read opens its column switches for seven inverter delays after busy, about 0.35 ns at tt: long enough for the data lines to share charge with the resolved pair, too short for the pair to drain the low line. The pulse starts from busy, not en, because a switch waits for busy and at sf and 70 C a pulse timed from en ended before busy rose. The amplifiers fire three inverter delays after the pulse ends, which with the select's own gates is 0.1 to 0.25 ns after the selects cross half VDD and before they fall again: at sf and 0 C the select's three PMOS-driven edges had left only 24 ps, and the data lines had not yet moved.} 1600 2000 0 0 0.2 0.2 {}
+T {A read opens its column switches for nine inverter delays after busy, about 0.4 ns at tt between the select's half-VDD crossings: long enough for the select to reach its full height at every corner and for the data lines to share charge with the resolved pair, too short for the pair to drain the low line. At seven delays the select at ff and 70 C was a runt that peaked at 0.75 to 2.0 V, and in one read the data lines had moved 24 mV when the amplifiers fired. The pulse starts from busy, not en, because a switch waits for busy and at sf and 70 C a pulse timed from en ended before busy rose. The amplifiers fire from busy_d10, 0.12 to 0.24 ns after the selects cross half VDD and before they fall again: at sf and 0 C an earlier fire came only 24 ps after the select's three PMOS-driven edges, and the data lines had not yet moved.} 1600 2000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2040 0 0 {name=MP29 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 2040 0 0 {name=l113 lab=busy}
 C {devices/lab_pin.sym} 20 2010 0 1 {name=l114 lab=vdd}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l115 lab=pulse_b}
 C {devices/lab_pin.sym} 20 2040 0 1 {name=l116 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2040 0 0 {name=MP30 W=0.84 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 2040 0 0 {name=l117 lab=busy_d7}
+C {devices/lab_pin.sym} 280 2040 0 0 {name=l117 lab=busy_d9}
 C {devices/lab_pin.sym} 320 2010 0 1 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 320 2070 0 1 {name=l119 lab=pulse_b}
 C {devices/lab_pin.sym} 320 2040 0 1 {name=l120 lab=vdd}
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 620 2010 0 1 {name=l122 lab=pulse_b}
 C {devices/lab_pin.sym} 620 2070 0 1 {name=l123 lab=pulse_b_stack0}
 C {devices/lab_pin.sym} 620 2040 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 2040 0 0 {name=MN32 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 880 2040 0 0 {name=l125 lab=busy_d7}
+C {devices/lab_pin.sym} 880 2040 0 0 {name=l125 lab=busy_d9}
 C {devices/lab_pin.sym} 920 2010 0 1 {name=l126 lab=pulse_b_stack0}
 C {devices/lab_pin.sym} 920 2070 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 920 2040 0 1 {name=l128 lab=vss}

@@ -1033,3 +1033,54 @@ right value. The pattern bench does not save the pairs of the other columns or t
 could not tell a pair left unresolved from a select that did not open. The next step is a pattern
 run at ff_hot that saves column 1's pair and both selects. Not mended: the row stays in
 signoff/pending with its figure.
+
+Runt column select at ff_hot
+----------------------------
+
+A pattern run at ff_hot on the sources of 668e2f2 (signoff sim of the checkerboard half to 1100 ns,
+with column 1's pair, both selects and the column decoder's nodes saved) found the cause of the low
+split above. The pair had resolved: bl1 and blb1 stood 1.5 V apart when the switches opened. The
+select had not opened. csl_odd peaked at 0.75 V in that read, and in the reads of the same run the
+selects peaked anywhere from 0.75 to 2.0 V. The read pulse ran from busy to busy_d7, about 0.35 ns
+at ff_hot, but the pulse's own path (window, open, the select's NAND and its 6 um driver) needed most
+of that to rise, so window and open were runts whose height turned on a few picoseconds. The same
+run with device bypass off read that read correctly but gave runts (1.26 to 1.5 V) in four other
+reads, so the pulse itself was marginal, not the bench's options. In a bench of the column decoder
+alone (60 fF on each select) the select peaked at 1.36 V at sf, 0 C and 1.45 V at sf_hot.
+
+Fix: the read pulse ends on busy_d9, two inverter delays later. In the same decoder bench the
+select's width between half-VDD crossings went from 0.22 to 0.30 ns at ff_hot and from 0.49 to
+0.63 ns at ss_cold, and its peak from 1.89 to 1.98 V at ff_hot; the fire still comes 0.12 to 0.24 ns
+after the select crosses half VDD, since sense_b still fires from busy_d10.
+
+A pattern run at ff_hot through d_cosim with xtrtol 10 and the later pulse end (signoff sim, both
+halves to 1980 ns) then read 0 bit errors, every select of the 128 reads peaked at 1.996 V, and the
+data-line split at the fire edge was 604.0 mV at worst (20.6 mV in the whole CI run of 900db08). Each
+half took 24 minutes on an otherwise idle machine, so the bench's time-out in signoff/mobdram.toml
+went from 60 to 90 minutes for a whole CI run, where every core is busy.
+
+Co-simulation at trtol 1
+------------------------
+
+Every co-simulated run printed "Reducing trtol to 1 for xspice 'A' devices": ngspice lowers the
+truncation tolerance from its default of 7 to 1 in any circuit with XSPICE devices, unless the
+control variable xtrtol is set. That, more than the bridges' breakpoints, is why the co-simulated
+benches took about twice their bench-timed CPU time. The first 300 ns of the checkerboard half at tt
+(sources of 668e2f2, one core each, ngspice rusage) took 132 s replayed at trtol 10, 363 s through
+d_cosim at trtol 1 (9882 accepted and 3233 rejected timepoints against 3398 and 676), and 174 s
+through d_cosim with xtrtol 10. Fix: the pattern bench runs the sequencer through d_cosim with
+xtrtol 10, the tolerance its replay ran at, and no longer replays recorded outputs. The access,
+wake, restore, powerdown and energy benches keep trtol 1, the tolerance their signed-off figures
+were made at.
+
+Bench clock edges seen late by adc_bridge
+-----------------------------------------
+
+In the same runs the sequencer's outputs crossed half VDD 3 to 77 ps later, and by a different
+amount at each edge, through d_cosim than in the replay. adc_bridge sees the clock only at a
+timepoint, and the clock's one breakpoint an edge was at the edge's start, so each edge was passed
+on at whatever step followed its 50% crossing 50 ps later. Fix: the bench clock has a second
+breakpoint 1 ps past each 50% crossing, so every edge reaches the sequencer 1 ps late, plus the
+bridges' own 1 ps each. The access bench at ss_cold then read read_ns 11.766 ns at 0 C and 11.765
+ns at 70 C (11.79 and 11.78 ns before), with dout settled 0.753 and 0.869 ns ahead of data_valid
+(signoff sim, the column decoder's later pulse end also in).

@@ -10,7 +10,7 @@ from mobdram.trim import bench_arguments, failures
 from mobdram.waves import WaveformError, load
 
 HALVES = {"checkerboard": False, "inverse": True}
-FIXTURE = ["netlist/mobdram.spice", "benches/drivers.spice", "benches/harness.spice", "benches/host_pins.spice"]
+FIXTURE = ["netlist/mobdram.spice", "benches/drivers.spice", "benches/harness.spice", "benches/cosim.spice"]
 COSIM = pathlib.Path("build/cosim")
 COLUMNS = 16
 PRINT_NS = 2.0
@@ -19,11 +19,14 @@ SAVED = ["v(vdd)", "v(vpp)", "v(eq_pin)", "v(data_valid)", "v(stim_wl_en)", "v(x
 
 # A truncation tolerance of 10 in place of 7 saved 13% of the Newton iterations; on the access bench it
 # moved read_ns by -0.55% at ss_cold, 0 C and by +0.63% at 70 C, and the bit errors stayed at zero.
+# ngspice lowers trtol to 1 in a circuit with XSPICE devices unless xtrtol is set: at 1 the first
+# 300 ns of the checkerboard half at tt took 363 s through d_cosim, at 10 they took 174 s.
 # Device bypass reuses a MOSFET's last evaluation while its terminal voltages stay within tolerance.
 # It cut a half at tt from 1062 s to 691 s and moved dout by at most 63 ps (tt) and 46 ps (sf_hot).
 # The benches that time, weigh or wait on leakage run without it. A looser chgtol mistimed the column
 # decoder's delay chain at sf_hot.
 OPTIONS = ".option trtol=10 bypass=1"
+TRTOL = "set xtrtol=10"
 
 
 class PatternError(WaveformError):
@@ -42,32 +45,36 @@ def held_checkerboard():
 
 
 def deck_text(half, header, netlist, root, stop_ns):
+    """One half's deck: the macro driven by the sequencer and its host through d_cosim, each compiled
+    with the half's request stream (make cosim)."""
     saved = " ".join(SAVED)
-    replayed = root / COSIM / f"pattern_{half}.replay.spice"
+    sequencer = root / COSIM / f"pattern_{half}.vvp"
     lines = [f"mobdram pattern, {half} half: every word written, read, and read again",
-             *(f'.include "{path}"' for path in [header, netlist, *(root / name for name in FIXTURE), replayed]),
+             *(f'.include "{path}"' for path in [header, netlist, *(root / name for name in FIXTURE)]),
+             f'.model sequencer d_cosim simulation="ivlng" delay=1p sim_args=["{sequencer}"]',
              OPTIONS]
     if HALVES[half]:
         lines += held_checkerboard()
-    lines += [".control", "set num_threads=1", f"save {saved}",
+    lines += [".control", "set num_threads=1", TRTOL, f"save {saved}",
               f"tran {PRINT_NS:g}n {stop_ns:g}n",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {half}.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def replay_stop(root, half):
-    path = root / COSIM / f"pattern_{half}.replay.stop"
-    try:
-        return float(path.read_text())
-    except (OSError, ValueError) as error:
-        raise PatternError(f"{path}: {error}") from error
+def compiled(root, half):
+    """The half's compiled sequencer, which d_cosim would otherwise miss with only a warning."""
+    path = root / COSIM / f"pattern_{half}.vvp"
+    if not path.is_file():
+        raise PatternError(f"{path} is missing: make cosim compiles it")
+    return path
 
 
 def run(folder, header, netlist, root, corner):
     """Both halves side by side, one ngspice process each; the figures of each half."""
     records = {}
     for half in HALVES:
-        record = {**requests.pattern(HALVES[half]).record(), "stop_ns": replay_stop(root, half)}
+        compiled(root, half)
+        record = requests.pattern(HALVES[half]).record()
         (folder / f"{half}.json").write_text(json.dumps(record, indent=1) + "\n")
         (folder / f"{half}.sp").write_text(deck_text(half, header, netlist, root, record["stop_ns"]))
         records[half] = record
@@ -93,6 +100,10 @@ def judged(folder, half, status, record, corner):
         raise PatternError(f"ngspice ended the {half} half with status {status}")
     if bad := failures(text):
         raise PatternError(f"{half} half: {bad[0]}")
+    try:
+        cosim.check_log(text)
+    except WaveformError as error:
+        raise PatternError(f"{half} half: {error}") from error
     waves = load(folder / f"{half}.txt", needed=SAVED)
     if waves["time"][-1] < record["stop_ns"] * post.NS * (1 - 1e-9):
         raise PatternError(f"the {half} half stopped at {waves['time'][-1] / post.NS:g} ns, "

@@ -151,102 +151,26 @@ BENCHES = {
 }
 
 
-def clock(stop_ns, half_ns=CLOCK_NS / 2, edge_ns=0.1):
-    """The bench clock: rising 50% crossings at 1.3 + 2.5 k ns, with one breakpoint at the start of each
-    edge. A pulse source puts one at both corners of every edge, and ngspice restarts its step small at
-    each, which cost the access bench a fifth more analysis time at ss_cold."""
+def clock(stop_ns, half_ns=CLOCK_NS / 2, edge_ns=0.1, past_ns=0.001):
+    """The bench clock: rising 50% crossings at 1.3 + 2.5 k ns, with a breakpoint at the start of each
+    edge and one past_ns after its 50% crossing. A pulse source puts one at both corners of every edge,
+    and ngspice restarts its step small at each, which cost the access bench a fifth more analysis time
+    at ss_cold. adc_bridge sees the clock only at a timepoint, so without the second breakpoint it
+    passed an edge on at whatever step followed the crossing, 3 to 77 ps late in the pattern bench."""
     period = 2 * half_ns
     phase = f"(time-{period:g}n*floor(time/{period:g}n))"
     lines = ["* Typed out by mobdram/requests.py: the bench clock and the breakpoints at its edges.",
              f"bclock clk 0 v={{vdd}}*(max(0, 1-{phase}/{edge_ns:g}n) + min(1, max(0, ({phase}-{half_ns:g}n)/{edge_ns:g}n)))"]
     starts = [half_ns * k for k in range(1, math.ceil(stop_ns / half_ns) + 1)]
-    points = " ".join(f"{at:.12g}n 0" for at in starts)
+    points = " ".join(f"{at:.12g}n 0 {at + edge_ns / 2 + past_ns:.12g}n 0" for at in starts)
     lines.append(f"vclock_pace clock_pace 0 pwl(0 0 {points})")
     return "\n".join(lines) + "\n"
-
-
-# the recorded vector's bits, most significant first, as the d_cosim outputs are ordered
-RECORDED = ["pd", "eq", "ra3", "ra2", "ra1", "ra0", "ca", "wl_en", "san_en", "sap_en", "wlb_en", "csl_en", "we",
-            *(f"din{bit}" for bit in range(7, -1, -1)), "data_valid", "row_ready", "awake", "sleep"]
-SLEEP_RAMP_NS = 0.15                   # the host's sleep bridge in benches/cosim.spice
-
-
-def output_delays(text):
-    """{output: (delay, ramp)} in ns from the buffer and bridge models of the sequencer's delay file."""
-    import re
-    delays = {name: float(value) for name, value in re.findall(r"^\.model delay_(\w+) d_buffer\(rise_delay=([\d.]+)n", text, re.M)}
-    ramps = {name: float(value) for name, value in re.findall(r"^\.model bridge_(\w+) dac_bridge\(.* t_rise=([\d.]+)n", text, re.M)}
-    missing = [name for name in RECORDED if name != "sleep" and (name not in delays or name not in ramps)]
-    if missing:
-        raise ValueError(f"no clock-to-output delay or ramp for {', '.join(missing)}")
-    return {**{name: (delays[name], ramps[name]) for name in RECORDED if name != "sleep"}, "sleep": (0.0, SLEEP_RAMP_NS)}
-
-
-def replay(record_text, delays):
-    """B sources that replay the sequencer's recorded outputs, each behind its own clock-to-output delay
-    and ramp ({output: (delay, ramp)} in ns), and the stop time of the run in ns."""
-    changes, done = [], None
-    for line in record_text.splitlines():
-        words = line.split()
-        if words[:2] == ["record:", "done"]:
-            done = float(words[2])
-        elif words[:1] == ["record:"] and len(words) == 3:
-            if len(words[2]) != len(RECORDED) or set(words[2]) - {"0", "1", "x", "z"}:
-                raise ValueError(f"unreadable outputs {words[2]} at {words[1]} ns")
-            # the flip-flops are unknown until the first clock edge under reset; from then on every
-            # output must be known
-            if set(words[2]) - {"0", "1"}:
-                if changes:
-                    raise ValueError(f"the sequencer's outputs were {words[2]} at {words[1]} ns")
-                continue
-            changes.append((float(words[1]), words[2]))
-        elif "time-out" in line or "ERROR" in line:
-            raise ValueError(f"the recording run printed: {line.strip()}")
-    if done is None or not changes:
-        raise ValueError("the recording never finished its stream")
-    levels = {name: [] for name in RECORDED}
-    previous = None
-    for at, bits in changes:
-        for index, name in enumerate(RECORDED):
-            level = int(bits[index])
-            if previous is None or level != int(previous[index]):
-                levels[name].append((at + delays[name][0], level))
-        previous = bits
-    lines = ["* Typed out by mobdram/requests.py: the outputs of mobdram_seq recorded in Icarus, each behind",
-             "* its clock-to-output delay and its bridge's ramp at the flow's slow corner."]
-    starts = set()
-    for name, edges in levels.items():
-        node = "sleep" if name == "sleep" else f"stim_{name}"
-        value = {0: "0", 1: "{vdd}"}
-        points = [f"0, {value[edges[0][1]]}"]
-        level = edges[0][1]
-        for at, new in edges[1:]:
-            points.append(f"{at:.12g}n, {value[level]}")
-            points.append(f"{at + delays[name][1]:.12g}n, {value[new]}")
-            starts.add(at)
-            level = new
-        points.append(f"1, {value[level]}")
-        lines.append(f"breplay_{name} {node} 0 v=pwl(time, {', '.join(points)})")
-    lines.append("vreplay_pace replay_pace 0 pwl(0 0 " + " ".join(f"{at:.12g}n 0" for at in sorted(starts)) + ")")
-    return "\n".join(lines) + "\n", math.ceil((done + TAIL_NS) / 10.0) * 10.0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Type out the request streams and their records.")
     parser.add_argument("folder", type=pathlib.Path)
-    parser.add_argument("--replay", nargs=3, metavar=("RECORD", "DELAYS", "OUTPUT"),
-                        help="type out the replay of one recorded run instead")
     arguments = parser.parse_args(argv)
-    if arguments.replay:
-        record, delays, output = map(pathlib.Path, arguments.replay)
-        try:
-            text, stop = replay(record.read_text(), output_delays(delays.read_text()))
-        except (OSError, ValueError) as error:
-            print(f"requests: {error}", file=sys.stderr)
-            return 1
-        output.write_text(text)
-        output.with_suffix(".stop").write_text(f"{stop:g}\n")
-        return 0
     arguments.folder.mkdir(parents=True, exist_ok=True)
     longest = 0.0
     for name, build in BENCHES.items():

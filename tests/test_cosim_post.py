@@ -211,62 +211,16 @@ def test_the_host_finishes_each_stream_before_the_transient_ends(bench, tmp_path
     assert "model_failures = 0" in printed
 
 
-# REPLAY OF THE RECORDED OUTPUTS
+# BENCH CLOCK
 
-def recorded(*changes, done=60.0):
-    lines = ["mobdram_host: 3 ops from pattern.hex"]
-    lines += [f"record: {at:.3f} {bits}" for at, bits in changes]
-    if done is not None:
-        lines.append(f"record: done {done:.3f}")
-    return "\n".join(lines) + "\n"
-
-
-IDLE = "1100000" + "0" * 6 + "0" * 8 + "0000"
-DELAYS = {name: (1.5, 0.1) for name in requests.RECORDED if name != "sleep"}
-SLEEP = {"sleep": (0.0, 0.15)}
-
-
-def test_replay_puts_each_edge_behind_its_own_delay():
-    starting = "0" + IDLE[1:]                   # pd falls
-    delays = {**DELAYS, "pd": (2.0, 0.07), **SLEEP}
-    text, stop = requests.replay(recorded((0.0, IDLE), (16.3, starting)), delays)
-    line = [line for line in text.splitlines() if line.startswith("breplay_pd ")][0]
-    # pd falls 2.0 ns after its edge and ramps over its own 0.07 ns
-    assert "18.3n, {vdd}, 18.37n, 0" in line
-    assert "vreplay_pace replay_pace 0 pwl(0 0 18.3n 0)" in text
-    assert stop == 70.0
-
-
-def test_replay_fails_on_a_garbled_or_unfinished_record():
-    with pytest.raises(ValueError):
-        requests.replay(recorded((0.0, IDLE), (2.0, IDLE[:-1] + "x")), {**DELAYS, **SLEEP})
-    with pytest.raises(ValueError):
-        requests.replay(recorded((0.0, IDLE[:-1] + "q")), {**DELAYS, **SLEEP})
-    with pytest.raises(ValueError):
-        requests.replay(recorded((0.0, IDLE), done=None), {**DELAYS, **SLEEP})
-
-
-def test_unknown_outputs_before_the_first_reset_edge_are_left_out():
-    text, _ = requests.replay(recorded((0.0, "x" * 25), (1.3, IDLE)), {**DELAYS, **SLEEP})
-    assert "breplay_pd stim_pd 0 v=pwl(time, 0, {vdd}, 1, {vdd})" in text
-
-
-def test_delays_are_read_from_the_flow_file_and_must_be_complete():
-    text = "\n".join(f".model delay_{name} d_buffer(rise_delay=1.610n fall_delay=1.610n input_load=0)\n"
-                     f".model bridge_{name} dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
-                     f"t_rise={0.05 if name == 'sap_en' else 0.09}n t_fall=0.09n)"
-                     for name in DELAYS)
-    found = requests.output_delays(text)
-    assert found["wl_en"] == pytest.approx((1.61, 0.09))
-    assert found["sap_en"] == pytest.approx((1.61, 0.05))
-    assert found["sleep"] == pytest.approx((0.0, requests.SLEEP_RAMP_NS))
-    with pytest.raises(ValueError):
-        requests.output_delays(text.replace("delay_wl_en", "delay_other"))
-    with pytest.raises(ValueError):
-        requests.output_delays(text.replace("bridge_csl_en", "bridge_other"))
-    # a buffer with no bridge for a pin that the record does not hold is not read
-    extra = text + "\n.model delay_spare d_buffer(rise_delay=1.0n fall_delay=1.0n input_load=0)"
-    assert "spare" not in requests.output_delays(extra)
+def test_the_bench_clock_has_a_breakpoint_just_past_each_crossing():
+    text = requests.clock(5.0)
+    pace = [line for line in text.splitlines() if line.startswith("vclock_pace ")][0]
+    times = [float(word[:-1]) for word in pace.split("(")[1].rstrip(")").split()[2::2]]
+    # each edge's start, then 1 ps past its 50% crossing, for both edges of every cycle
+    assert times == pytest.approx([1.25, 1.301, 2.5, 2.551, 3.75, 3.801, 5.0, 5.051])
+    # the source itself crosses half VDD 0.05 ns into each edge, rising at 1.3 ns
+    assert "((time-2.5n*floor(time/2.5n))-1.25n)/0.1n" in text
 
 
 # WAKE, RESTORE AND POWER-DOWN

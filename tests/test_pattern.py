@@ -32,17 +32,22 @@ def test_only_the_inverse_half_holds_the_cells(tmp_path):
     assert not any(line.startswith(".ic ") for line in texts["checkerboard"].splitlines())
 
 
-def test_a_half_replays_its_own_recording(tmp_path):
+def test_a_half_runs_its_own_compiled_sequencer(tmp_path):
     for half, text in decks(tmp_path).items():
         lines = text.splitlines()
         assert "tran 2n 1980n" in lines
-        assert f'.include "/project/build/cosim/pattern_{half}.replay.spice"' in lines
-        assert '.include "/project/benches/host_pins.spice"' in lines
+        assert f'.model sequencer d_cosim simulation="ivlng" delay=1p sim_args=["/project/build/cosim/pattern_{half}.vvp"]' in lines
+        assert '.include "/project/benches/cosim.spice"' in lines
+        # the host's pins come in through cosim.spice, once
+        assert '.include "/project/benches/host_pins.spice"' not in lines
+        # without it ngspice runs a circuit with XSPICE devices at trtol 1
+        assert lines.index("set xtrtol=10") < lines.index("tran 2n 1980n")
 
 
-def test_a_half_without_its_replay_fails(fake_ngspice, monkeypatch, capsys):
-    pathlib.Path("build/cosim/pattern_inverse.replay.stop").unlink()
+def test_a_half_without_its_compiled_sequencer_fails(fake_ngspice, monkeypatch, capsys):
+    pathlib.Path("build/cosim/pattern_inverse.vvp").unlink()
     assert pattern.main([*fake_ngspice, "--corner", "tt"]) == 1
+    assert "pattern_inverse.vvp is missing" in capsys.readouterr().err
 
 
 def test_every_read_of_a_half_expects_the_complement_of_the_word_before_it():
@@ -67,11 +72,11 @@ def test_the_halves_write_each_word_and_read_it_twice():
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch, fake_program):
     run = fake_program("fake_pattern_ngspice.py")
-    # the replayed stimulus's stop time, which make writes beside it
+    # the compiled sequencers that make cosim leaves for d_cosim
     root = tmp_path / "root"
     (root / "build/cosim").mkdir(parents=True)
     for half in pattern.HALVES:
-        (root / f"build/cosim/pattern_{half}.replay.stop").write_text("1980\n")
+        (root / f"build/cosim/pattern_{half}.vvp").write_text("#! vvp\n")
     monkeypatch.chdir(root)
     return ["--folder", str(run), "--header", str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice")]
 
@@ -118,7 +123,7 @@ def test_a_corner_with_no_row_path_fails(fake_ngspice, capsys):
     assert pattern.main([*fake_ngspice, "--corner", "nokit"]) == 1
 
 
-@pytest.mark.parametrize("mode", ["crash", "error", "nothing", "short"])
+@pytest.mark.parametrize("mode", ["crash", "error", "nothing", "short", "unloaded"])
 def test_a_half_that_fails_or_stops_early_fails_the_bench(fake_ngspice, mode, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_MODE", mode)
     assert pattern.main(fake_ngspice) == 1

@@ -7,7 +7,7 @@ import sys
 # BATCH RUN OF ONE PATTERN HALF
 # Reads the half's record beside its deck and writes the waveforms that the sequencer and the macro
 # would give, unless FAKE_MODE asks for a flipped bit, an early stop, an error line, a crash, no table,
-# a wordline shut late or a thin data-line split.
+# a wordline shut late, a thin data-line split or a compiled sequencer that d_cosim could not open.
 mode = os.environ.get("FAKE_MODE", "right")
 deck = pathlib.Path(sys.argv[-1])
 text = deck.read_text()
@@ -21,6 +21,11 @@ if mode == "error" and half == "checkerboard":
     print("Error: no such vector v(dout9)")
 if mode == "nothing" and half == "inverse":
     sys.exit(0)
+# what the host prints once it has read its stream, or what ngspice prints when d_cosim misses the .vvp
+if mode == "unloaded" and half == "checkerboard":
+    print("Unable to open input file pattern_checkerboard.vvp")
+else:
+    print(f"mobdram_host: {len(record['accesses'])} ops from pattern_{half}.hex")
 
 # Access k starts at clock edge 20 + 8 k (50% at 1.3 + 2.5 n ns), and every pin moves 0.65 ns after
 # its edge. The selected wordline crosses VPP/2 at the typical corner's row path behind stim_wl_en

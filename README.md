@@ -222,12 +222,12 @@ pytest, and `signoff`, the sign-off command of this machine. Only the last line 
 | `make failures`, `make failures-csv` | the model bench at tt, then the model's bit failures of 256 cells against hold time at 27 and 70 C, outside CI; failures-csv also writes the splits and failures, with the slice's transistor points, to build/model/failures.csv |
 | `make rtl` | types the timing table (mobdram/timing.py) out into rtl/mobdram_timing.svh, compiles the sequencer with its benches in Icarus and synthesises it in Yosys with no latch |
 | `make seq` | the sequencer's self-checking bench against a model of the macro (failures) and its reset test (unknown outputs), in Icarus |
-| `make cosim` | compiles the sequencer and its host for each co-simulated bench (build/cosim), with each bench's request stream, the bench clock, and the pattern bench's replay of the sequencer's recorded outputs |
+| `make cosim` | compiles the sequencer and its host for each co-simulated bench and each pattern half (build/cosim), with each bench's request stream and the bench clock |
 | `make plots RUN=...` | the datasheet's curves in doc/ from the runs of a named CI run (installs matplotlib) |
 | `make flow` | the sequencer's OpenROAD flow (sky130hd, slow and fast corners, routed) in build/flow, then its violations, slack at each corner, cells and output delays |
 
 `make` netlists the xschem cells into build/xschem, draws the slice, and types out the request
-streams, the bench clock, the compiled sequencers and the pattern bench's replays into build/cosim.
+streams, the bench clock and the compiled sequencers into build/cosim.
 netlist/mobdram.spice is typed out by netlist/gen_mobdram.py and committed with it;
 netlist/column_slice.spice is hand-written.
 
@@ -238,7 +238,7 @@ netlist/column_slice.spice is hand-written.
 | cells/ | xschem schematics and symbols of the leaf cells; cells/gen_row_decoder.py types out the decoder |
 | netlist/ | the column slice and the macro above the leaves, with estimated wire loads |
 | benches/ | ngspice decks, bench drivers and the macro harness |
-| mobdram/ | the timing table (timing.py), the slice benches' stimuli (stimulus.py), request streams and replays (requests.py), the waveform measurements (post.py, measure.py, cosim.py), the model and its bench (model.py, model_bench.py), the sequencer's benches and flow figures (logic.py, flow.py), the datasheet's curves (plots.py), the pattern bench's two halves (pattern.py), the offset trim search (trim.py), the read amplifier's offset search (readamp.py) and the energy breakdown (breakdown.py) |
+| mobdram/ | the timing table (timing.py), the slice benches' stimuli (stimulus.py), request streams and the bench clock (requests.py), the waveform measurements (post.py, measure.py, cosim.py), the model and its bench (model.py, model_bench.py), the sequencer's benches and flow figures (logic.py, flow.py), the datasheet's curves (plots.py), the pattern bench's two halves (pattern.py), the offset trim search (trim.py), the read amplifier's offset search (readamp.py) and the energy breakdown (breakdown.py) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | Magic Tcl of the column slice, and the script that draws its picture |
 | rtl/ | the sequencer mobdram_seq and the timing table's parameters, typed out by mobdram/timing.py |
