@@ -221,10 +221,10 @@ includes that delay.
 Electrical characteristics
 --------------------------
 
-From the whole CI run of 900db08 (2026-12-26, eight cores), on the drawn and extracted column slice
-with the other blocks as schematics. The access, wake, restore, power-down and energy figures come
-from the macro driven by mobdram_seq through d_cosim; the function figures from the macro driven by
-the sequencer's recorded outputs. Each figure is measured on the waveform.
+From the whole CI run of a1fe3cf (2026-12-26, eight cores), on the drawn and extracted column slice
+with the other blocks as schematics. Every figure of the whole macro, the function figures among
+them, comes from the macro driven by mobdram_seq through d_cosim. Each figure is measured on the
+waveform.
 
 .. list-table::
    :header-rows: 1
@@ -239,13 +239,13 @@ the sequencer's recorded outputs. Each figure is measured on the waveform.
      - ss_cold, 0 and 70 C
      -
      -
-     - 11.79 ns
+     - 11.77 ns
      - 12 ns
    * - dout settled ahead of data_valid
      - ss_cold, 0 and 70 C
-     - 0.710 ns
+     - 0.753 ns
      -
-     - 0.816 ns
+     - 0.869 ns
      - 0.5 ns
    * - Wake, release of sleep to the first correct data_valid
      - ss_cold
@@ -255,7 +255,7 @@ the sequencer's recorded outputs. Each figure is measured on the waveform.
      - 150 ns
    * - Stored high when row_ready rises
      - ss_cold, VDD 1.98 V, VPP 3.15 V
-     - 1.926 V
+     - 1.925 V
      -
      -
      - 1.83 V
@@ -280,7 +280,7 @@ the sequencer's recorded outputs. Each figure is measured on the waveform.
    * - Read energy, VDD and VPP
      - tt
      -
-     - 13.41 pJ
+     - 13.47 pJ
      -
      - 5 pJ (not met)
    * - Half-VDD start-up from 0 V
@@ -291,10 +291,10 @@ the sequencer's recorded outputs. Each figure is measured on the waveform.
      - 50 ns
    * - Data-line split when the read amplifiers fire
      - every corner
-     - 20.6 mV (ff_hot)
-     - 507.5 mV (tt)
-     -
-     - 66 mV (not met at ff_hot)
+     - 446.2 mV (sf_hot)
+     - 554.8 mV (tt)
+     - 604.0 mV (ff_hot)
+     - 66 mV
    * - Boosted row node
      - every corner
      -
@@ -308,9 +308,9 @@ read again) gave 0 bit errors at every corner.
 Read energy by block
 --------------------
 
-``make energy-breakdown`` on the sources of 3d30fa0 (schematic, extracted slice, tt) meters every
-supply pin of every block in a copy of the co-simulated energy bench. Its eight reads cost 13.41 pJ
-each, the same as the energy bench beside it.
+``make energy-breakdown`` on the sources of a1fe3cf (schematic, extracted slice, tt, after its whole
+CI run) meters every supply pin of every block in a copy of the co-simulated energy bench. Its eight
+reads cost 13.47 pJ each, the same as the energy bench beside it (13.466 pJ).
 
 .. list-table::
    :header-rows: 1
@@ -322,39 +322,39 @@ each, the same as the energy bench beside it.
    * - wl_driver
      - 16
      - 0.000
-     - 3.616
+     - 3.615
    * - column_slice
      - 16
-     - 2.523
+     - 2.535
      -
    * - ctrl_buffer
      - 1
-     - 2.409
+     - 2.411
      -
    * - write_driver
      - 8
-     - 1.360
+     - 1.363
      -
    * - column_decoder
      - 1
-     - 1.281
+     - 1.291
      -
    * - wl_boost
      - 16
      - 0.057
-     - 0.823
+     - 0.822
    * - row_decoder
      - 1
      - 0.695
      -
    * - vhalf_gen
      - 1
-     - 0.645
+     - 0.677
      -
    * - Total
      -
-     - 8.972
-     - 4.439
+     - 9.030
+     - 4.437
 
 The bench drivers on the pins, which stand for the sequencer, draw another 0.69 pJ a read, not
 counted in the macro's figure.
@@ -363,17 +363,17 @@ Power-down
 ----------
 
 With pd high the follower of the half-VDD generator is off and its retention leg holds VBLP, every
-wordline is clamped and the pairs are equalized. VDD and VPP together draw 0.058 uA at ff_hot. The
-wake bench shows VBLP 42.8 mV off VDD/2 at the first read after a sleep at ss_cold, which the split
+wordline is clamped and the pairs are equalized. VDD and VPP together draw 0.059 uA at ff_hot. The
+wake bench shows VBLP 42.9 mV off VDD/2 at the first read after a sleep at ss_cold, which the split
 bench covers by waking its generator against the load of the other fifteen pairs.
 
 Retention
 ---------
 
-From the Python model at tt (``make failures-csv`` on f444b8f), fed by its own simulations of the
-extracted slice and the access device. The worst of 256 cells keeps 354 mV of split after 1 ms and
-220 mV after 1 s at 70 C, and no bit falls below 100 mV until about 2 s, where the stored 1s, which
-leak through their junctions, fail together. In the whole CI run of 900db08 the model agrees with
+From the Python model at tt (``make failures-csv`` on a1fe3cf, after its whole CI run), fed by its
+own simulations of the extracted slice and the access device. The worst of 256 cells keeps 345 mV of
+split after 1 ms and 206 mV after 1 s at 70 C, and no bit falls below 100 mV until about 2 s, where
+the stored 1s, which leak through their junctions, fail together. In the whole CI run of a1fe3cf the model agrees with
 the slice's transistors within 1.4% on the split, and its longest hold at 70 C with 100 mV of margin
 is 963 ms at sf_hot.
 
@@ -390,6 +390,9 @@ bench simulates it extracted.
 
 Curves
 ------
+
+The curves below are typed out by ``make plots RUN=a1fe3cf`` from the run folders of the whole CI
+run of a1fe3cf, and the retention curve from ``make failures-csv`` on the same sources.
 
 A read at ss_cold and 0 C (access bench), from the clock edge that starts it: the wordline opens once
 eq has let go, shuts before the latch fires, and opens again, lifted by the boost, for the restore.
@@ -412,12 +415,6 @@ Unmet rows
      - Reason
    * - read_energy
      - 5 pJ
-     - 13.41 pJ (tt)
+     - 13.47 pJ (tt)
      - the wordline opens twice a read, and the lines across the array and the sixteen pairs alone
        take about 4.5 pJ; three recorded attempts
-   * - data_line_split_at_fire (project's own)
-     - 66 mV
-     - 20.6 mV (ff_hot, a read of row 8; 91.3 mV in the other low read, also of row 8, and
-       164.8 mV or more elsewhere)
-     - the pair had barely split when the column switches opened in that read, which still read
-       correctly; it came with the row's faster close, and its cause is not found yet

@@ -1057,7 +1057,9 @@ A pattern run at ff_hot through d_cosim with xtrtol 10 and the later pulse end (
 halves to 1980 ns) then read 0 bit errors, every select of the 128 reads peaked at 1.996 V, and the
 data-line split at the fire edge was 604.0 mV at worst (20.6 mV in the whole CI run of 900db08). Each
 half took 24 minutes on an otherwise idle machine, so the bench's time-out in signoff/mobdram.toml
-went from 60 to 90 minutes for a whole CI run, where every core is busy.
+went from 60 to 90 minutes for a whole CI run, where every core is busy. The whole CI run of a1fe3cf
+gave 446.2 mV (sf_hot) to 604.0 mV (ff_hot) at the five corners, with 0 bit errors, and read energy
+at tt rose from 13.41 to 13.47 pJ with the longer select.
 
 Co-simulation at trtol 1
 ------------------------
@@ -1071,7 +1073,8 @@ d_cosim at trtol 1 (9882 accepted and 3233 rejected timepoints against 3398 and 
 through d_cosim with xtrtol 10. Fix: the pattern bench runs the sequencer through d_cosim with
 xtrtol 10, the tolerance its replay ran at, and no longer replays recorded outputs. The access,
 wake, restore, powerdown and energy benches keep trtol 1, the tolerance their signed-off figures
-were made at.
+were made at. In the whole CI run of a1fe3cf the co-simulated pattern bench took 259.2 CPU-minutes,
+24.4 to 27.9 a half, against 209.0 replayed in the run of 900db08.
 
 Bench clock edges seen late by adc_bridge
 -----------------------------------------
@@ -1083,4 +1086,6 @@ on at whatever step followed its 50% crossing 50 ps later. Fix: the bench clock 
 breakpoint 1 ps past each 50% crossing, so every edge reaches the sequencer 1 ps late, plus the
 bridges' own 1 ps each. The access bench at ss_cold then read read_ns 11.766 ns at 0 C and 11.765
 ns at 70 C (11.79 and 11.78 ns before), with dout settled 0.753 and 0.869 ns ahead of data_valid
-(signoff sim, the column decoder's later pulse end also in).
+(signoff sim, the column decoder's later pulse end also in). The second breakpoint costs time where
+nothing else moves: in the whole CI run of a1fe3cf the powerdown bench, with its 2 us sleep, took
+13.6 CPU-minutes against 9.5 in the run of 900db08.

@@ -176,11 +176,14 @@ covering bench has not been run at the corner the finding names, the table says 
    * - R23
      - CI could not absorb the co-simulation and the flow.
      - serious
-     - The short macro benches run through d_cosim, at about twice their former CPU time. A
-       co-simulated pattern corner took 37 CPU-minutes a half against 11.5, so the pattern bench
-       replays the sequencer's recorded outputs. What this leaves over 30 minutes is in the README.
+     - Every macro bench runs through d_cosim. ngspice lowers trtol to 1 in a circuit with XSPICE
+       devices, which is why a co-simulated pattern half first took 37 CPU-minutes against 11.5
+       replayed. With xtrtol 10, the tolerance it had replayed at, the pattern bench's first 300 ns
+       at tt took 174 s against 132 s replayed, so it runs the sequencer through d_cosim and no
+       longer replays recorded outputs. The short macro benches keep trtol 1, at about twice their
+       bench-timed CPU time. What this leaves over 30 minutes is in the README.
      - README, CPU time per bench from the final whole run; design notes, "Co-simulated pattern
-       bench at three times the CPU"
+       bench at three times the CPU" and "Co-simulation at trtol 1"
    * - R24
      - A fixed request waveform could drop or double an access.
      - minor
@@ -230,6 +233,11 @@ covering bench has not been run at the corner the finding names, the table says 
        sense clock now fires two inverters later, 0.12 to 0.24 ns after the selects open; the access
        bench at sf, 0 C, 1.62 V and 3.15 V went from 33.7 to 349.0 mV (design notes, "Amplifiers fired
        as the selects opened at sf and 0 C").
+       The row then caught a runt select at ff_hot: the read pulse from busy to busy_d7 was too
+       short for the select's own path, which peaked at 0.75 to 2.0 V from read to read, and one
+       read's data lines moved 20.6 mV. The pulse now ends on busy_d9; a pattern run at ff_hot gave
+       604.0 mV at worst with every select at 1.996 V (design notes, "Runt column select at
+       ff_hot").
      - data_line_split_at_fire (own row, at least 66 mV) on the pattern bench at every corner; the
        access bench at sf and 0 C in make crossings
    * - C1
@@ -247,14 +255,16 @@ covering bench has not been run at the corner the finding names, the table says 
    * - C2
      - With the sequencer in the macro benches, the flow, the model and the sequencer's benches, a
        whole CI run of f444b8f took 40.3 minutes on eight cores (274.7 CPU-minutes) against the 30
-       aimed at, and the run of 900db08, with the faster row close, 48.2 minutes (328.8
+       aimed at, the run of 900db08, with the faster row close, 48.2 minutes (328.8 CPU-minutes),
+       and the run of a1fe3cf, with the pattern bench co-simulated, 56.8 minutes (371.6
        CPU-minutes).
      - serious
-     - The pattern bench replays the sequencer's recorded outputs instead of co-simulating it, which
-       would cost about 370 CPU-minutes, and the bench clock keeps one breakpoint an edge. Not within
-       30 minutes: the co-simulated benches take twice their former CPU time, and the pattern bench
-       rose from 170.5 to 209.0 CPU-minutes with the circuits of 900db08. Recorded, not mended.
-     - README, CPU time table, from the whole CI run of 900db08
+     - The pattern bench runs through d_cosim at xtrtol 10 (259.2 CPU-minutes against 209.0
+       replayed); at ngspice's trtol 1 for XSPICE circuits it would have cost about 370. The short
+       co-simulated benches keep trtol 1 and take about twice their bench-timed CPU time. Not within
+       30 minutes: 371.6 CPU-minutes take 46 minutes on eight cores even with every core busy.
+       Recorded, not mended.
+     - README, CPU time table, from the whole CI run of a1fe3cf
 
 Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
 1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.
