@@ -106,12 +106,12 @@ C {devices/lab_pin.sym} -20 460 0 0 {name=l133 lab=plate_pre}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l134 lab=vpp}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l135 lab=plate}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l136 lab=vpp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 460 0 0 {name=MN10 W=1.5 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 460 0 0 {name=MN10 W=3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 280 460 0 0 {name=l137 lab=plate_pre}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l138 lab=plate}
 C {devices/lab_pin.sym} 320 490 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 320 460 0 1 {name=l140 lab=vss}
-T {both kick capacitors, about 30 fF with the bottom plate, in about 0.2 ns} 400 440 0 0 0.2 0.2 {}
+T {both kick capacitors, about 30 fF with the bottom plate, in about 0.2 ns; MN10 at 3 um holds the plate at vss while the closing line couples into it through C1: at 1.5 um the plate fell to -0.48 V and pulled the row well 126 mV below VPP through C2 at ff, 70 C and VPP 3.45 V} 400 440 0 0 0.2 0.2 {}
 T {ROW WELL} 0 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 600 0 0 {name=MP11 W=3 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l141 lab=wl}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 400 790 0 0 {name=l148 lab=plate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 760 0 0 {name=C3 W=3 L=3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 730 0 0 {name=l149 lab=vrow}
 C {devices/lab_pin.sym} 800 790 0 0 {name=l150 lab=vss}
-T {C2 over C2, C3 and about 5 fF of wells is 0.30 against 0.26 on the line, so the well node rides about 0.1 V above the line through the kick: the drain of the pull-up stays below its well and MP11 stays off. As the line closes it couples the node down through the pull-up drain and the gate of MP11 until MP11 turns on; at W 3 um the dip stays just under 100 mV at ss and fs, 0 C, and neither a larger C3 nor a smaller MP11 did better} 900 780 0 0 0.2 0.2 {}
+T {C2 over C2, C3 and about 5 fF of wells is 0.30 against 0.26 on the line, so the well node rides about 0.1 V above the line through the kick: the drain of the pull-up stays below its well and MP11 stays off. As the line closes it couples the node down through the plate and C2, the pull-up drain and the gate of MP11 until MP11 turns on; with the plate held by MN10 the dip stays within 61 mV of VPP at every corner and crossing, and a wider MP11 or larger C2 and C3 made it deeper} 900 780 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=sel}
 C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=wlbi}
 C {devices/iopin.sym} -300 -120 0 1 {name=p3 lab=wl}

@@ -1089,3 +1089,22 @@ ns at 70 C (11.79 and 11.78 ns before), with dout settled 0.753 and 0.869 ns ahe
 (signoff sim, the column decoder's later pulse end also in). The second breakpoint costs time where
 nothing else moves: in the whole CI run of a1fe3cf the powerdown bench, with its 2 us sleep, took
 13.6 CPU-minutes against 9.5 in the run of 900db08.
+
+Row well dragged by the plate as the line closes
+------------------------------------------------
+
+The row well node still dipped 126.0 mV below VPP at crossing H (ff, 70 C, 1.98 V, 3.45 V, high
+passives) and 98.2 mV at fs_cold, as the line closed (wordline bench, signoff sim on the sources of
+8c7b0d3). Two attempts made it deeper. A wider MP11, the PMOS that ties the node to VPP with its gate
+on the line: W 5 um gave 132.3 mV at H and 109.4 mV at fs_cold, W 8 um 138.1 and 119.2 mV. Larger C2
+and C3 in the same ratio: 2.6 and 3.7 um squares gave 132.4 and 104.7 mV, 3 and 4.3 um 133.3 and
+107.7 mV. The waveform at H showed why: as the line fell 3.4 V in 0.2 ns it pulled the plate to
+-0.48 V through C1, since the plate's 1.5 um pull-down MN10 could not hold it, and the plate pulled
+the well node down through C2.
+
+Fix: MN10 at 3 um. At the five locked corners and the eight crossings at which make crossings runs
+the wordline bench, the node then stays within 61 mV of VPP (H; -42 to -53 mV at the locked
+corners), the well rides at least 92 mV above the line through the kick (74 mV before), the boost
+peaks at 4.73 V at most, and the rise and fall move by under 3 ps. The plate's rise comes about 40
+ps later, from the larger gate on plate_pre (signoff sim of the wordline bench at each of those
+corners).
