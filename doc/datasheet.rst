@@ -221,7 +221,7 @@ includes that delay.
 Electrical characteristics
 --------------------------
 
-From the whole CI run of a1fe3cf (2026-12-26, eight cores), on the drawn and extracted column slice
+From the whole CI run of 53b47bf (2026-12-26, eight cores), on the drawn and extracted column slice
 with the other blocks as schematics. Every figure of the whole macro, the function figures among
 them, comes from the macro driven by mobdram_seq through d_cosim. Each figure is measured on the
 waveform.
@@ -243,7 +243,7 @@ waveform.
      - 12 ns
    * - dout settled ahead of data_valid
      - ss_cold, 0 and 70 C
-     - 0.753 ns
+     - 0.748 ns
      -
      - 0.869 ns
      - 0.5 ns
@@ -255,7 +255,7 @@ waveform.
      - 150 ns
    * - Stored high when row_ready rises
      - ss_cold, VDD 1.98 V, VPP 3.15 V
-     - 1.925 V
+     - 1.9245 V
      -
      -
      - 1.83 V
@@ -280,7 +280,7 @@ waveform.
    * - Read energy, VDD and VPP
      - tt
      -
-     - 13.47 pJ
+     - 13.52 pJ
      -
      - 5 pJ (not met)
    * - Half-VDD start-up from 0 V
@@ -292,8 +292,8 @@ waveform.
    * - Data-line split when the read amplifiers fire
      - every corner
      - 446.2 mV (sf_hot)
-     - 554.8 mV (tt)
-     - 604.0 mV (ff_hot)
+     - 553.0 mV (tt)
+     - 599.0 mV (ff_hot)
      - 66 mV
    * - Boosted row node
      - every corner
@@ -373,7 +373,7 @@ Retention
 From the Python model at tt (``make failures-csv`` on a1fe3cf, after its whole CI run), fed by its
 own simulations of the extracted slice and the access device. The worst of 256 cells keeps 345 mV of
 split after 1 ms and 206 mV after 1 s at 70 C, and no bit falls below 100 mV until about 2 s, where
-the stored 1s, which leak through their junctions, fail together. In the whole CI run of a1fe3cf the model agrees with
+the stored 1s, which leak through their junctions, fail together. In the whole CI run of 53b47bf the model agrees with
 the slice's transistors within 1.4% on the split, and its longest hold at 70 C with 100 mV of margin
 is 963 ms at sf_hot.
 
@@ -415,6 +415,6 @@ Unmet rows
      - Reason
    * - read_energy
      - 5 pJ
-     - 13.47 pJ (tt)
+     - 13.52 pJ (tt)
      - the wordline opens twice a read, and the lines across the array and the sixteen pairs alone
        take about 4.5 pJ; three recorded attempts

@@ -1107,4 +1107,5 @@ the wordline bench, the node then stays within 61 mV of VPP (H; -42 to -53 mV at
 corners), the well rides at least 92 mV above the line through the kick (74 mV before), the boost
 peaks at 4.73 V at most, and the rise and fall move by under 3 ps. The plate's rise comes about 40
 ps later, from the larger gate on plate_pre (signoff sim of the wordline bench at each of those
-corners).
+corners). The whole CI run of 53b47bf gave -41.7 to -53.3 mV at the locked corners, stored_high
+1.9245 V (1.9255 V before) and 13.52 pJ a read at tt (13.47 pJ before).

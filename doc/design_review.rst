@@ -104,10 +104,15 @@ covering bench has not been run at the corner the finding names, the table says 
      - A boosted PMOS in a well at VPP forward-biases its drain junction by about 0.8 V.
      - serious
      - The wordline pull-up sits in a well on the row's own well node, which the boost lifts about
-       0.1 V further than the line; the node rests at VPP through a PMOS gated by the line.
+       0.1 V further than the line; the node rests at VPP through a PMOS gated by the line. The
+       closing line had pulled the boost plate below vss through its kick capacitor, and the plate
+       pulled the node 98.2 mV below VPP at fs_cold and 126.0 mV at VPP 3.45 V; the plate's
+       pull-down is now 3 um, and the node stays within 53.3 mV of VPP (design notes, "Row well
+       dragged by the plate as the line closes").
      - wordline bench at every corner: row wordline_well_margin (well node against the line and VPP,
-       at least -100 mV), wordline_boost_peak (at most 5.0 V). Junction currents are not read out;
-       the bench reports the junction voltages instead.
+       at least -100 mV), wordline_boost_peak (at most 5.0 V); make crossings at the VPP 3.45 V
+       crossings. Junction currents are not read out; the bench reports the junction voltages
+       instead.
    * - R14
      - Full-swing data lines cannot fit the energy: 4.0 pJ a read in the data path.
      - serious
@@ -237,7 +242,7 @@ covering bench has not been run at the corner the finding names, the table says 
        short for the select's own path, which peaked at 0.75 to 2.0 V from read to read, and one
        read's data lines moved 20.6 mV. The pulse now ends on busy_d9; a pattern run at ff_hot gave
        604.0 mV at worst with every select at 1.996 V (design notes, "Runt column select at
-       ff_hot").
+       ff_hot"), and the whole CI run of 53b47bf 446.2 to 599.0 mV at the five corners.
      - data_line_split_at_fire (own row, at least 66 mV) on the pattern bench at every corner; the
        access bench at sf and 0 C in make crossings
    * - C1
@@ -256,15 +261,15 @@ covering bench has not been run at the corner the finding names, the table says 
      - With the sequencer in the macro benches, the flow, the model and the sequencer's benches, a
        whole CI run of f444b8f took 40.3 minutes on eight cores (274.7 CPU-minutes) against the 30
        aimed at, the run of 900db08, with the faster row close, 48.2 minutes (328.8 CPU-minutes),
-       and the run of a1fe3cf, with the pattern bench co-simulated, 56.8 minutes (371.6
-       CPU-minutes).
+       the run of a1fe3cf, with the pattern bench co-simulated, 56.8 minutes (371.6
+       CPU-minutes), and the run of 53b47bf 57.9 minutes (385.3 CPU-minutes).
      - serious
-     - The pattern bench runs through d_cosim at xtrtol 10 (259.2 CPU-minutes against 209.0
-       replayed); at ngspice's trtol 1 for XSPICE circuits it would have cost about 370. The short
-       co-simulated benches keep trtol 1 and take about twice their bench-timed CPU time. Not within
-       30 minutes: 371.6 CPU-minutes take 46 minutes on eight cores even with every core busy.
-       Recorded, not mended.
-     - README, CPU time table, from the whole CI run of a1fe3cf
+     - The pattern bench runs through d_cosim at xtrtol 10 (270.9 CPU-minutes in the run of
+       53b47bf against 209.0 replayed); at ngspice's trtol 1 for XSPICE circuits it would have cost
+       about 370. The short co-simulated benches keep trtol 1 and take about twice their bench-timed
+       CPU time. Not within 30 minutes: 385.3 CPU-minutes take 48 minutes on eight cores even with
+       every core busy. Recorded, not mended.
+     - README, CPU time table, from the whole CI run of 53b47bf
 
 Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
 1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.

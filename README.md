@@ -28,8 +28,8 @@ data of odd rows on both the write and the read side.
 
 ## Results
 
-Every figure below comes from the whole CI run of a1fe3cf on a clean clone (`HOME` empty, `CI=true
-bash .ci/run`, 2026-12-26 from 11:01 UTC, eight cores), unless its row names another run. The
+Every figure below comes from the whole CI run of 53b47bf on a clean clone (`HOME` empty, `CI=true
+bash .ci/run`, 2026-12-26 from 12:16 UTC, eight cores), unless its row names another run. The
 pattern, access, wake, restore, powerdown and energy benches run mobdram_seq in Icarus through
 d_cosim, each sequencer output behind its own slow-corner delay from the flow. The drawn column slice is extracted (capacitance only) in every macro and slice
 bench; every other block is simulated from its xschem schematic with the wire loads estimated in the
@@ -43,17 +43,17 @@ signoff/mobdram.toml. The model's figures come from the Python model fed by its 
 | wake_up_stretch | at most 80 ns | ss_cold | 44.3 ns | slice extracted, co-simulated | met (stretch) |
 | wake_from_settled_sleep (own row) | at most 2 mV | ss_cold | 0.044 mV of VBLP drift in the last 100 ns of the sleep | slice extracted, co-simulated | met |
 | read_access | at most 12 ns | ss_cold, 0 C and 70 C | 11.77 ns at 0 C, 11.77 ns at 70 C | slice extracted, co-simulated | met |
-| data_valid_setup (own row) | at least 0.5 ns | ss_cold, 0 C and 70 C | 0.753 ns at 0 C, 0.869 ns at 70 C | slice extracted, co-simulated | met |
+| data_valid_setup (own row) | at least 0.5 ns | ss_cold, 0 C and 70 C | 0.748 ns at 0 C, 0.869 ns at 70 C | slice extracted, co-simulated | met |
 | split_margin | at least 100 mV, mean less 3 sigma, 20 samples | every corner, 70 C | 296.8 (tt), 112.6 (ss_cold), 343.0 (ff_hot), 259.2 (fs_cold), 181.0 mV (sf_hot) | slice extracted | met |
 | sense_offset_sigma | at most 8 mV sigma, 30 samples | every corner | 4.88 (tt), 4.82 (ss_cold), 5.04 (ff_hot), 4.29 (fs_cold), 4.90 mV (sf_hot) | slice extracted | met |
-| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.925 V | slice extracted, co-simulated | met |
+| stored_high | at least 1.83 V | ss, 0 C, 1.98 V, 3.15 V | 1.9245 V | slice extracted, co-simulated | met |
 | powerdown_current | at most 1 uA | ff_hot | 0.059 uA | slice extracted, co-simulated | met |
-| read_energy | at most 5 pJ | tt | 13.47 pJ | slice extracted, co-simulated | unmet, in signoff/pending |
+| read_energy | at most 5 pJ | tt | 13.52 pJ | slice extracted, co-simulated | unmet, in signoff/pending |
 | vhalf_startup | at most 50 ns | every corner | 8.6 to 22.9 ns | schematic | met |
-| wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV | every corner | rise 0.66 to 0.84 ns, fall 0.51 to 0.62 ns, well margin -98.2 mV at worst (fs_cold), peak 4.69 V, idle row 0.05 mV | schematic | met |
-| wordline_shut_at_fire (own row) | at most 0.3 V | every corner | -0.000005 V at worst (fs_cold): the line is at 0 V when the NMOS half fires at every corner | slice extracted, co-simulated | met |
-| row_path_table (own row) | within 0.15 ns | every corner | -0.08 to -0.04 ns | slice extracted, co-simulated | met |
-| data_line_split_at_fire (own row) | at least 66 mV | every corner | 446.2 mV (sf_hot) to 604.0 mV (ff_hot) | slice extracted, co-simulated | met |
+| wordline rows (own) | rise at most 1.25 ns, fall at most 0.75 ns, well margin at least -100 mV, peak at most 5.0 V, idle row at most 100 mV | every corner | rise 0.66 to 0.83 ns, fall 0.52 to 0.62 ns, well margin -53.3 mV at worst (ff_hot), peak 4.71 V, idle row 0.05 mV | schematic | met |
+| wordline_shut_at_fire (own row) | at most 0.3 V | every corner | -0.000014 V at worst (fs_cold): the line is at 0 V when the NMOS half fires at every corner | slice extracted, co-simulated | met |
+| row_path_table (own row) | within 0.15 ns | every corner | -0.07 to -0.04 ns | slice extracted, co-simulated | met |
+| data_line_split_at_fire (own row) | at least 66 mV | every corner | 446.2 mV (sf_hot) to 599.0 mV (ff_hot) | slice extracted, co-simulated | met |
 | model_agreement | at most 10% | tt | 1.37% (1.29% after a 1 ms hold at 70 C, printed) | model against the extracted slice | met |
 | model_hold (own row) | at least 1 ms | sf_hot, 70 C | 963.1 ms | model | met |
 | hold_time_stretch | at least 4 ms | every corner, 70 C | 963.1 ms (sf_hot) to 1549.4 ms (ff_hot) | model | met (stretch) |
@@ -65,37 +65,41 @@ signoff/mobdram.toml. The model's figures come from the Python model fed by its 
 
 mobdram's sign-off ends SIGNOFF OPEN with 26 of 27 rows met; read_energy is on the pending list.
 The data-line split at ff_hot, 20.6 mV in the run of 900db08, was a runt column select: the read
-pulse now ends two inverter delays later (design notes, "Runt column select at ff_hot"). column_slice
+pulse now ends two inverter delays later (design notes, "Runt column select at ff_hot"). The row
+well, which dipped 98.2 mV below VPP at fs_cold and up to 126.0 mV at the crossings with VPP 3.45 V,
+now stays within 53.3 mV of VPP at the locked corners: the closing line had dragged it down through
+the boost plate (design notes, "Row well dragged by the plate as the line closes"). column_slice
 ends SIGNOFF PASS. Both pass their planted faults (four in all). The read energy stays above 5 pJ after three recorded attempts; the design
 notes ("Read energy against 5 pJ") hold the attempts and the reasons we take 5 pJ to be out of reach
 in this architecture.
 
-The whole CI run of a1fe3cf took 56.8 minutes (56:45 by `/usr/bin/time` around `.ci/run`), 27
+The whole CI run of 53b47bf took 57.9 minutes (57:57 by `/usr/bin/time` around `.ci/run`), 28
 minutes over the 30 aimed at. The table gives the CPU time (user and system) of each bench's
-processes in that run, read from /proc every 0.5 s while it ran; 371.6 CPU-minutes in all, against
-the 240 that eight cores hold in 30 minutes. The run before it, of 900db08, took 48.2 minutes and
-328.8 CPU-minutes, with the pattern bench replaying the sequencer's recorded outputs (209.0
-CPU-minutes). Through d_cosim the pattern bench took 259.2 CPU-minutes, 24.4 to 27.9 a half, and the
-powerdown bench rose from 9.5 to 13.6 CPU-minutes with the bench clock's second breakpoint an edge
-over its 2 us sleep. A pattern run holds two ngspice processes, one for each half, and a split run
-two, the hold and the search. Even with every core busy the whole time, 371.6 CPU-minutes take 46
-minutes on eight cores: CI would need about 130 fewer CPU-minutes to fit in 30 minutes, and we have
-not found them without dropping corners, samples or cells, which it does not do.
+processes in that run, read from /proc every 0.5 s while it ran; 385.3 CPU-minutes in all, against
+the 240 that eight cores hold in 30 minutes. The run of 900db08, with the pattern bench replaying the
+sequencer's recorded outputs, took 48.2 minutes and 328.8 CPU-minutes (pattern 209.0). Through
+d_cosim the pattern bench took 270.9 CPU-minutes, 25.6 to 29.5 a half (259.2 in the run of a1fe3cf
+on the same benches), and the powerdown bench rose from 9.5 to 13.1 CPU-minutes with the bench
+clock's second breakpoint an edge over its 2 us sleep. A pattern run holds two ngspice processes, one
+for each half, and a split run two, the hold and the search. Even with every core busy the whole
+time, 385.3 CPU-minutes take 48 minutes on eight cores: CI would need about 145 fewer CPU-minutes to
+fit in 30 minutes, and we have not found them without dropping corners, samples or cells, which it
+does not do.
 
 | bench | runs | ngspice processes | CPU time |
 |---|---|---|---|
-| pattern (co-simulated) | 5 | 10 | 259.2 min |
-| split | 100 | 200 | 29.5 min |
-| access (co-simulated) | 2 | 2 | 21.4 min |
-| offset | 150 | 150 | 14.8 min |
-| powerdown (co-simulated) | 1 | 1 | 13.6 min |
-| wake (co-simulated) | 1 | 1 | 10.1 min |
-| energy (co-simulated) | 1 | 1 | 9.1 min |
-| model (its block runs) | 6 | 72 | 3.5 min |
-| restore (co-simulated) | 1 | 1 | 3.4 min |
+| pattern (co-simulated) | 5 | 10 | 270.9 min |
+| split | 100 | 200 | 30.5 min |
+| access (co-simulated) | 2 | 2 | 22.4 min |
+| offset | 150 | 150 | 15.2 min |
+| powerdown (co-simulated) | 1 | 1 | 13.1 min |
+| wake (co-simulated) | 1 | 1 | 10.6 min |
+| energy (co-simulated) | 1 | 1 | 8.8 min |
+| model (its block runs) | 6 | 69 | 3.5 min |
+| restore (co-simulated) | 1 | 1 | 3.2 min |
 | vhalf | 5 | 5 | 1.9 min |
 | flow (OpenROAD and Yosys, 2 cores) | 1 | | 1.8 min |
-| faults (three planted, each a short rerun) | 3 | 15 | 0.8 min |
+| faults (three planted, each a short rerun) | 3 | 16 | 0.8 min |
 | column_slice offset (beside the macro's sign-off) | 3 | 3 | 0.4 min |
 | wordline, seq, reset | | | under 0.5 min together |
 | Python, shell and Icarus outside the benches: signoff itself, make, the tests and the build tools | | | about 2 min |
@@ -148,7 +152,7 @@ power-down, and on release of sleep awake rises 12 cycles after pd falls.
 | awake | out | the wake count is complete and requests are taken |
 
 The stock OpenROAD flow (flow/, sky130hd, `make flow`) routes it with no violation. In the whole CI
-run of a1fe3cf it had 265 cells (taps left out) in 3043 um2 on a die of 8620 um2, and its worst slack
+run of 53b47bf it had 265 cells (taps left out) in 3043 um2 on a die of 8620 um2, and its worst slack
 with a 5% derate was +0.062 ns setup and +0.245 ns hold at the slow corner (ss, 1.60 V, 100 C) and
 +0.849 ns setup and +0.079 ns hold at the fast corner (ff, 1.95 V, -40 C). Its outputs leave it 1.32
 to 2.09 ns after their clock edge at the slow corner, with 20% to 80% transitions of 45 to 119 ps.
@@ -156,7 +160,7 @@ The co-simulated benches bring each macro pin to its bench driver with its own l
 transition from the flow run of 2026-12-26 at 04:54 UTC on the same sources: a buffer and a bridge
 whose linear ramp crosses half VDD at the flow's delay (benches/sequencer_delays.spice, typed out by
 `python3 -m mobdram.flow bridges`). Typed out again from the flow run inside the whole CI run of
-a1fe3cf, every line but the comments came out the same; no test in CI makes that comparison.
+53b47bf, every line but the comments came out the same; no test in CI makes that comparison.
 
 ## Ports
 
