@@ -310,7 +310,11 @@ Read energy by block
 
 ``make energy-breakdown`` on the sources of a1fe3cf (schematic, extracted slice, tt, after its whole
 CI run) meters every supply pin of every block in a copy of the co-simulated energy bench. Its eight
-reads cost 13.47 pJ each, the same as the energy bench beside it (13.466 pJ).
+reads cost 13.47 pJ each, the same as the energy bench beside it (13.466 pJ). On the sources of
+53b47bf, whose energy bench reads 13.52 pJ, the metered copy stopped with "Timestep too small" at
+118.75 ns on a node of an idle row's level shifter, so the table below is of a1fe3cf; the only circuit
+change between the two is the wider plate pull-down in wl_boost (design notes, "Metered energy copy
+stopped on 53b47bf").
 
 .. list-table::
    :header-rows: 1
@@ -370,7 +374,7 @@ bench covers by waking its generator against the load of the other fifteen pairs
 Retention
 ---------
 
-From the Python model at tt (``make failures-csv`` on a1fe3cf, after its whole CI run), fed by its
+From the Python model at tt (``make failures-csv`` on 53b47bf, after its whole CI run), fed by its
 own simulations of the extracted slice and the access device. The worst of 256 cells keeps 345 mV of
 split after 1 ms and 206 mV after 1 s at 70 C, and no bit falls below 100 mV until about 2 s, where
 the stored 1s, which leak through their junctions, fail together. In the whole CI run of 53b47bf the model agrees with
@@ -391,8 +395,8 @@ bench simulates it extracted.
 Curves
 ------
 
-The curves below are typed out by ``make plots RUN=a1fe3cf`` from the run folders of the whole CI
-run of a1fe3cf, and the retention curve from ``make failures-csv`` on the same sources.
+The curves below are typed out by ``make plots RUN=53b47bf`` from the run folders of the whole CI
+run of 53b47bf, and the retention curve from ``make failures-csv`` on the same sources.
 
 A read at ss_cold and 0 C (access bench), from the clock edge that starts it: the wordline opens once
 eq has let go, shuts before the latch fires, and opens again, lifted by the boost, for the restore.

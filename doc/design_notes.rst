@@ -1109,3 +1109,13 @@ peaks at 4.73 V at most, and the rise and fall move by under 3 ps. The plate's r
 ps later, from the larger gate on plate_pre (signoff sim of the wordline bench at each of those
 corners). The whole CI run of 53b47bf gave -41.7 to -53.3 mV at the locked corners, stored_high
 1.9245 V (1.9255 V before) and 13.52 pJ a read at tt (13.47 pJ before).
+
+Metered energy copy stopped on 53b47bf
+--------------------------------------
+
+``make -j2 energy-breakdown`` on the sources of 53b47bf, after its whole CI run, stopped the metered
+copy of the energy bench at 118.75 ns with "Timestep too small", on node xdut.xwld3.c, the level
+shifter of row 3, which that bench never selects. The energy bench itself, the same
+circuit without the meters, ran to its end in CI (13.52 pJ). The same target on a1fe3cf, before the
+plate's pull-down was widened, ran through (13.47 pJ, within 0.01% of its energy bench). Not
+mended: the datasheet keeps the table of a1fe3cf and says so.
