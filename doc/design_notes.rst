@@ -544,9 +544,13 @@ Each block's shortest bench was run once, nominal (no mismatch), at the crossing
 specification's ranges allow, by ``make crossings`` (benches/crossings.toml), with the drawn slice
 extracted and every other block on its schematic. Each run is held at its crossing's temperature
 and supplies. The access, restore, wake and powerdown benches run the sequencer through d_cosim.
-The table below is of the final circuits: the 58 runs of make crossings on the sources of c31fbb3
-(2026-12-26, from 06:46 to 07:52 UTC, five runs at a time), whose circuits are those of the whole CI
-run named in the README.
+The table below is of the final circuits. Its wordline, access, restore, wake and powerdown rows
+are the 39 runs of those benches that make crossings holds, run by ``make -j7 crossing-runs`` with
+that list on the sources of 53b47bf (2026-12-26, from 13:15 to 14:05 UTC, in the clone of its whole
+CI run), since the column decoder's pulse, the boost plate's pull-down and the bench clock changed
+after c31fbb3. Its offset, vhalf and split rows are from the 58 runs of make crossings on the sources of c31fbb3 (2026-12-26, from 06:46 to
+07:52 UTC): those benches simulate only the slice, the half-VDD generator and ctrl_buffer, none of
+which changed since, and they were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -589,15 +593,15 @@ run named in the README.
      - I
      - J
    * - wordline, well margin (mV)
-     - -93.8
-     - -107.6 (missed)
-     - -94.8
-     - -109.8 (missed)
-     - -76.5
-     - -79.6
-     - -84.5
-     - -126.0 (missed)
-     - -58.6
+     - -41.7
+     - -46.7
+     - -42.2
+     - -46.2
+     - -43.8
+     - -55.5
+     - -43.3
+     - -61.1
+     - -50.3
      -
    * - wordline, fall (ns)
      - 0.62
@@ -633,47 +637,47 @@ run named in the README.
      - 19.6
      -
    * - access, read_ns
-     - 11.79
-     - 11.78
-     - 11.74
-     - 11.74
-     - 11.74
+     - 11.77
+     - 11.77
+     - 11.72
+     - 11.72
+     - 11.72
      -
      -
-     - 11.71
-     - 11.79
-     - 11.76
+     - 11.70
+     - 11.77
+     - 11.74
    * - access, data-line split at the fire (mV)
-     - 422
+     - 425
      - 426
+     - 626
      - 625
-     - 624
-     - 361
+     - 358
      -
      -
-     - 558
-     - 423
-     - 340
+     - 550
+     - 425
+     - 317
    * - access, dout ahead of data_valid (ns)
-     - 0.71
-     - 0.70
+     - 0.75
+     - 0.75
      - 1.78
-     - 1.75
-     - 1.67
+     - 1.78
+     - 1.69
      -
      -
-     - 2.21
-     - 0.73
-     - 0.98
+     - 2.25
+     - 0.75
+     - 1.02
    * - restore, stored_high_v
      - 1.581
      - 1.582
-     - 1.926
+     - 1.925
      - 1.940
      - 1.581
      -
-     - 1.924
-     - 1.942
+     - 1.923
+     - 1.941
      - 1.580
      -
    * - wake, wake_ns
@@ -713,14 +717,16 @@ run named in the README.
 A dash is a bench that make crossings does not run at that crossing. What the crossings found, and
 what was done:
 
-- With VPP at 3.45 V the row well node dips 107.6 to 126.0 mV below VPP for under 1 ns as the line
-  closes (B, D, H), against the project's own -100 mV row, which holds at the locked corners. It is
-  listed in signoff/pending.
+- On c31fbb3, with VPP at 3.45 V, the row well node dipped 107.6 to 126.0 mV below VPP for under 1
+  ns as the line closed (B, D, H), against the project's own -100 mV row. With the boost plate's
+  wider pull-down (see "Row well dragged by the plate as the line closes") it stays within 61.1 mV
+  of VPP at every crossing.
 - stored_high reads 1.580 to 1.582 V at VDD 1.62 V (A, B, E, I), which is VDD less 38 to 40 mV. The
   1.83 V of the row is the specification's VDD less 150 mV at VDD 1.98 V, the only supply at which
   the specification judges it, so these are not misses of the rule.
-- At J (sf, 0 C) the data-line split at the fire edge is 340 mV, after the sense clock moved two
-  inverters later (see "Amplifiers fired as the selects opened at sf and 0 C").
+- At J (sf, 0 C) the data-line split at the fire edge is 317 mV (340 mV on c31fbb3), after the sense
+  clock moved two inverters later (see "Amplifiers fired as the selects opened at sf and 0 C") and
+  the read pulse two inverters longer (see "Runt column select at ff_hot").
 - The first pass of the crossings, before the read path, the wordline pull-down and the latch PMOS
   pair changed, had found the wordline closing in 0.85 to 1.05 ns, past the 0.75 ns in which it must
   be shut, and the latch stalling near 0.7 V at ss, 0 C and 1.62 V on the extracted slice. The fixes

@@ -67,8 +67,9 @@ mobdram's sign-off ends SIGNOFF OPEN with 26 of 27 rows met; read_energy is on t
 The data-line split at ff_hot, 20.6 mV in the run of 900db08, was a runt column select: the read
 pulse now ends two inverter delays later (design notes, "Runt column select at ff_hot"). The row
 well, which dipped 98.2 mV below VPP at fs_cold and up to 126.0 mV at the crossings with VPP 3.45 V,
-now stays within 53.3 mV of VPP at the locked corners: the closing line had dragged it down through
-the boost plate (design notes, "Row well dragged by the plate as the line closes"). column_slice
+now stays within 53.3 mV of VPP at the locked corners and 61.1 mV at the crossings (design notes,
+"Crossings of the specification's ranges"): the closing line had dragged it down through the boost
+plate (design notes, "Row well dragged by the plate as the line closes"). column_slice
 ends SIGNOFF PASS. Both pass their planted faults (four in all). The read energy stays above 5 pJ after three recorded attempts; the design
 notes ("Read energy against 5 pJ") hold the attempts and the reasons we take 5 pJ to be out of reach
 in this architecture.
