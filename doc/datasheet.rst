@@ -299,7 +299,7 @@ waveform.
      - every corner
      -
      -
-     - 4.69 V (fs_cold)
+     - 4.71 V (fs_cold)
      - 5.0 V
 
 The function of the whole macro (checkerboard and its inverse written to all 256 cells, read, and
