@@ -1062,8 +1062,10 @@ after the select crosses half VDD, since sense_b still fires from busy_d10.
 A pattern run at ff_hot through d_cosim with xtrtol 10 and the later pulse end (signoff sim, both
 halves to 1980 ns) then read 0 bit errors, every select of the 128 reads peaked at 1.996 V, and the
 data-line split at the fire edge was 604.0 mV at worst (20.6 mV in the whole CI run of 900db08). Each
-half took 24 minutes on an otherwise idle machine, so the bench's time-out in signoff/mobdram.toml
-went from 60 to 90 minutes for a whole CI run, where every core is busy. The whole CI run of a1fe3cf
+half took 24 minutes on an otherwise idle machine. In the whole CI runs of a1fe3cf and 53b47bf, with
+every core busy, a corner's pattern run took 40 to 46 minutes of wall time, inside the bench's
+60-minute time-out (raised to 90 minutes for those two runs, and set back to 60 after them, since a
+longer time-out would only have hidden a slower run). The whole CI run of a1fe3cf
 gave 446.2 mV (sf_hot) to 604.0 mV (ff_hot) at the five corners, with 0 bit errors, and read energy
 at tt rose from 13.41 to 13.47 pJ with the longer select.
 
