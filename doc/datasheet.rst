@@ -95,7 +95,7 @@ measured again.
      - write data
    * - dout[7:0]
      - out
-     -
+     - rated into one gate and 20 fF of route
      - read data, held until the next access
 
 Sequencer pins:
@@ -224,7 +224,9 @@ Electrical characteristics
 From the whole CI run of 53b47bf (2026-12-26, eight cores), on the drawn and extracted column slice
 with the other blocks as schematics. Every figure of the whole macro, the function figures among
 them, comes from the macro driven by mobdram_seq through d_cosim. Each figure is measured on the
-waveform.
+waveform. The read figures hold with each dout driving one gate (PMOS W 1 um, NMOS W 0.5 um, L 0.15
+um) and 20 fF of route; a much heavier load, such as a long bus, makes dout settle after data_valid
+at ss_cold, so the read fails, and dout must then be buffered.
 
 .. list-table::
    :header-rows: 1
@@ -236,7 +238,7 @@ waveform.
      - Maximum
      - Limit
    * - Read access, clock edge to data_valid
-     - ss_cold, 0 and 70 C
+     - ss_cold, 0 and 70 C, each dout into one gate and 20 fF
      -
      -
      - 11.77 ns
@@ -379,7 +381,8 @@ own simulations of the extracted slice and the access device. The worst of 256 c
 split after 1 ms and 206 mV after 1 s at 70 C, and no bit falls below 100 mV until about 2 s, where
 the stored 1s, which leak through their junctions, fail together. In the whole CI run of 53b47bf the model agrees with
 the slice's transistors within 1.4% on the split, and its longest hold at 70 C with 100 mV of margin
-is 963 ms at sf_hot.
+is 963 ms at sf_hot. The model starts each stored 1 at VDD, above the level that the restore leaves,
+so these splits and holds are upper bounds.
 
 .. image:: retention.png
 

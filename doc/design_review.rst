@@ -245,6 +245,11 @@ covering bench has not been run at the corner the finding names, the table says 
        ff_hot"), and the whole CI run of 53b47bf 446.2 to 599.0 mV at the five corners.
      - data_line_split_at_fire (own row, at least 66 mV) on the pattern bench at every corner; the
        access bench at sf and 0 C in make crossings
+   * - R31
+     - dout had no stated load; the model's holds read as exact, though it starts each 1 at VDD.
+     - minor
+     - Pins tables and read figures name one gate and 20 fF; the holds are called upper bounds.
+     - documents only, no run
    * - C1
      - A whole CI run took about 49 minutes on eight cores against the 30 minutes aimed at: the
        pattern bench ran 30 to 38 minutes a corner.

@@ -55,8 +55,8 @@ signoff/mobdram.toml. The model's figures come from the Python model fed by its 
 | row_path_table (own row) | within 0.15 ns | every corner | -0.07 to -0.04 ns | slice extracted, co-simulated | met |
 | data_line_split_at_fire (own row) | at least 66 mV | every corner | 446.2 mV (sf_hot) to 599.0 mV (ff_hot) | slice extracted, co-simulated | met |
 | model_agreement | at most 10% | tt | 1.37% (1.29% after a 1 ms hold at 70 C, printed) | model against the extracted slice | met |
-| model_hold (own row) | at least 1 ms | sf_hot, 70 C | 963.1 ms | model | met |
-| hold_time_stretch | at least 4 ms | every corner, 70 C | 963.1 ms (sf_hot) to 1549.4 ms (ff_hot) | model | met (stretch) |
+| model_hold (own row) | at least 1 ms | sf_hot, 70 C | 963.1 ms, an upper bound: the model starts each stored 1 at VDD, above the level the restore leaves | model | met |
+| hold_time_stretch | at least 4 ms | every corner, 70 C | 963.1 ms (sf_hot) to 1549.4 ms (ff_hot), upper bounds: the model starts each stored 1 at VDD, above the level the restore leaves | model | met (stretch) |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | Icarus | 0 and 0 | RTL | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | the flow's slow and fast corners, 5% derate | 0, +0.062 ns (slow), +0.079 ns (fast) | routed netlist | met |
 | column_slice: DRC, LVS | 0 errors, match | | clean, match | extracted | met |
@@ -181,7 +181,7 @@ at tt (a transient of ctrl_buffer, row_decoder and write_driver), with Miller ch
 | csl_en, ca | in | vdd | 1.8 fF | column select enable and word select A[0] |
 | we | in | vdd | 1.8 fF | write: the drivers pull one data line of each pair low |
 | din[7:0] | in | vdd | 5.3 fF | write data |
-| dout[7:0] | out | vdd | | read data, latched by the read amplifiers and held until the next read or write |
+| dout[7:0] | out | vdd | rated into one gate (PMOS W 1 um, NMOS W 0.5 um, L 0.15 um) and 20 fF of route, the load behind every read figure | read data, latched by the read amplifiers and held until the next read or write |
 
 ## Access sequence
 
