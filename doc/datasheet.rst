@@ -238,7 +238,7 @@ at ss_cold, so the read fails, and dout must then be buffered.
      - Maximum
      - Limit
    * - Read access, clock edge to data_valid
-     - ss_cold, 0 and 70 C, each dout into one gate and 20 fF
+     - ss_cold, 0 and 70 C
      -
      -
      - 11.77 ns

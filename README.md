@@ -56,7 +56,7 @@ signoff/mobdram.toml. The model's figures come from the Python model fed by its 
 | data_line_split_at_fire (own row) | at least 66 mV | every corner | 446.2 mV (sf_hot) to 599.0 mV (ff_hot) | slice extracted, co-simulated | met |
 | model_agreement | at most 10% | tt | 1.37% (1.29% after a 1 ms hold at 70 C, printed) | model against the extracted slice | met |
 | model_hold (own row) | at least 1 ms | sf_hot, 70 C | 963.1 ms, an upper bound: the model starts each stored 1 at VDD, above the level the restore leaves | model | met |
-| hold_time_stretch | at least 4 ms | every corner, 70 C | 963.1 ms (sf_hot) to 1549.4 ms (ff_hot), upper bounds: the model starts each stored 1 at VDD, above the level the restore leaves | model | met (stretch) |
+| hold_time_stretch | at least 4 ms | every corner, 70 C | 963.1 ms (sf_hot) to 1549.4 ms (ff_hot), upper bounds for the reason in model_hold | model | met (stretch) |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | Icarus | 0 and 0 | RTL | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | the flow's slow and fast corners, 5% derate | 0, +0.062 ns (slow), +0.079 ns (fast) | routed netlist | met |
 | column_slice: DRC, LVS | 0 errors, match | | clean, match | extracted | met |
