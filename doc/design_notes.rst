@@ -1127,3 +1127,47 @@ shifter of row 3, which that bench never selects. The energy bench itself, the s
 circuit without the meters, ran to its end in CI (13.52 pJ). The same target on a1fe3cf, before the
 plate's pull-down was widened, ran through (13.47 pJ, within 0.01% of its energy bench). Not
 mended: the datasheet keeps the table of a1fe3cf and says so.
+
+Time-outs on a slower machine
+-----------------------------
+
+The landing CI run of f2ea940 passed in 3491 s. The CI run of 679dc37, whose benches and circuits
+are the same, exited 1 after 5376 s: every pattern corner hit its 60-minute time-out, and the
+access bench at ss_cold, 0 C and the wake bench at ss_cold hit the 30 minutes that signoff gives a
+deck. A whole run of ff76c66 on a clean clone of our own failed the same way in 93 minutes. No figure
+had moved. Our machine runs one ngspice thread at about half the speed of the one of the run of
+53b47bf, on which the time-outs were set:
+
+- A checkerboard half of the pattern bench at tt (plain ngspice on the deck that signoff wrote,
+  three to seven runs sharing the eight cores, ngspice's rusage) took 3300 s for 44,815 time points
+  and 190,798 Newton iterations. In the whole CI run of 53b47bf a half took 25.6 to 29.5
+  CPU-minutes.
+- The access bench at ss_cold took 23.6 minutes at 0 C and 22.8 at 70 C, the wake bench at ss_cold
+  21.4 (signoff sim, six to seven runs sharing the cores), against 11.2 and 10.6 CPU-minutes in the
+  run of 53b47bf. The powerdown bench took 26.8 minutes alone at the end of our failed run.
+
+A pattern run holds two ngspice processes in one of signoff's eight slots, so beside the other
+benches each half gets about 0.6 of a core and runs for about 1.7 times its CPU time.
+
+Runs of the first 300 ns of the checkerboard half at tt that did not go in (plain ngspice, three to
+six runs sharing the cores; the same deck took 436 s in one run and 472 s in another):
+
+- The bench clock with only its breakpoint 1 ps past each 50% crossing, not the one at the start
+  of each edge: 395 s against 436 s. The other co-simulated benches read the clock's edges off its
+  saved points, which that breakpoint places, so a gain of 9% was not taken.
+- No clock breakpoints at all: 258 s, but edges reached the sequencer up to 0.24 ns late in the
+  edges we read, the fault of "Bench clock edges seen late by adc_bridge".
+- d_cosim's output delay at 100 ps in place of 1 ps: 370 s with the single breakpoint, 467 s with
+  both, within the spread of repeated runs.
+- The clock from a digital oscillator (d_osc) or from a clock inside the co-simulated Verilog:
+  Icarus printed "time reversal" each time ngspice rejected a step past an edge, which signoff
+  counts as an error.
+
+The time points cluster at the clock's edges: nearly four in ten of them fall in the 0.1 ns after
+an edge starts, since ngspice restarts its step after each breakpoint at a tenth of the step before.
+
+Fix: the pattern bench has 150 minutes and the short co-simulated benches 60 each. A time-out
+guards against a hung run, and no figure, limit or corner changed. The whole CI run of 6f6b84a on a
+clean clone exited 0 in 126.9 minutes and 843.5 CPU-minutes, with the same figure for every row as
+the run of 53b47bf. Its pattern halves took 90 to 101 minutes, its access bench at ss_cold 40
+minutes, and its powerdown bench 30 minutes.

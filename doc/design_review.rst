@@ -267,14 +267,18 @@ covering bench has not been run at the corner the finding names, the table says 
        whole CI run of f444b8f took 40.3 minutes on eight cores (274.7 CPU-minutes) against the 30
        aimed at, the run of 900db08, with the faster row close, 48.2 minutes (328.8 CPU-minutes),
        the run of a1fe3cf, with the pattern bench co-simulated, 56.8 minutes (371.6
-       CPU-minutes), and the run of 53b47bf 57.9 minutes (385.3 CPU-minutes).
+       CPU-minutes), and the run of 53b47bf 57.9 minutes (385.3 CPU-minutes). On a machine with
+       ngspice threads about half as fast, the run of 679dc37 hit the time-outs, and that of
+       6f6b84a took 126.9 minutes (843.5 CPU-minutes).
      - serious
      - The pattern bench runs through d_cosim at xtrtol 10 (270.9 CPU-minutes in the run of
        53b47bf against 209.0 replayed); at ngspice's trtol 1 for XSPICE circuits it would have cost
        about 370. The short co-simulated benches keep trtol 1 and take about twice their bench-timed
-       CPU time. Not within 30 minutes: 385.3 CPU-minutes take 48 minutes on eight cores even with
-       every core busy. Recorded, not mended.
-     - README, CPU time table, from the whole CI run of 53b47bf
+       CPU time. The pattern bench has 150 minutes and the short co-simulated benches 60, for the
+       slower machine. Not within 30 minutes: 843.5 CPU-minutes take 105 minutes on eight cores even
+       with every core busy. Recorded, not mended.
+     - README, CPU time table, from the whole CI run of 6f6b84a; design notes, "Time-outs on a
+       slower machine"
 
 Not accepted: drain-junction leakage of 16 to 25 fA at 70 C was said to drain 16 to 25 fC in 1 ms.
 1 fA for 1 ms moves 1e-18 C, about 0.02 fC, so the subthreshold current of R2 dominates.

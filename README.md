@@ -29,7 +29,9 @@ data of odd rows on both the write and the read side.
 ## Results
 
 Every figure below comes from the whole CI run of 53b47bf on a clean clone (`HOME` empty, `CI=true
-bash .ci/run`, 2026-12-26 from 12:16 UTC, eight cores), unless its row names another run. The
+bash .ci/run`, 2026-12-26 from 12:16 UTC, eight cores), unless its row names another run. The whole
+CI run of 6f6b84a, with the same circuits and benches and longer time-outs, printed the same figure
+for every row (the one that signoff judges, the worst over the corners). The
 pattern, access, wake, restore, powerdown and energy benches run mobdram_seq in Icarus through
 d_cosim, each sequencer output behind its own slow-corner delay from the flow. The drawn column slice is extracted (capacitance only) in every macro and slice
 bench; every other block is simulated from its xschem schematic with the wire loads estimated in the
@@ -74,36 +76,37 @@ ends SIGNOFF PASS. Both pass their planted faults (four in all). The read energy
 notes ("Read energy against 5 pJ") hold the attempts and the reasons we take 5 pJ to be out of reach
 in this architecture.
 
-The whole CI run of 53b47bf took 57.9 minutes (57:57 by `/usr/bin/time` around `.ci/run`), 28
-minutes over the 30 aimed at. The table gives the CPU time (user and system) of each bench's
-processes in that run, read from /proc every 0.5 s while it ran; 385.3 CPU-minutes in all, against
-the 240 that eight cores hold in 30 minutes. The run of 900db08, with the pattern bench replaying the
-sequencer's recorded outputs, took 48.2 minutes and 328.8 CPU-minutes (pattern 209.0). Through
-d_cosim the pattern bench took 270.9 CPU-minutes, 25.6 to 29.5 a half (259.2 in the run of a1fe3cf
-on the same benches), and the powerdown bench rose from 9.5 to 13.1 CPU-minutes with the bench
-clock's second breakpoint an edge over its 2 us sleep. A pattern run holds two ngspice processes, one
-for each half, and a split run two, the hold and the search. Even with every core busy the whole
-time, 385.3 CPU-minutes take 48 minutes on eight cores: CI would need about 145 fewer CPU-minutes to
-fit in 30 minutes, and we have not found them without dropping corners, samples or cells, which it
-does not do.
+The whole CI run of 6f6b84a took 126.9 minutes (2:06:53 by `/usr/bin/time` around `.ci/run`), 97
+minutes over the 30 aimed at, and 843.5 CPU-minutes. Its figures are those of the run of 53b47bf,
+which took 57.9 minutes and 385.3 CPU-minutes on a machine that ran one ngspice thread about twice as
+fast (design notes, "Time-outs on a slower machine"). The table gives the CPU time (user and system)
+of each bench's processes in the run of 6f6b84a, read from /proc every 0.5 s while it ran. A pattern
+run holds two ngspice processes, one for each half, in one of signoff's eight slots, and a split run
+two, the hold and the search. Each pattern half took 54.9 to 63.5 CPU-minutes and 90 to 101 minutes
+beside the other benches, and the access bench at ss_cold 40 minutes, against time-outs of 150 and
+60 minutes. signoff started the powerdown bench only once the pattern corners had ended, so the run
+ended with it alone for 9.5 minutes before the faults. Even with every core busy the whole time, 843.5
+CPU-minutes take 105 minutes on eight cores. CI would need about 600 fewer CPU-minutes on this
+machine to fit in 30 minutes, and we have not found them without dropping corners, samples or cells,
+which it does not do.
 
 | bench | runs | ngspice processes | CPU time |
 |---|---|---|---|
-| pattern (co-simulated) | 5 | 10 | 270.9 min |
-| split | 100 | 200 | 30.5 min |
-| access (co-simulated) | 2 | 2 | 22.4 min |
-| offset | 150 | 150 | 15.2 min |
-| powerdown (co-simulated) | 1 | 1 | 13.1 min |
-| wake (co-simulated) | 1 | 1 | 10.6 min |
-| energy (co-simulated) | 1 | 1 | 8.8 min |
-| model (its block runs) | 6 | 69 | 3.5 min |
-| restore (co-simulated) | 1 | 1 | 3.2 min |
-| vhalf | 5 | 5 | 1.9 min |
-| flow (OpenROAD and Yosys, 2 cores) | 1 | | 1.8 min |
-| faults (three planted, each a short rerun) | 3 | 16 | 0.8 min |
-| column_slice offset (beside the macro's sign-off) | 3 | 3 | 0.4 min |
+| pattern (co-simulated) | 5 | 10 | 583.8 min |
+| split | 100 | 200 | 74.8 min |
+| access (co-simulated) | 2 | 2 | 49.0 min |
+| powerdown (co-simulated) | 1 | 1 | 29.4 min |
+| offset | 150 | 150 | 28.2 min |
+| wake (co-simulated) | 1 | 1 | 23.8 min |
+| energy (co-simulated) | 1 | 1 | 19.9 min |
+| restore (co-simulated) | 1 | 1 | 7.6 min |
+| vhalf | 5 | 5 | 6.7 min |
+| model (its block runs) | 6 | 73 | 6.5 min |
+| flow (OpenROAD and Yosys, 2 cores) | 1 | | 2.8 min |
+| faults (three planted, each a short rerun) | 3 | 17 | 1.3 min |
+| column_slice offset (beside the macro's sign-off) | 3 | 3 | 0.8 min |
 | wordline, seq, reset | | | under 0.5 min together |
-| Python, shell and Icarus outside the benches: signoff itself, make, the tests and the build tools | | | about 2 min |
+| Python, shell and Icarus outside the benches: signoff itself, make, the tests, the build tools and the slice's DRC and LVS | | | about 5 min |
 
 The access, wake, restore, powerdown and energy benches take about twice their bench-timed CPU time:
 ngspice runs a circuit with XSPICE devices at trtol 1 unless told otherwise, and the bench clock
